@@ -1,0 +1,44 @@
+# jacana-wake
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/jacana_wake.toml
+
+CELLS := jw_core jw_couple jw_bias jw_clamp jw_ctl
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BENCHES := ac noise stab supply startup wake
+
+.PHONY: all netlists sim-tt test signoff clean
+
+all: netlists seq-cosim
+
+netlists: $(NETLISTS)
+
+# Netlist a leaf cell
+# xschem gets a HOME of its own, because CI's HOME is empty and parallel runs share ~/.xschem.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) build/home/.xschem
+	@HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) -N $*.spice $< \
+	  > build/netlist/$*.log 2>&1 || { cat build/netlist/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist: $@ has no .subckt $*"; exit 1; }
+	@! grep -i 'symbol.*not found\|error' build/netlist/$*.log || { echo "netlist: xschem reported a problem in $<"; exit 1; }
+	@echo "netlist: $@"
+
+# Simulate the macro at the typical corner, one bench after another
+sim-tt: all
+	@for bench in $(BENCHES); do \
+	  echo "sim-tt: $$bench"; \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+test: all
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec
+
+include mk/seq.mk

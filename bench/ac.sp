@@ -1,0 +1,32 @@
+* jacana-wake ac: gain and input match
+
+.include $ROOT/spice/jacana_wake.spice
+.include $ROOT/bench/board.spice
+
+* Supply and controls: on, clamp released
+vdd vdd 0 {vdd}
+vbias_en bias_en 0 {vdd}
+vclamp clamp 0 0
+
+* 50 ohm port, shunt, macro, mixer load
+vsrc src 0 dc 0 ac 1
+rport src in 50
+xshunt in 0 jw_shunt
+xdut vdd 0 in out bias_en clamp jacana_wake
+xload out 0 jw_mixer_load
+
+.control
+set num_threads=1
+ac dec 40 10meg 3g
+
+* Gain from the IN pin, reflection at IN
+let gain = db(v(out) / v(in))
+let s11 = db((2 * v(in) - v(src)) / v(src))
+meas ac gain_min_db min gain from=100meg to=1g
+meas ac gain_500m_db find gain at=500meg
+meas ac gain_1g_db find gain at=1g
+meas ac s11_max_db max s11 from=100meg to=1g
+meas ac s11_500m_db find s11 at=500meg
+.endc
+
+.end

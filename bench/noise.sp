@@ -1,0 +1,34 @@
+* jacana-wake noise: noise figure and the cancellation shares
+
+.include $ROOT/spice/jacana_wake.spice
+.include $ROOT/bench/board.spice
+
+* Supply and controls: on, clamp released
+vdd vdd 0 {vdd}
+vbias_en bias_en 0 {vdd}
+vclamp clamp 0 0
+
+* The port resistor is noiseless: the post script adds the source's noise at 290 K.
+vsrc src 0 dc 0 ac 1
+rport src in 50 noisy=0
+xshunt in 0 jw_shunt
+xdut vdd 0 in out bias_en clamp jacana_wake
+xload out 0 jw_mixer_load
+
+.control
+set num_threads=1
+set filetype=ascii
+
+* Noise at OUT, at P (no cancellation of M1) and at Q (before the second pair)
+noise v(out) vsrc dec 20 100meg 1g 1
+setplot noise1
+write noise_out.raw
+noise v(xdut.p) vsrc dec 20 100meg 1g 1
+setplot noise3
+write noise_p.raw
+noise v(xdut.q) vsrc dec 20 100meg 1g 1
+setplot noise5
+write noise_q.raw
+.endc
+
+.end

@@ -1,0 +1,35 @@
+* jacana-wake supply: power-down current, then active power
+
+.include $ROOT/spice/jacana_wake.spice
+.include $ROOT/bench/board.spice
+
+* Supply
+vdd vdd 0 {vdd}
+
+* Controls as a standard cell drives them: 150 ps edges through 1 kohm
+* Power-down until 6 us (BIAS_EN low, CLAMP high), on at 6 us, clamp released at 6.5 us.
+vbias_en bias_en_d 0 pwl(0 0 6u 0 6.00015u {vdd})
+rbias_en bias_en_d bias_en 1k
+vclamp clamp_d 0 pwl(0 {vdd} 6.5u {vdd} 6.50015u 0)
+rclamp clamp_d clamp 1k
+
+* Quiet 50 ohm port, shunt, macro, mixer load
+rport in 0 50
+xshunt in 0 jw_shunt
+xdut vdd 0 in out bias_en clamp jacana_wake
+xload out 0 jw_mixer_load
+
+.control
+set num_threads=1
+tran 2n 9u
+
+* Supply current into the macro (the control sources feed only gates)
+meas tran sleep_a avg i(vdd) from=5u to=6u
+meas tran active_a avg i(vdd) from=8.5u to=9u
+let sleep_ua = -sleep_a * 1e6
+let active_ma = -active_a * 1e3
+let active_mw = active_ma * {vdd}
+print sleep_ua active_ma active_mw
+.endc
+
+.end

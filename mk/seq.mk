@@ -1,0 +1,61 @@
+# Wake sequencer builds and benches
+
+SEQ_BUILD := build/seq
+SEQ_RTL := rtl/jw_seq.sv
+
+# Treat the first evaluation as a change from X, so that the asynchronous clear also acts at time
+# zero in Verilator, which is two-state, as it does in Icarus.
+SEQ_VERILATOR_FLAGS := -Wall -j 2 --x-initial-edge --timescale 1ns/1ps
+
+.PHONY: seq-cosim seq-bench
+
+seq-cosim: $(SEQ_BUILD)/jw_seq_cosim.so
+
+$(SEQ_BUILD):
+	@mkdir -p $@
+
+# Build the d_cosim library
+# vlnggen names its output after the first .v source, so the wrapper is copied in as a .v file.
+# ngspice exits with status 0 even when vlnggen fails, so the library itself is checked.
+$(SEQ_BUILD)/jw_seq_cosim.so: $(SEQ_RTL) rtl/jw_seq_cosim.sv mk/seq.mk | $(SEQ_BUILD)
+	@echo "seq: building the d_cosim library"
+	@rm -rf $@ $(SEQ_BUILD)/jw_seq_cosim_obj_dir $(SEQ_BUILD)/jw_seq_cosim.v
+	@cp rtl/jw_seq_cosim.sv $(SEQ_BUILD)/jw_seq_cosim.v
+	@cd $(SEQ_BUILD) && ngspice vlnggen -- -sv $(SEQ_VERILATOR_FLAGS) --top-module jw_seq_cosim \
+	  jw_seq_cosim.v $(CURDIR)/$(SEQ_RTL) < /dev/null > cosim.log 2>&1 \
+	  || { tail -n 30 cosim.log; echo "seq: vlnggen failed"; exit 1; }
+	@test -s $@ || { tail -n 30 $(SEQ_BUILD)/cosim.log; echo "seq: vlnggen made no library"; exit 1; }
+	@echo "seq: $@ built"
+
+# Build the Verilator testbench
+$(SEQ_BUILD)/bench/Vjw_seq_tb: $(SEQ_RTL) tb/seq/jw_seq_tb.sv mk/seq.mk | $(SEQ_BUILD)
+	@echo "seq: building the Verilator testbench"
+	@rm -rf $(SEQ_BUILD)/bench
+	@verilator --binary --timing $(SEQ_VERILATOR_FLAGS) -Mdir $(SEQ_BUILD)/bench \
+	  --top-module jw_seq_tb $(SEQ_RTL) tb/seq/jw_seq_tb.sv > $(SEQ_BUILD)/bench.log 2>&1 \
+	  || { tail -n 30 $(SEQ_BUILD)/bench.log; echo "seq: Verilator build failed"; exit 1; }
+
+# Build the Icarus reset test
+$(SEQ_BUILD)/reset.vvp: $(SEQ_RTL) tb/seq/jw_seq_reset_tb.sv mk/seq.mk | $(SEQ_BUILD)
+	@echo "seq: building the Icarus reset test"
+	@iverilog -g2012 -Wall -Wno-timescale -o $@ $(SEQ_RTL) tb/seq/jw_seq_reset_tb.sv \
+	  || { rm -f $@; echo "seq: Icarus build failed"; exit 1; }
+
+# Run both tests and check that each printed its figure once
+# A test that stops early or prints no figure fails the target, so a missing count never reads as 0.
+seq-bench: $(SEQ_BUILD)/bench/Vjw_seq_tb $(SEQ_BUILD)/reset.vvp
+	@rm -f $(SEQ_BUILD)/bench.out $(SEQ_BUILD)/bench.status $(SEQ_BUILD)/reset.out $(SEQ_BUILD)/reset.status
+	@{ $(SEQ_BUILD)/bench/Vjw_seq_tb +verilator+quiet; echo $$? > $(SEQ_BUILD)/bench.status; } \
+	  | grep -v '\$$finish' | tee $(SEQ_BUILD)/bench.out
+	@test "$$(cat $(SEQ_BUILD)/bench.status)" = 0 \
+	  || { echo "seq: Verilator testbench stopped with status $$(cat $(SEQ_BUILD)/bench.status)"; exit 1; }
+	@test "$$(grep -c 'bench_failures' $(SEQ_BUILD)/bench.out)" = 1 \
+	  && grep -q -x 'bench_failures = [0-9][0-9]*' $(SEQ_BUILD)/bench.out \
+	  || { echo "seq: no bench_failures count from the Verilator testbench"; exit 1; }
+	@{ vvp -n $(SEQ_BUILD)/reset.vvp; echo $$? > $(SEQ_BUILD)/reset.status; } \
+	  | grep -v '\$$finish called' | tee $(SEQ_BUILD)/reset.out
+	@test "$$(cat $(SEQ_BUILD)/reset.status)" = 0 \
+	  || { echo "seq: Icarus reset test stopped with status $$(cat $(SEQ_BUILD)/reset.status)"; exit 1; }
+	@test "$$(grep -c 'reset_x_outputs' $(SEQ_BUILD)/reset.out)" = 1 \
+	  && grep -q -x 'reset_x_outputs = [0-9][0-9]*' $(SEQ_BUILD)/reset.out \
+	  || { echo "seq: no reset_x_outputs count from the Icarus reset test"; exit 1; }

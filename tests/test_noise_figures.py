@@ -1,0 +1,148 @@
+# Noise figure and share script
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+import noise_figures
+
+CASES = Path(__file__).parent / "cases"
+CORE = "xdut.xcore"
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+def write_raw(path, frequency, vectors):
+    names = ["frequency", *vectors]
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequency)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for i, f in enumerate(frequency):
+        lines.append(f" {i}\t{f:.10e}")
+        lines += [f"\t{values[i]:.10e}" for values in vectors.values()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def sweep():
+    return [1e8 * 10 ** (k / 20) for k in range(21)]
+
+
+def device(instance):
+    return f"onoise.m.{CORE}.{instance}.m{NFET}".lower()
+
+
+NETLIST = f"""* test cell
+.subckt jw_core VDD VSS IN P G1 G2 G3 G4 S2 Q G5 OUTI VBQ
+X0 P G1 IN VSS {NFET} L=0.15 W=55 nf=11
+X7 Q G2 VSS VSS {NFET} L=0.3 W=5 nf=1
+X8 Q G2 VSS VSS {NFET} L=0.3 W=5 nf=1
+X9 Q G3 VSS VSS {NFET} L=0.3 W=5 nf=1
+X10 OUTI G4 VSS VSS {NFET} L=0.3 W=5 nf=1
+.ends
+"""
+
+
+def bench_folder(tmp_path, m1_p=0.5, m1_out=0.05, m2_q=0.4, m2_out=0.2):
+    """Three runs whose shares are known: each device has a flat density, the rest is 'other'."""
+    frequency = sweep()
+    for name, m1, m2 in (("out", m1_out, m2_out), ("p", m1_p, 0.01), ("q", 0.01, m2_q)):
+        total = 1e-16
+        vectors = {
+            "inoise_spectrum": [1e-9] * len(frequency),
+            "onoise_spectrum": [math.sqrt(total)] * len(frequency),
+            device("x0"): [math.sqrt(m1 * total)] * len(frequency),
+            device("x7"): [math.sqrt(m2 * total / 2)] * len(frequency),
+            device("x8"): [math.sqrt(m2 * total / 2)] * len(frequency),
+        }
+        write_raw(tmp_path / f"noise_{name}.raw", frequency, vectors)
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    return tmp_path
+
+
+def figures(capsys, *argv):
+    code = noise_figures.main([str(word) for word in argv])
+    printed = capsys.readouterr().out
+    values = dict(line.split(" = ") for line in printed.strip().split("\n") if " = " in line)
+    return code, {name: float(value) for name, value in values.items()}
+
+
+@pytest.mark.parametrize("temperature, expected", [(-40, 5.33), (27, 6.13), (85, 6.73)])
+def test_matched_6db_pad(tmp_path, capsys, temperature, expected):
+    print(f"pad at {temperature} C")
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    deck = (CASES / "pad_6db.sp").read_text().replace(".param temperature=27", f".param temperature={temperature}")
+    (tmp_path / "pad.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "pad.sp"], cwd=tmp_path, check=True, capture_output=True)
+    code, values = figures(capsys, "--dir", tmp_path, "--netlist", "none", "--temp", temperature, "--nf-only")
+    assert code == 0
+    assert values["nf_max_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_source_share_uses_290_kelvin(tmp_path):
+    frequency = sweep()
+    gain = 3.0
+    added = 4 * noise_figures.BOLTZMANN * 290 * 50
+    raw = {"frequency": frequency, "inoise_spectrum": [math.sqrt(added)] * 21,
+           "onoise_spectrum": [gain * math.sqrt(added)] * 21}
+    assert noise_figures.noise_figure_db(raw, 50)[0] == pytest.approx(10 * math.log10(2), abs=1e-9)
+    assert noise_figures.share(dict(raw, dev=[gain * math.sqrt(added)] * 21), ["dev"], 50) == pytest.approx(0.5)
+
+
+def test_shares_and_drops(tmp_path, capsys):
+    folder = bench_folder(tmp_path)
+    code, values = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m2-fingers", 2)
+    assert code == 0
+    assert values["m1_drop_db"] == pytest.approx(10 * math.log10(0.5 / 0.05), abs=0.01)
+    assert values["m2_drop_db"] == pytest.approx(10 * math.log10(0.4 / 0.2), abs=0.01)
+
+
+def test_drop_keeps_its_sign(tmp_path, capsys):
+    folder = bench_folder(tmp_path, m1_p=0.05, m1_out=0.5, m2_q=0.2, m2_out=0.4)
+    code, values = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m2-fingers", 2)
+    assert code == 0
+    assert values["m1_drop_db"] == pytest.approx(-10.0, abs=0.01)
+    assert values["m2_drop_db"] == pytest.approx(-3.01, abs=0.01)
+
+
+def test_devices_found_by_terminals(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    assert noise_figures.find_devices(path, "jw_core", gate="G1", source="IN") == ["X0"]
+    assert noise_figures.find_devices(path, "jw_core", gate="G2", drain="Q") == ["X7", "X8"]
+
+
+def test_wrong_finger_count_fails(tmp_path, capsys):
+    folder = bench_folder(tmp_path)
+    code, _ = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m2-fingers", 3)
+    assert code == 1
+
+
+def test_second_m1_fails(tmp_path, capsys):
+    folder = bench_folder(tmp_path)
+    (folder / "cells.spice").write_text(NETLIST.replace("X10 OUTI G4", "X11 P G1 IN VSS sky130_fd_pr__nfet_01v8\nX10 OUTI G4"))
+    code, _ = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m2-fingers", 2)
+    assert code == 1
+
+
+def test_missing_run_fails(tmp_path, capsys):
+    folder = bench_folder(tmp_path)
+    (folder / "noise_q.raw").unlink()
+    code, _ = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m2-fingers", 2)
+    assert code == 1
+
+
+def test_garbled_raw_fails(tmp_path, capsys):
+    folder = bench_folder(tmp_path)
+    text = (folder / "noise_out.raw").read_text()
+    (folder / "noise_out.raw").write_text(text[: len(text) // 2])
+    code, _ = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m2-fingers", 2)
+    assert code == 1
+
+
+def test_short_sweep_fails(tmp_path):
+    raw = {"frequency": [1e8, 2e8, 3e8, 4e8, 5e8, 6e8]}
+    with pytest.raises(noise_figures.NoiseError):
+        noise_figures.band_indices(raw["frequency"])
