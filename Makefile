@@ -33,7 +33,7 @@ sim-tt: all
 	done
 
 test: all
-	python3 -m pytest -q tests
+	python3 -m pytest -q -p no:cacheprovider tests
 
 signoff: all
 	signoff run $(CONFIG)

@@ -163,8 +163,8 @@ def main(argv=None):
 
         # Devices by their terminals
         m1 = exactly(find_devices(args.netlist, "jw_core", gate="G1", source="IN"), 1, "M1 devices (gate G1, source IN)")
-        m2 = exactly(find_devices(args.netlist, "jw_core", gate="G2", drain="Q"), args.m2_fingers,
-                     "M2 fingers (gate G2, drain Q)")
+        m2 = exactly(find_devices(args.netlist, "jw_core", gate="G2", source="VSS"), args.m2_fingers,
+                     "M2 fingers (gate G2, source VSS)")
         print(f"noise: M1 is {m1[0]}, M2 is {len(m2)} fingers", file=sys.stderr)
 
         # Shares at P, Q and OUT

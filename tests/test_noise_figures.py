@@ -111,7 +111,7 @@ def test_devices_found_by_terminals(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST)
     assert noise_figures.find_devices(path, "jw_core", gate="G1", source="IN") == ["X0"]
-    assert noise_figures.find_devices(path, "jw_core", gate="G2", drain="Q") == ["X7", "X8"]
+    assert noise_figures.find_devices(path, "jw_core", gate="G2", source="VSS") == ["X7", "X8"]
 
 
 def test_wrong_finger_count_fails(tmp_path, capsys):
