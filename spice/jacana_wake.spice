@@ -12,15 +12,16 @@ xbias VDD VSS en enb clp clpb vb1 vbq vb5 jw_bias
 xclamp VDD VSS OUT clp clpb jw_clamp
 
 * Amplifier and its coupling network
-xcore VDD VSS IN p g1 g2 g3 g4 s2 q g5 outi vbq jw_core
-xcouple VSS IN p s2 s3 q g5 vb5 outi OUT jw_couple
+* The cascode gate shares the filtered VB5 line: both sit at two gate-source drops above VSS.
+xcore VDD VSS IN p g1 g2 g3 g4 s2 q g5 outi vbq vb5 jw_core
+xcouple VDD VSS IN p s2 s3 q g5 vb5 outi OUT clp clpb jw_couple
 
 * Estimate: gate resistance, poly 48 ohm/sq, 5 um fingers contacted at both ends (R = Rsh W / 12 L)
-* M1 11 fingers of L 0.15, M2 67, M3 8 and M4 28 fingers of L 0.3
-rg1 vb1 g1 12.1
-rg2 s2 g2 1.0
-rg4 s2 g4 2.4
-rg3 s3 g3 8.3
+* M1 10 fingers of L 0.15, M2 51, M3 7 and M4 32 fingers of L 0.3
+rg1 vb1 g1 13.3
+rg2 s2 g2 1.3
+rg4 s2 g4 2.1
+rg3 s3 g3 9.5
 
 * Estimate: wire loads
 cw_in IN VSS 20f

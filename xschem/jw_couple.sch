@@ -38,22 +38,37 @@ C {lab_pin.sym} 260 230 0 1 {name=l16 sig_type=std_logic lab=VB5}
 C {lab_pin.sym} 260 290 0 0 {name=l17 sig_type=std_logic lab=G5}
 C {lab_pin.sym} 240 260 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {R5 20 kohm: G5 takes VB5; corner with C5 1.5 MHz} 300 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 260 0 0 {name=COUT model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
-C {lab_pin.sym} 520 230 0 1 {name=l19 sig_type=std_logic lab=OUTI}
-C {lab_pin.sym} 520 290 0 0 {name=l20 sig_type=std_logic lab=OUT}
-T {C_OUT 10.9 pF: 0.4 dB droop at 100 MHz into 500 ohm; bottom plate on OUT} 560 300 0 0 0.2 0.2 {}
-C {capa.sym} 780 260 0 0 {name=CBO value=90f}
-C {lab_pin.sym} 780 230 0 1 {name=l21 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 780 290 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {estimate: C_OUT bottom plate} 820 300 0 0 0.2 0.2 {}
-C {iopin.sym} -300 0 0 0 {name=p1 lab=VSS}
-C {iopin.sym} -300 30 0 0 {name=p2 lab=IN}
-C {iopin.sym} -300 60 0 0 {name=p3 lab=P}
-C {iopin.sym} -300 90 0 0 {name=p4 lab=S2}
-C {iopin.sym} -300 120 0 0 {name=p5 lab=S3}
-C {iopin.sym} -300 150 0 0 {name=p6 lab=Q}
-C {iopin.sym} -300 180 0 0 {name=p7 lab=G5}
-C {iopin.sym} -300 210 0 0 {name=p8 lab=VB5}
-C {iopin.sym} -300 240 0 0 {name=p9 lab=OUTI}
-C {iopin.sym} -300 270 0 0 {name=p10 lab=OUT}
+C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=MT5N W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 230 0 1 {name=l19 sig_type=std_logic lab=VB5}
+C {lab_pin.sym} 500 260 0 0 {name=l20 sig_type=std_logic lab=CLP}
+C {lab_pin.sym} 540 290 0 1 {name=l21 sig_type=std_logic lab=G5}
+C {lab_pin.sym} 540 260 0 1 {name=l22 sig_type=std_logic lab=VSS}
+T {R5 bypass, n side: G5 follows VB5 while clamped} 560 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 260 0 0 {name=MT5P W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 230 0 1 {name=l23 sig_type=std_logic lab=VB5}
+C {lab_pin.sym} 760 260 0 0 {name=l24 sig_type=std_logic lab=CLPB}
+C {lab_pin.sym} 800 290 0 1 {name=l25 sig_type=std_logic lab=G5}
+C {lab_pin.sym} 800 260 0 1 {name=l26 sig_type=std_logic lab=VDD}
+T {R5 bypass, p side: G5 sits near 1.4 V, where the nMOS alone barely conducts} 820 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 260 0 0 {name=COUT model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {lab_pin.sym} 1040 230 0 1 {name=l27 sig_type=std_logic lab=OUTI}
+C {lab_pin.sym} 1040 290 0 0 {name=l28 sig_type=std_logic lab=OUT}
+T {C_OUT 10.9 pF: 0.4 dB droop at 100 MHz into 500 ohm; bottom plate on OUT} 1080 300 0 0 0.2 0.2 {}
+C {capa.sym} 1300 260 0 0 {name=CBO value=90f}
+C {lab_pin.sym} 1300 230 0 1 {name=l29 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1300 290 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {estimate: C_OUT bottom plate} 1340 300 0 0 0.2 0.2 {}
+C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 30 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -300 60 0 0 {name=p3 lab=IN}
+C {iopin.sym} -300 90 0 0 {name=p4 lab=P}
+C {iopin.sym} -300 120 0 0 {name=p5 lab=S2}
+C {iopin.sym} -300 150 0 0 {name=p6 lab=S3}
+C {iopin.sym} -300 180 0 0 {name=p7 lab=Q}
+C {iopin.sym} -300 210 0 0 {name=p8 lab=G5}
+C {iopin.sym} -300 240 0 0 {name=p9 lab=VB5}
+C {iopin.sym} -300 270 0 0 {name=p10 lab=OUTI}
+C {iopin.sym} -300 300 0 0 {name=p11 lab=OUT}
+C {ipin.sym} -300 330 0 0 {name=p12 lab=CLP}
+C {ipin.sym} -300 360 0 0 {name=p13 lab=CLPB}
 T {jw_couple: coupling network} -300 -80 0 0 0.4 0.4 {}
