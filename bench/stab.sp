@@ -38,7 +38,14 @@ meas tran pp_outi_clamped pp v(xdut.outi) from=3.8u to=4u
 meas tran pp_q_clamped pp v(xdut.q) from=3.8u to=4u
 meas tran pp_g5_clamped pp v(xdut.g5) from=3.8u to=4u
 
-let kick_pp_mv = 1e3 * vecmax(vecmax(vecmax(pp_outi_on, pp_q_on), vecmax(pp_g5_on, pp_outi_clamped)), vecmax(pp_q_clamped, pp_g5_clamped))
+* Worst of the six
+let kick = pp_outi_on
+foreach name pp_q_on pp_g5_on pp_outi_clamped pp_q_clamped pp_g5_clamped
+  if $name > kick
+    let kick = $name
+  end
+end
+let kick_pp_mv = 1e3 * kick
 print kick_pp_mv
 .endc
 

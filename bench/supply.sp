@@ -26,10 +26,13 @@ tran 2n 9u
 * Supply current into the macro (the control sources feed only gates)
 meas tran sleep_a avg i(vdd) from=5u to=6u
 meas tran active_a avg i(vdd) from=8.5u to=9u
+meas tran supply_v avg v(vdd) from=8.5u to=9u
 let sleep_ua = -sleep_a * 1e6
 let active_ma = -active_a * 1e3
-let active_mw = active_ma * {vdd}
-print sleep_ua active_ma active_mw
+let active_mw = active_ma * supply_v
+print sleep_ua
+print active_ma
+print active_mw
 .endc
 
 .end

@@ -47,10 +47,17 @@ def rising(time, wave, level, after=0.0):
     return None
 
 
-def envelope(time, wave, period):
-    """Half the peak-to-peak in each whole tone period, as (window end, amplitude)."""
-    windows, start, low, high = [], time[0], math.inf, -math.inf
+def envelope(time, wave, period, origin=None):
+    """Half the peak-to-peak in each whole tone period, as (window end, amplitude).
+
+    The periods are laid from origin (default: the first sample) both ways.
+    """
+    origin = time[0] if origin is None else origin
+    start = origin - math.floor((origin - time[0]) / period) * period
+    windows, low, high = [], math.inf, -math.inf
     for t, v in zip(time, wave):
+        if t < start:
+            continue
         if t >= start + period:
             windows.append((start + period, (high - low) / 2))
             start, low, high = start + period, math.inf, -math.inf
@@ -86,28 +93,35 @@ def wake_figures(time, values, vdd, tone_hz, stretch_s, tolerance_db=1.0):
     stretch_start = time[-1] - stretch_s
     if ready > stretch_start:
         raise WakeError("READY rises inside the settled stretch: the run is too short")
-    out_windows = envelope(time, values["out"], period)
+    out_windows = envelope(time, values["out"], period, origin=ready)
     in_windows = envelope(time, values["in"], period)
     final_out = settled_amplitude(out_windows, stretch_start)
     final_in = settled_amplitude(in_windows, stretch_start)
     if final_out <= 0 or final_in <= 0:
         raise WakeError("no tone at OUT or IN in the settled stretch")
 
-    # Last window outside the 1 dB band about the final amplitude
-    low, high = final_out * 10 ** (-tolerance_db / 20), final_out * 10 ** (tolerance_db / 20)
-    outside = [end for end, amplitude in out_windows if not low <= amplitude <= high]
-    settled = max(outside) if outside else time[0]
-    if settled > stretch_start:
-        raise WakeError("the tone is still outside 1 dB in the settled stretch")
+    settled = settle_time(out_windows, final_out, tolerance_db, stretch_start, time[0])
 
+    # The clamp holds OUT until READY, so a tone whose gain had settled before READY is within
+    # 1 dB from the second tone period after READY; the first holds the clamp's release.
     return {
         "time_ns": (max(ready, settled) - en) * 1e9,
         "gain_db": 20 * math.log10(final_out / final_in),
-        "ready_margin_ns": (ready - settled) * 1e9,
+        "ready_margin_ns": (ready + period - settled) * 1e9,
         "ready_ns": (ready - en) * 1e9,
         "settle_ns": (settled - en) * 1e9,
         "out_amplitude_mv": final_out * 1e3,
     }
+
+
+def settle_time(windows, final, tolerance_db, stretch_start, start):
+    """End of the last tone period outside the band of tolerance_db about the final amplitude."""
+    low, high = final * 10 ** (-tolerance_db / 20), final * 10 ** (tolerance_db / 20)
+    outside = [end for end, amplitude in windows if not low <= amplitude <= high]
+    settled = max(outside) if outside else start
+    if settled > stretch_start:
+        raise WakeError("the tone is still outside 1 dB in the settled stretch")
+    return settled
 
 
 def main(argv=None):

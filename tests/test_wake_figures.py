@@ -39,7 +39,15 @@ def test_gain_and_times(tmp_path):
     # The envelope is read once per tone period, so the settle time is known to 2 ns
     assert figures["settle_ns"] == pytest.approx(settle_ns(400, 30) - 100, abs=2.5)
     assert figures["time_ns"] == pytest.approx(400.0, abs=0.1)
-    assert figures["ready_margin_ns"] > 0
+
+
+def test_margin_of_a_settled_wake(tmp_path):
+    print("wake: tone within 1 dB as soon as the clamp opens")
+    path = waveform(tmp_path / "wake.txt", ready_ns=500.0, release_ns=500.3, tau_ns=0.05)
+    time, values = wake_figures.read_wrdata(path)
+    figures = wake_figures.wake_figures(time, values, VDD, TONE, 200e-9)
+    assert figures["ready_margin_ns"] == pytest.approx(2.0, abs=0.01)
+    assert figures["time_ns"] == pytest.approx(400.0, abs=0.01)
 
 
 def test_settle_after_ready(tmp_path):
@@ -49,7 +57,7 @@ def test_settle_after_ready(tmp_path):
     figures = wake_figures.wake_figures(time, values, VDD, TONE, 200e-9)
     expected = settle_ns(400, 60) - 100
     assert figures["time_ns"] == pytest.approx(expected, abs=2.5)
-    assert figures["ready_margin_ns"] == pytest.approx(320 - expected, abs=2.5)
+    assert figures["ready_margin_ns"] == pytest.approx(422 - settle_ns(400, 60), abs=2.5)
     assert figures["ready_margin_ns"] < 0
 
 
