@@ -17,11 +17,11 @@ xcore VDD VSS IN p g1 g2 g3 g4 s2 q g5 outi vbq vb5 jw_core
 xcouple VDD VSS IN p s2 s3 q g5 vb5 outi OUT clp clpb jw_couple
 
 * Estimate: gate resistance, poly 48 ohm/sq, 5 um fingers contacted at both ends (R = Rsh W / 12 L)
-* M1 10 fingers of L 0.15, M2 51, M3 7 and M4 32 fingers of L 0.3
+* M1 10 fingers of L 0.15; M2 80, M3 11 and M4 40 fingers of L 0.2
 rg1 vb1 g1 13.3
-rg2 s2 g2 1.3
-rg4 s2 g4 2.1
-rg3 s3 g3 9.5
+rg2 s2 g2 1.25
+rg4 s2 g4 2.5
+rg3 s3 g3 9.1
 
 * Estimate: wire loads
 cw_in IN VSS 20f

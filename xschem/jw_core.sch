@@ -9,65 +9,65 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=P}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {M1 10 x 5/0.15: about 1 mA, gm+gmb 11 mS; RF Miller part completes the 50 ohm match} 40 40 0 0 0.2 0.2 {}
+T {M1 10 x 5/0.15: about 1.1 mA, gm+gmb 14 mS; the Miller part of RF completes the 50 ohm match} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 260 0 0 0 {name=RD1 L=9.84 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 260 -30 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 260 30 0 0 {name=l6 sig_type=std_logic lab=P}
 C {lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {RD1 630 ohm: P at 1.2 V, gain to P about 7} 300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M2[50:0] W=5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {RD1 630 ohm: P near 1.0 V, gain to P about 8} 300 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M2[79:0] W=5 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l8 sig_type=std_logic lab=X}
 C {lab_pin.sym} 500 0 0 0 {name=l9 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 540 30 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 0 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {M2 51 unit fingers, gm2 near 50 mS; L 0.3 keeps flicker at 100 MHz under a third of thermal} 560 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M3[6:0] W=5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M2 80 unit fingers near weak inversion: gm2 about 60 mS; L 0.2 keeps the S2 load small, flicker at 100 MHz stays inside the NF row} 560 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M3[10:0] W=5 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l12 sig_type=std_logic lab=X}
 C {lab_pin.sym} 760 0 0 0 {name=l13 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 800 30 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {M3 7 unit fingers: gm2/gm3 = 7.3 sets the M1 null at OUT} 820 40 0 0 0.2 0.2 {}
+T {M3 11 unit fingers: gm2/gm3 = 7.3 sets the M1 null at OUT} 820 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MC W=170 L=0.15 nf=34 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l16 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1020 0 0 0 {name=l17 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1060 30 0 1 {name=l18 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1060 0 0 1 {name=l19 sig_type=std_logic lab=VSS}
-T {cascode 34 x 5/0.15: keeps the swing of Q off the drains of M2 and M3 (Miller at S2); VDS 0.45 V} 1080 40 0 0 0.2 0.2 {}
+T {cascode 34 x 5/0.15: keeps the swing of Q off the drains of M2 and M3, so no Miller load at S2; VDS 0.4 V} 1080 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MQ W=260 L=0.3 nf=52 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 0 0 0 {name=l21 sig_type=std_logic lab=VBQ}
 C {lab_pin.sym} 1320 30 0 1 {name=l22 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1320 0 0 1 {name=l23 sig_type=std_logic lab=VDD}
-T {Q load 92 x 5/0.5 from VBQ: 6.3 mA for M2, M3 and MQD} 1340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MQD W=15 L=0.3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Q load 52 x 5/0.3 from VBQ: 6.4 mA, VSD 1.0 V} 1340 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MQD W=25 L=0.2 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l24 sig_type=std_logic lab=Q}
 C {lab_pin.sym} -20 260 0 0 {name=l25 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 20 290 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 260 0 1 {name=l27 sig_type=std_logic lab=VSS}
-T {3 unit fingers as a diode: 3 mS at Q holds A near 25, and its current is a fixed share of the Q load} 40 300 0 0 0.2 0.2 {}
+T {5 unit fingers as a diode at VGS2: a fixed share of the Q current, and 5 mS that holds A near 15} 40 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 260 260 0 0 {name=RF L=27.9 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 260 230 0 1 {name=l28 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 260 290 0 0 {name=l29 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 240 260 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {RF 7.2 kohm: Q DC = VGS2; Miller part about 250 ohm at the input} 300 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=M4 W=160 L=0.3 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {RF 7.2 kohm: Q DC = VGS2; Miller part about 450 ohm at the input} 300 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=M4 W=200 L=0.2 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 230 0 1 {name=l31 sig_type=std_logic lab=OUTI}
 C {lab_pin.sym} 500 260 0 0 {name=l32 sig_type=std_logic lab=G4}
 C {lab_pin.sym} 540 290 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 260 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {M4 32 x 5/0.3 at the density of M2: 3.8 mA, carries signal around Q without its noise} 560 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=M5 W=60.5 L=0.45 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M4 40 x 5/0.2 at the density of M2: 2.8 mA, carries signal around Q without its noise} 560 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=M5 W=49.5 L=0.45 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 230 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 760 260 0 0 {name=l36 sig_type=std_logic lab=G5}
 C {lab_pin.sym} 800 290 0 1 {name=l37 sig_type=std_logic lab=OUTI}
 C {lab_pin.sym} 800 260 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {M5 follower 35 x 5.5/0.45, kept weak (a few hundred uA) so M2 share falls 2 dB} 820 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 260 0 0 {name=M7 W=120 L=0.3 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {M5 follower 9 x 5.5/0.45: kept weak (0.5 mA, 5 mS) so M2 share falls more than 2 dB} 820 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 260 0 0 {name=M7 W=90 L=0.3 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 260 0 0 {name=l40 sig_type=std_logic lab=VBQ}
 C {lab_pin.sym} 1060 290 0 1 {name=l41 sig_type=std_logic lab=OUTI}
 C {lab_pin.sym} 1060 260 0 1 {name=l42 sig_type=std_logic lab=VDD}
-T {M7 41 x 5/0.5 from VBQ: M5 keeps 15 % of the M4 current, a ratio of fingers on one line} 1080 300 0 0 0.2 0.2 {}
+T {M7 18 x 5/0.3 on VBQ: 2.3 mA of the M4 current; fingers on one line with MQ, so I5 is a ratio} 1080 300 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 60 0 0 {name=p3 lab=IN}
