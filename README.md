@@ -1,0 +1,118 @@
+# jacana-wake
+
+jacana-wake is a hard LNA macro for a duty-cycled sub-GHz IoT receiver on SKY130 (sky130A). It covers
+100 MHz to 1 GHz with no inductor on chip, cancels the noise of its input device and of its first
+canceller (two-fold noise cancellation), runs from a constant-gm bias with start-up and power-down,
+holds its output with a clamp while it wakes, and is woken by a small SystemVerilog sequencer in under
+500 ns. It drives a passive-mixer input (500 ohm in parallel with 0.5 pF) and needs a 1.3 uH shunt
+inductor at its input on the board.
+
+This is a first cut: every block is a schematic, nothing is drawn yet, and the model and the
+sequencer's place-and-route flow are not built. What is open is listed in `signoff/pending`.
+
+## Block diagram
+
+```
+ board                 jacana_wake (SPICE above xschem leaf cells)                         mixer
+ 50 ohm --+-- IN --+----------------> M1 (CG, gate VB1) -- P -- RD1 -- VDD
+          |        |                                       |
+ Ls 1.3 uH|       C_S                                     C_T
+ to VSS   |        |                                       |
+          |        S2 --+-- RF --+                        S3 (DC from S2 through R_T)
+          |        |    |        |                         |
+          |        |    |        Q <-- MC (cascode, gate VB5) <-- X <-- M2 (gate S2) + M3 (gate S3)
+          |        |    |        |     Q load: MQ (pMOS, VBQ) and MQD (diode)
+          |        |    |        +-- C5 -- G5 (DC from VB5 through R5)
+          |        |    |                   |
+          |        |    +-- M4 (CS, gate S2) -- OUTI -- M5 (follower, gate G5)
+          |        |                            |   + M7 (pMOS source, VBQ)
+          |        |                          C_OUT -- OUT --+-- clamp nMOS ---- 500 ohm || 0.5 pF
+ jw_bias: beta multiplier, start-up, power-down -> VB1, VBQ, VB5 (RC filtered, bypassed while CLAMP)
+ jw_ctl: buffers for BIAS_EN and CLAMP, both polarities
+ jw_seq (sky130_fd_sc_hd, SoC supply): CLK 32 MHz, RST_N, EN, CNT[3:0] -> BIAS_EN, CLAMP, READY
+```
+
+## Results
+
+The table is `build/signoff/jacana_wake/spec/table.md` of the whole `signoff run
+signoff/jacana_wake.toml` on commit e0dc709 (2026-12-23), copied here. Every figure comes from the
+schematic (transistors with estimated wire loads, gate resistance and MIM bottom plates); nothing is
+extracted yet, and no figure comes from the model. NF, m1 and m2 figures come from `.noise`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| noise figure at OUT, worst from 100 MHz to 1 GHz, source at 290 K, from .noise | at most 4.5 | 4.3278 | dB | ss_hot | 3.0873 | 4.3278 | met on the schematic |
+| noise figure under mismatch (cancellation ratio of the M2 and M3 fingers), from .noise | at most 4.5 | 3.6527 | dB | tt sample 10 | 3.3816 | 3.6527 | met on the schematic |
+| voltage gain from the IN pin to the 500 ohm \|\| 0.5 pF mixer load, least from 100 MHz to 1 GHz | at least 14 | 17.682 | dB | ff_hot | 17.682 | 19.862 | met on the schematic |
+| input reflection at IN (50 ohm, external 1.3 uH shunt in place), worst from 100 MHz to 1 GHz | at most -8 | -8.9221 | dB | ff_hot | -10.96 | -8.9221 | met on the schematic |
+| supply power with the amplifier on and settled, from a transient | at most 22 | 19.256 | mW | tt | 19.256 | 19.256 | met on the schematic |
+| M1's share of the noise integrated over 100 MHz to 1 GHz, at P (no cancellation) over its share at OUT, from .noise: a null | at least 6 | 14.723 | dB | ff_cold | 14.723 | 17.974 | met on the schematic |
+| the same drop of M1's share under mismatch of the M2 and M3 fingers | at least 6 | 17.583 | dB | tt sample 19 | 17.583 | 18.191 | met on the schematic |
+| M2's share of the noise integrated over 100 MHz to 1 GHz, at Q (before the second pair) over its share at OUT, from .noise: the second pair's fall | at least 2 | 2.4128 | dB | ss_cold | 2.4128 | 4.5148 | met on the schematic |
+| supply current with BIAS_EN low, from a transient | at most 5 | 0.17465 | uA | ff_hot | 0.17465 | 0.17465 | met on the schematic |
+| bias reference current 10 us after a 100 us supply ramp with BIAS_EN following the supply (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic |
+| bias reference current 1 us after BIAS_EN rises on a steady supply, after 20 us of power-down (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic |
+| start-up branch current once the bias runs, worst of the ramp and the enable case: the start-up turns itself off | at least 0, at most 1 | 0.22947 | uA | ss_cold | 0.22947 | 0.44108 | met on the schematic |
+| from EN rising at the sequencer until READY is high and a 500 MHz tone at OUT stays within 1 dB of its final amplitude, whole circuit with the sequencer | at most 500 | 377.15 | ns | ss_hot | 377.13 | 377.15 | met on the schematic |
+| failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| sequencer outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed sequencer, sky130_fd_sc_hd, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing DRC and antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| real-number model's gain at 500 MHz against the transistors, parameters from the same run | at most 1 |  | dB |  |  |  | not measured |
+| whole circuit with the sequencer: transient gain of a 500 MHz tone from IN to OUT after wake | at least 14 | 16.493 | dB | tt | 16.493 | 16.493 | met on the schematic |
+| the same at every corner | at least 14 | 14.14 | dB | ss_cold | 14.14 | 17.209 | met on the schematic |
+| Edwards-Sinsky mu, least from 10 MHz to 10 GHz, IN (with the 1.3 uH shunt) and OUT as 50 ohm ports: unconditionally stable | at least 1 | 1.0042 |  | ff_hot | 1.0042 | 1.0093 | met on the schematic |
+| peak-to-peak at OUTI, Q and G5 over 1.8 to 2 us after a current kick into Q and into G5 with no input, worst of the clamped and the on state: no sustained ringing | at most 1 | 0.51112 | mV | ss_hot | 0.37721 | 0.51112 | met on the schematic |
+| IIP3 on the model, tones at 500 and 510 MHz | at least -10 |  | dBm |  |  |  | not measured (stretch) |
+| noise figure at typical, worst from 100 MHz to 1 GHz, from .noise | at most 3.5 | 3.4606 | dB | tt | 3.4606 | 3.4606 | met on the schematic (stretch) |
+| time from the 500 MHz tone at Q settling within 1 dB of its final amplitude to READY rising, CNT = 10: READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+
+## Pins
+
+| pin | kind | function |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V; VSS is the substrate |
+| IN | RF input | 50 ohm; needs the external 1.3 uH shunt to VSS, which also sets IN at 0 V DC |
+| OUT | RF output | AC-coupled, 0 V DC through the mixer load |
+| BIAS_EN | digital input | 1: bias on; 0: power-down |
+| CLAMP | digital input | 1: OUT held at VSS and the bias filters bypassed |
+
+The sequencer `jw_seq` (`rtl/jw_seq.sv`) drives BIAS_EN and CLAMP. EN low or RST_N low puts it in Off
+(BIAS_EN 0, CLAMP 1, READY 0) at once, with no clock edge, so CLK may stop in Off. EN rising is taken
+through a two-flop synchroniser, BIAS_EN rises, CLAMP is held for max(CNT, 1) cycles and then falls
+as READY rises. CLK must run from EN rising until READY. At 32 MHz, CNT 14 and 15 exceed 500 ns from
+the sequencer alone.
+
+## Tools and set-up
+
+The project needs ngspice 45, xschem, Verilator, Icarus Verilog, GNU make, Python 3 with pytest, the
+sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. The sign-off is
+`signoff run signoff/jacana_wake.toml`; only a last line of `SIGNOFF PASS` is signed off. While open
+items remain the last line is `SIGNOFF OPEN` (all failures are listed in `signoff/pending`) or
+`SIGNOFF FAIL`.
+
+On a fresh machine two commands do all the set-up:
+
+| command | what it does |
+|---|---|
+| `make sim-tt` | netlists the leaf cells, builds the sequencer's d_cosim library and runs every bench of the macro at the typical corner |
+| `make test` | builds the same and runs the project's tests (`python3 -m pytest tests`) |
+
+`.ci/run` installs pytest from PyPI and make, patch and rsync from Debian, runs `make test`, then
+`signoff run` on every configuration in `signoff/`.
+
+## Files
+
+| path | contents |
+|---|---|
+| `xschem/` | leaf cells: jw_core, jw_couple, jw_bias, jw_clamp, jw_ctl |
+| `spice/jacana_wake.spice` | the macro above the leaves, with the labelled estimates |
+| `spice/jw_seq_cosim.inc` | the sequencer in ngspice through d_cosim |
+| `rtl/` | jw_seq and its d_cosim wrapper |
+| `bench/` | ngspice benches: ac, noise, stab, supply, startup, wake; board and mixer models |
+| `tb/seq/` | the sequencer's Verilator bench and Icarus reset test |
+| `scripts/` | measurement scripts for the noise and wake benches |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `doc/` | design notes, design review, failures |
+| `tests/` | tests of the scripts, planted faults (`tests/faults/`) and own inputs (`tests/cases/`) |
