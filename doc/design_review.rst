@@ -1,0 +1,177 @@
+Design review
+=============
+
+The plan was reviewed twice before it was built: once as first written (findings O, L and B), and
+once after the first transistor cut changed the architecture (findings R). Each review read only
+the specification and the plan, had no part in the design, and worked failing
+cases through it. A third list of cases (C) came from a second reading of the plan. The table keeps
+each finding, its severity (A: breaks a row or hides a failure; B: costs margin or time), the fix or
+the reason for none, and the test or run that covers it.
+
+Plan as first written
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 5 30 32 25
+
+   * - id
+     - sev.
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - O1/B1
+     - A
+     - M2's noise reaches S2 only through RF against about 28 ohm, so no practical gm4/gm5 nulls it; a
+       pair of gm4/gm5 about 2 gives a fall of 0.2 to 0.7 dB.
+     - The fall comes from 1 + gm4/(gm5 A'). M5 is kept weak (about 0.5 mA) and M7 supplies most of
+       M4's current; the fall is 2.41 to 4.51 dB over the corners.
+     - row m2_cancel, noise bench, every corner
+   * - O2
+     - A
+     - Gate resistance is in no model and no extraction.
+     - Noisy estimates rg1 to rg4 at the core's gate ports in ``spice/jacana_wake.spice``; they make
+       about 1 % of the output noise.
+     - every noise run; ``doc/jw_core.md``
+   * - O3
+     - A
+     - ``temp=`` on the port resistor adds 27 K, so NF reads 0.25 dB low.
+     - The port resistor is noiseless; the noise script adds 4kT0Rs at 290 K. An expression for
+       ``dtemp`` made the resistor noiseless in ngspice 45, so it is not used.
+     - ``tests/test_noise_figures.py``: 6 dB pad reads 5.33, 6.13, 6.73 dB
+   * - O4
+     - A
+     - Extracted devices lose their names, so a share looked up by name reads 0.
+     - M1 is found as the nfet with gate G1 and source IN, M2 as the fingers with gate G2 and source
+       VSS (with the cascode, M2's drain is X, not Q); the script fails unless it finds exactly 1 and
+       80.
+     - ``tests/test_noise_figures.py`` (wrong count, second M1); noise bench
+   * - O5
+     - B
+     - C_S was taken for a bias RC that needs a switch.
+     - C_S is 20 pF with no switch at S2.
+     - ac bench (gain at 100 MHz); wake bench
+   * - L1
+     - A
+     - At ss_cold the analog settles slower than the count, and the wake row hides it.
+     - EN rises just after a CLK edge, CNT = 10, and the project row ready_margin needs the tone at OUT
+       within 1 dB from the second tone period after READY.
+     - rows wake and ready_margin, wake bench, every corner
+   * - L2
+     - A
+     - Off needed a running clock, which costs more than the sleep limit.
+     - EN and RST_N clear the sequencer asynchronously; CLK may stop in Off. The sequencer's leakage
+       comes from the flow, which is not built yet (pending).
+     - seq bench (EN falling with CLK stopped, reset with no edge); Icarus reset test
+   * - L3
+     - A
+     - mu cannot show an unstable internal loop, and the clamped state was not analysed.
+     - Kick transient into Q and G5 in the clamped and the on state.
+     - row stability_kick, stab bench, every corner (0.38 to 0.51 mV)
+   * - L4
+     - A
+     - A start-up that never turns off passes a floor on Iref.
+     - Iref is read in MB1 to MB4, which the start-up does not feed; the leg current is held to 1 uA.
+     - row start_off, startup bench (0.23 to 0.44 uA)
+   * - L5
+     - A
+     - An nMOS bypass barely conducts at G5 or VB5.
+     - Every bypass is a transmission gate driven by CLP and CLPB, R5's included.
+     - wake bench at ss_cold (function, wake, ready_margin)
+   * - L6
+     - B
+     - RD1's drop is largest hot with resistors low at 1.71 V.
+     - Not run yet.
+     - pending: crossings
+   * - B2
+     - A
+     - Flicker at 100 MHz was missing from the budget.
+     - The 100 MHz point is printed; with M2, M3 and M4 at L = 0.2 um near weak inversion it is 3.46 dB
+       at tt and 3.81 dB at ss_hot. L = 0.3 um gave a worse worst case (5.0 dB at 1 GHz at ss_hot)
+       through the larger gate capacitance at the input.
+     - noise bench (nf_100m_db)
+   * - B3
+     - A
+     - A plainly decoupled VBQ slews back too slowly after power-down.
+     - RC filters with a bypass while CLAMP is high, and speed-up branches during the clamp.
+     - wake bench, every corner
+   * - B4
+     - B
+     - MIM bottom plates were in no simulation.
+     - Labelled bottom-plate estimates in jw_couple and jw_bias.
+     - every bench
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 5 30 32 25
+
+   * - id
+     - sev.
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - A
+     - The model's input-referred noise is read from ``.noise`` against the source behind the port,
+       while its gain is from the IN pin, so its output noise comes out 6 dB high.
+     - Not built yet. The model's noise parameter is to be defined at the IN pin (output noise without
+       the port's share, over the IN-to-OUT gain) and compared with ``.noise`` at 500 MHz. The noise
+       bench already keeps the port noiseless, so the output density it writes has no port share.
+     - pending: model_noise_reference
+   * - C2
+     - A
+     - A wake delay taken from the CNT = 10 run makes short counts look settled (or unsettled).
+     - Not built yet. The model is to take its timing from a CNT sweep on the transistors and flag a
+       release before the bias has settled; the sweep itself is not run yet.
+     - pending: model_wake_timing
+
+The changed plan
+----------------
+
+The first cut changed the architecture: a cascode at Q (gate on the VB5 line), a Q load of a pMOS
+source and a small diode, a weak follower M5 with M7 supplying most of M4's current, and M1 at about
+1.1 mA. This plan was reviewed with a reduced ngspice model built from its sizes at L = 0.3 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 5 30 32 25
+
+   * - id
+     - sev.
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - A
+     - At L = 0.3 um the noise figure is 5.25 dB at ss_hot and 4.9 to 5.2 dB at ff_hot; M4 alone adds
+       0.36 to 0.56 to the noise factor, and the kit's nfet shows an excess noise factor near 2.
+     - M2, M3, M4 and MQD moved to L = 0.2 um with 80 M2 fingers: NF 3.09 to 4.33 dB over the corners.
+       The reviewer's remedy of a stronger M5 lowers NF but drops the fall of M2's share below 2 dB.
+     - row nf, noise bench, every corner
+   * - R2
+     - A
+     - M5's current is about a sixth of M4's, so 5 mV between the sources of M4 and M2 or about 40 mV
+       between those of M7 and MQ moves NF, gain or the M2 fall past a row; capacitance-only
+       extraction cannot show a rail drop.
+     - Open. A first try (M5 at 1 mA with a 100 ohm source resistor) pushed OUTI to 0.3 V and NF to
+       5.1 dB at ss_hot, and was not kept. M5 needs its own current reference, and the rails of
+       jw_core need labelled resistance estimates when it is drawn.
+     - not covered yet: listed in ``doc/jw_core.md``; the layout work must add rail estimates
+   * - R3
+     - B
+     - The OUTI pole is near 1.1 GHz against the 1.5 GHz budget; the gain falls 3 to 4 dB from
+       100 MHz to 1 GHz at L = 0.3 um.
+     - At L = 0.2 um the gain row holds with 3.7 dB of margin (17.68 dB at ff_hot); the pole is left
+       as it is in this cut.
+     - row gain, ac bench
+   * - R4
+     - B
+     - The cascode's gate follows the M5/M4 replica, not what M2 needs: at hot, resistors low and
+       1.71 V, M2 keeps only 0.09 to 0.10 V above VDSsat, and VB5 sags 46 to 61 mV after the clamp
+       opens, taking X down for over 300 ns.
+     - Open. The crossing is not run yet; the sag is inside the wake rows' margin at the five corners.
+       A separate cascode line with its own replica is the fix when the crossings are run.
+     - pending: crossings; wake bench

@@ -1,0 +1,11 @@
+# jw_clamp and jw_ctl: clamp and control buffers
+
+jw_ctl buffers BIAS_EN and CLAMP, which arrive from standard cells through about 1 kohm, with three
+L = 0.15 um inverters each, and gives both polarities of each (EN, ENB, CLP, CLPB) to the bias
+switches, the R5 bypass and the clamp. Its delays are 0.15 to 0.64 ns. In power-down it leaks about
+0.17 uA at ff_hot, most of the macro's sleep current.
+
+jw_clamp is one nMOS, 80/0.15 um in 16 fingers, from OUT to VSS with its own gate driver fed from
+CLPB. It holds OUT while the bias starts and the coupling capacitor C_OUT charges. Its on-resistance
+is 7 to 15 ohm and its off-capacitance 49 to 63 fF over the corners, against the 0.1 pF budget
+(bias-block runs outside CI). CLP reaches the cell as a port but is not used inside it.
