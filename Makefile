@@ -42,3 +42,10 @@ clean:
 	rm -rf build spec
 
 include mk/seq.mk
+
+# Wake against the settle count, outside CI: make wake-sweep CORNER=ss_cold COUNTS="1 2 3 5"
+CORNER ?= ss_cold
+COUNTS ?= 1 2 3 5 10
+.PHONY: wake-sweep
+wake-sweep: all
+	bash scripts/wake_cnt_sweep.sh $(CORNER) $(COUNTS)

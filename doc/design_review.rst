@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before it was built: once as first written (findings O, L and B), and
+The plan was reviewed twice: once as first written, before it was built (findings O, L and B), and
 once after the first transistor cut changed the architecture (findings R). Each review read only
 the specification and the plan, had no part in the design, and worked failing
 cases through it. A third list of cases (C) came from a second reading of the plan. The table keeps
@@ -124,9 +124,12 @@ Cases from the second reading
    * - C2
      - A
      - A wake delay taken from the CNT = 10 run makes short counts look settled (or unsettled).
-     - Not built yet. The model is to take its timing from a CNT sweep on the transistors and flag a
-       release before the bias has settled; the sweep itself is not run yet.
-     - pending: model_wake_timing
+     - The model is not built yet; it is to take its timing from a CNT sweep on the transistors and
+       flag a release before the bias has settled. The sweep on the transistors was run: at ss_cold
+       the gain settles about 335 ns after EN whatever the count, so CNT 5 leaves READY 114 ns early
+       and CNT 3 176 ns early; at ss_hot short counts settle only after 650 ns or more. CNT must be
+       9 or more (``doc/jw_seq.md``).
+     - ``make wake-sweep`` (outside CI); pending: model_wake_timing
 
 The changed plan
 ----------------

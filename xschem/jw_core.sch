@@ -33,41 +33,45 @@ C {lab_pin.sym} 1020 0 0 0 {name=l17 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1060 30 0 1 {name=l18 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1060 0 0 1 {name=l19 sig_type=std_logic lab=VSS}
 T {cascode 34 x 5/0.15: keeps the swing of Q off the drains of M2 and M3, so no Miller load at S2; VDS 0.4 V} 1080 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MQ W=260 L=0.3 nf=52 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 0 0 0 {name=l21 sig_type=std_logic lab=VBQ}
-C {lab_pin.sym} 1320 30 0 1 {name=l22 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1320 0 0 1 {name=l23 sig_type=std_logic lab=VDD}
-T {Q load 52 x 5/0.3 from VBQ: 6.4 mA, VSD 1.0 V} 1340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MQD W=25 L=0.2 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l24 sig_type=std_logic lab=Q}
-C {lab_pin.sym} -20 260 0 0 {name=l25 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 20 290 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 260 0 1 {name=l27 sig_type=std_logic lab=VSS}
-T {5 unit fingers as a diode at VGS2: a fixed share of the Q current, and 5 mS that holds A near 15} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 260 260 0 0 {name=RF L=27.9 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 260 230 0 1 {name=l28 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 260 290 0 0 {name=l29 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 240 260 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {RF 7.2 kohm: Q DC = VGS2; Miller part about 450 ohm at the input} 300 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=M4 W=200 L=0.2 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 230 0 1 {name=l31 sig_type=std_logic lab=OUTI}
-C {lab_pin.sym} 500 260 0 0 {name=l32 sig_type=std_logic lab=G4}
-C {lab_pin.sym} 540 290 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 540 260 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {M4 40 x 5/0.2 at the density of M2: 2.8 mA, carries signal around Q without its noise} 560 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=M5 W=49.5 L=0.45 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 230 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 760 260 0 0 {name=l36 sig_type=std_logic lab=G5}
-C {lab_pin.sym} 800 290 0 1 {name=l37 sig_type=std_logic lab=OUTI}
-C {lab_pin.sym} 800 260 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {M5 follower 9 x 5.5/0.45: kept weak (0.5 mA, 5 mS) so M2 share falls more than 2 dB} 820 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 260 0 0 {name=M7 W=90 L=0.3 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 230 0 1 {name=l39 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 260 0 0 {name=l40 sig_type=std_logic lab=VBQ}
-C {lab_pin.sym} 1060 290 0 1 {name=l41 sig_type=std_logic lab=OUTI}
-C {lab_pin.sym} 1060 260 0 1 {name=l42 sig_type=std_logic lab=VDD}
-T {M7 18 x 5/0.3 on VBQ: 2.3 mA of the M4 current; fingers on one line with MQ, so I5 is a ratio} 1080 300 0 0 0.2 0.2 {}
+C {capa.sym} 1300 0 0 0 {name=CWX value=10f}
+C {lab_pin.sym} 1300 -30 0 1 {name=l20 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1300 30 0 0 {name=l21 sig_type=std_logic lab=VSS}
+T {estimate: wire load on X, 0.1 fF per um of route} 1340 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MQ W=260 L=0.3 nf=52 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 260 0 0 {name=l23 sig_type=std_logic lab=VBQ}
+C {lab_pin.sym} 20 290 0 1 {name=l24 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 20 260 0 1 {name=l25 sig_type=std_logic lab=VDD}
+T {Q load 52 x 5/0.3 from VBQ: 6.4 mA, VSD 1.0 V} 40 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 260 0 0 {name=MQD W=25 L=0.2 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 230 0 1 {name=l26 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 240 260 0 0 {name=l27 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 280 290 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 260 0 1 {name=l29 sig_type=std_logic lab=VSS}
+T {5 unit fingers as a diode at VGS2: a fixed share of the Q current, and 5 mS that holds A near 15} 300 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 520 260 0 0 {name=RF L=27.9 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 520 230 0 1 {name=l30 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 520 290 0 0 {name=l31 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 500 260 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {RF 7.2 kohm: Q DC = VGS2; Miller part about 450 ohm at the input} 560 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=M4 W=200 L=0.2 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 230 0 1 {name=l33 sig_type=std_logic lab=OUTI}
+C {lab_pin.sym} 760 260 0 0 {name=l34 sig_type=std_logic lab=G4}
+C {lab_pin.sym} 800 290 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 260 0 1 {name=l36 sig_type=std_logic lab=VSS}
+T {M4 40 x 5/0.2 at the density of M2: 2.8 mA, carries signal around Q without its noise} 820 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 260 0 0 {name=M5 W=49.5 L=0.45 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 230 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 260 0 0 {name=l38 sig_type=std_logic lab=G5}
+C {lab_pin.sym} 1060 290 0 1 {name=l39 sig_type=std_logic lab=OUTI}
+C {lab_pin.sym} 1060 260 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {M5 follower 9 x 5.5/0.45: kept weak (0.5 mA, 5 mS) so M2 share falls more than 2 dB} 1080 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 260 0 0 {name=M7 W=90 L=0.3 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 230 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280 260 0 0 {name=l42 sig_type=std_logic lab=VBQ}
+C {lab_pin.sym} 1320 290 0 1 {name=l43 sig_type=std_logic lab=OUTI}
+C {lab_pin.sym} 1320 260 0 1 {name=l44 sig_type=std_logic lab=VDD}
+T {M7 18 x 5/0.3 on VBQ: 2.3 mA of the M4 current; fingers on one line with MQ, so I5 is a ratio} 1340 300 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 60 0 0 {name=p3 lab=IN}

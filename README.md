@@ -81,8 +81,9 @@ extracted yet, and no figure comes from the model. NF, m1 and m2 figures come fr
 The sequencer `jw_seq` (`rtl/jw_seq.sv`) drives BIAS_EN and CLAMP. EN low or RST_N low puts it in Off
 (BIAS_EN 0, CLAMP 1, READY 0) at once, with no clock edge, so CLK may stop in Off. EN rising is taken
 through a two-flop synchroniser, BIAS_EN rises, CLAMP is held for max(CNT, 1) cycles and then falls
-as READY rises. CLK must run from EN rising until READY. At 32 MHz, CNT 14 and 15 exceed 500 ns from
-the sequencer alone.
+as READY rises. CLK must run from EN rising until READY. CNT must be 9 or more at 32 MHz: with a
+shorter count the clamp opens before the bias lines have settled and the gain is wrong for hundreds
+of ns after READY (`doc/jw_seq.md`). CNT 14 and 15 exceed 500 ns from the sequencer alone.
 
 ## Tools and set-up
 
@@ -98,6 +99,9 @@ On a fresh machine two commands do all the set-up:
 |---|---|
 | `make sim-tt` | netlists the leaf cells, builds the sequencer's d_cosim library and runs every bench of the macro at the typical corner |
 | `make test` | builds the same and runs the project's tests (`python3 -m pytest tests`) |
+
+`make wake-sweep CORNER=ss_cold COUNTS="2 3 5"` runs the wake bench for other settle counts; it is a
+design-time sweep, not part of CI.
 
 `.ci/run` installs pytest from PyPI and make, patch and rsync from Debian, runs `make test`, then
 `signoff run` on every configuration in `signoff/`.
