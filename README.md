@@ -35,25 +35,28 @@ sequencer's place-and-route flow are not built. What is open is listed in `signo
 ## Results
 
 The table is `build/signoff/jacana_wake/spec/table.md` of the whole `signoff run
-signoff/jacana_wake.toml` on commit e0dc709 (2026-12-23), copied here. Every figure comes from the
-schematic (transistors with estimated wire loads, gate resistance and MIM bottom plates); nothing is
-extracted yet, and no figure comes from the model. NF, m1 and m2 figures come from `.noise`.
+signoff/jacana_wake.toml` that `.ci/run` made on a fresh clone of commit 8799eff (2026-12-23, 215 s),
+copied here. Every figure comes from the schematic (transistors with estimated wire loads, gate
+resistance and MIM bottom plates); nothing is extracted yet, and no figure comes from the model. The
+noise figure and the M1 and M2 share falls come from `.noise`. Note the small margins of the tone gain
+at ss_cold (the output compresses at -40 dBm, see `doc/failures.md`), of mu near 10 MHz, and of the
+M2 share fall at ss_cold.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| noise figure at OUT, worst from 100 MHz to 1 GHz, source at 290 K, from .noise | at most 4.5 | 4.3278 | dB | ss_hot | 3.0873 | 4.3278 | met on the schematic |
-| noise figure under mismatch (cancellation ratio of the M2 and M3 fingers), from .noise | at most 4.5 | 3.6527 | dB | tt sample 10 | 3.3816 | 3.6527 | met on the schematic |
-| voltage gain from the IN pin to the 500 ohm \|\| 0.5 pF mixer load, least from 100 MHz to 1 GHz | at least 14 | 17.682 | dB | ff_hot | 17.682 | 19.862 | met on the schematic |
-| input reflection at IN (50 ohm, external 1.3 uH shunt in place), worst from 100 MHz to 1 GHz | at most -8 | -8.9221 | dB | ff_hot | -10.96 | -8.9221 | met on the schematic |
+| noise figure at OUT, worst from 100 MHz to 1 GHz, source at 290 K, from .noise | at most 4.5 | 4.3304 | dB | ss_hot | 3.0896 | 4.3304 | met on the schematic |
+| noise figure under mismatch (cancellation ratio of the M2 and M3 fingers), from .noise | at most 4.5 | 3.655 | dB | tt sample 10 | 3.3816 | 3.655 | met on the schematic |
+| voltage gain from the IN pin to the 500 ohm \|\| 0.5 pF mixer load, least from 100 MHz to 1 GHz | at least 14 | 17.678 | dB | ff_hot | 17.678 | 19.857 | met on the schematic |
+| input reflection at IN (50 ohm, external 1.3 uH shunt in place), worst from 100 MHz to 1 GHz | at most -8 | -8.9271 | dB | ff_hot | -10.968 | -8.9271 | met on the schematic |
 | supply power with the amplifier on and settled, from a transient | at most 22 | 19.256 | mW | tt | 19.256 | 19.256 | met on the schematic |
-| M1's share of the noise integrated over 100 MHz to 1 GHz, at P (no cancellation) over its share at OUT, from .noise: a null | at least 6 | 14.723 | dB | ff_cold | 14.723 | 17.974 | met on the schematic |
-| the same drop of M1's share under mismatch of the M2 and M3 fingers | at least 6 | 17.583 | dB | tt sample 19 | 17.583 | 18.191 | met on the schematic |
-| M2's share of the noise integrated over 100 MHz to 1 GHz, at Q (before the second pair) over its share at OUT, from .noise: the second pair's fall | at least 2 | 2.4128 | dB | ss_cold | 2.4128 | 4.5148 | met on the schematic |
+| M1's share of the noise integrated over 100 MHz to 1 GHz, at P (no cancellation) over its share at OUT, from .noise: a null | at least 6 | 14.716 | dB | ff_cold | 14.716 | 17.961 | met on the schematic |
+| the same drop of M1's share under mismatch of the M2 and M3 fingers | at least 6 | 17.572 | dB | tt sample 19 | 17.572 | 18.177 | met on the schematic |
+| M2's share of the noise integrated over 100 MHz to 1 GHz, at Q (before the second pair) over its share at OUT, from .noise: the second pair's fall | at least 2 | 2.4131 | dB | ss_cold | 2.4131 | 4.5154 | met on the schematic |
 | supply current with BIAS_EN low, from a transient | at most 5 | 0.17465 | uA | ff_hot | 0.17465 | 0.17465 | met on the schematic |
 | bias reference current 10 us after a 100 us supply ramp with BIAS_EN following the supply (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic |
 | bias reference current 1 us after BIAS_EN rises on a steady supply, after 20 us of power-down (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic |
 | start-up branch current once the bias runs, worst of the ramp and the enable case: the start-up turns itself off | at least 0, at most 1 | 0.22947 | uA | ss_cold | 0.22947 | 0.44108 | met on the schematic |
-| from EN rising at the sequencer until READY is high and a 500 MHz tone at OUT stays within 1 dB of its final amplitude, whole circuit with the sequencer | at most 500 | 377.15 | ns | ss_hot | 377.13 | 377.15 | met on the schematic |
+| from EN rising at the sequencer until READY is high and a 500 MHz tone at OUT stays within 1 dB of its final amplitude, whole circuit with the sequencer | at most 500 | 377.15 | ns | tt | 377.13 | 377.15 | met on the schematic |
 | failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | sequencer outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed sequencer, sky130_fd_sc_hd, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
@@ -66,7 +69,7 @@ extracted yet, and no figure comes from the model. NF, m1 and m2 figures come fr
 | peak-to-peak at OUTI, Q and G5 over 1.8 to 2 us after a current kick into Q and into G5 with no input, worst of the clamped and the on state: no sustained ringing | at most 1 | 0.51112 | mV | ss_hot | 0.37721 | 0.51112 | met on the schematic |
 | IIP3 on the model, tones at 500 and 510 MHz | at least -10 |  | dBm |  |  |  | not measured (stretch) |
 | noise figure at typical, worst from 100 MHz to 1 GHz, from .noise | at most 3.5 | 3.4606 | dB | tt | 3.4606 | 3.4606 | met on the schematic (stretch) |
-| time from the 500 MHz tone at Q settling within 1 dB of its final amplitude to READY rising, CNT = 10: READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| READY against the settling of the 500 MHz tone at OUT, CNT = 10, on whole tone periods: 0 or more when the tone is within 1 dB of its final amplitude from the second period after READY, so READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 
 ## Pins
 
