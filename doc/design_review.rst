@@ -152,7 +152,7 @@ source and a small diode, a weak follower M5 with M7 supplying most of M4's curr
      - At L = 0.3 um the noise figure is 5.25 dB at ss_hot and 4.9 to 5.2 dB at ff_hot; M4 alone adds
        0.36 to 0.56 to the noise factor, and the kit's nfet shows an excess noise factor near 2.
      - M2, M3, M4 and MQD moved to L = 0.2 um with 80 M2 fingers: NF 3.09 to 4.33 dB over the corners.
-       The reviewer's remedy of a stronger M5 lowers NF but drops the fall of M2's share below 2 dB.
+       The remedy that came with R1, a stronger M5, lowers NF but drops the fall of M2's share below 2 dB.
      - row nf, noise bench, every corner
    * - R2
      - A
