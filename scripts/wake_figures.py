@@ -29,8 +29,11 @@ def read_wrdata(path, names=COLUMNS):
             row = [float(word) for word in words]
         except ValueError:
             raise WakeError(f"{path}:{number}: not a number") from None
-        if time and row[0] <= time[-1]:
-            raise WakeError(f"{path}:{number}: time does not increase")
+        # ngspice repeats a time point at some breakpoints; keep the first
+        if time and row[0] == time[-1]:
+            continue
+        if time and row[0] < time[-1]:
+            raise WakeError(f"{path}:{number}: time goes back")
         time.append(row[0])
         for k, name in enumerate(names):
             values[name].append(row[2 * k + 1])

@@ -89,3 +89,20 @@ def test_garbled_file_fails(tmp_path):
     lines[500] = lines[500].replace("e", "x", 1)
     path.write_text("\n".join(lines))
     assert wake_figures.main([str(path), "--vdd", "1.8"]) == 1
+
+
+def test_repeated_time_point_is_kept_once(tmp_path):
+    path = waveform(tmp_path / "wake.txt")
+    lines = path.read_text().split("\n")
+    lines.insert(800, lines[799])
+    path.write_text("\n".join(lines))
+    time, _ = wake_figures.read_wrdata(path)
+    assert len(time) == len(set(time))
+
+
+def test_time_going_back_fails(tmp_path):
+    path = waveform(tmp_path / "wake.txt")
+    lines = path.read_text().split("\n")
+    lines[800], lines[801] = lines[801], lines[800]
+    path.write_text("\n".join(lines))
+    assert wake_figures.main([str(path), "--vdd", "1.8"]) == 1

@@ -48,12 +48,12 @@ C {lab_pin.sym} 280 230 0 1 {name=l26 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 240 260 0 0 {name=l27 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 280 290 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 260 0 1 {name=l29 sig_type=std_logic lab=VSS}
-T {5 unit fingers as a diode at VGS2: a fixed share of the Q current, and 5 mS that holds A near 15} 300 300 0 0 0.2 0.2 {}
+T {5 unit fingers as a diode at VGS2: a fixed share of the Q current, and 5 mS that holds A near 20} 300 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 520 260 0 0 {name=RF L=27.9 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 520 230 0 1 {name=l30 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 520 290 0 0 {name=l31 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 500 260 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {RF 7.2 kohm: Q DC = VGS2; Miller part about 450 ohm at the input} 560 300 0 0 0.2 0.2 {}
+T {RF 7.2 kohm: Q DC = VGS2; Miller part about 350 ohm at the input} 560 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=M4 W=200 L=0.2 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 230 0 1 {name=l33 sig_type=std_logic lab=OUTI}
 C {lab_pin.sym} 760 260 0 0 {name=l34 sig_type=std_logic lab=G4}

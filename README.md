@@ -39,7 +39,7 @@ signoff/jacana_wake.toml` that `.ci/run` made on a fresh clone of commit 8799eff
 copied here. Every figure comes from the schematic (transistors with estimated wire loads, gate
 resistance and MIM bottom plates); nothing is extracted yet, and no figure comes from the model. The
 noise figure and the M1 and M2 share falls come from `.noise`. Note the small margins of the tone gain
-at ss_cold (the output compresses at -40 dBm, see `doc/failures.md`), of mu near 10 MHz, and of the
+at ss_cold (the swing at Q compresses at -40 dBm, see `doc/failures.md`), of mu near 10 MHz, and of the
 M2 share fall at ss_cold.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

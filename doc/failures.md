@@ -31,9 +31,13 @@ to 5.07 dB at ss_hot (signoff sim). Not kept.
 ## Output
 
 **Compression at -40 dBm.** The wake bench's transient gain at 500 MHz is 14.1 dB at ss_cold and
-16.5 dB at tt, against a small-signal gain of 20 to 21 dB (sign-off run on e0dc709). The weak follower
-M5 (about 0.5 mA) runs out of current on the positive swing into the 500 ohm load. Not fixed in this
-cut: M5 needs more current without more gm (design review R2).
+16.5 dB at tt (sign-off run on 8799eff), against a small-signal gain of 18.5 to 20.5 dB. With the
+tone 10 dB lower the same ss_cold wake run reads 18.6 dB. At that lower level Q already swings
+0.21 V peak about 0.82 V (A' near 21) while the cascode's source X sits at 0.48 V; at -40 dBm the
+swing is about three times larger, so Q reaches X and the cascode and M2 leave saturation. More
+current in M5 (M7 at 16 fingers) made it worse, 13.7 dB at ss_cold, and was not kept (wake runs at
+ss_cold outside CI). Not fixed in this cut: the gain at Q has to come down, which the fall of M2's
+share then has to survive.
 
 ## Bias
 

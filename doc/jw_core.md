@@ -8,7 +8,7 @@ with the labelled estimates), unless a line names another run.
 ## Operation
 
 M1 is a plain common gate. Its gm + gmb (about 14 mS at 1.1 mA) and the Miller part of RF (RF over
-1 + A', about 450 ohm) together give the 50 ohm match. RD1 (630 ohm) takes P to about 1.0 V, so the
+1 + A', about 350 ohm) together give the 50 ohm match. RD1 (630 ohm) takes P to about 1.0 V, so the
 gain from IN to P is about 8.
 
 M2 (from S2, which follows IN through C_S) and M3 (from S3, which follows P through C_T) sum their
@@ -22,7 +22,7 @@ M3 and their Miller capacitance stays off S2 and the input. Its gate shares the 
 
 The Q load is the pMOS source MQ (52 x 5/0.3 on VBQ, 6.4 mA) and a small diode MQD (5 unit fingers
 at VGS = VQ). MQD runs at M2's current density, so its share of the Q current is a ratio, and its
-5 mS holds A' = vQ/vS2 near 15. RF (7.2 kohm) ties S2 to Q, so VQ = VGS2 in DC and Q cannot drift.
+5 mS holds A' = vQ/vS2 near 20. RF (7.2 kohm) ties S2 to Q, so VQ = VGS2 in DC and Q cannot drift.
 
 The second pair adds the signal at OUTI. M4 (40 unit fingers of 5/0.2 from S2) carries the signal
 around Q with none of Q's noise; the follower M5 (9 x 5.5/0.45 from G5) carries it from Q. M7 (18 x
@@ -40,7 +40,7 @@ difference of two ratioed currents.
 | M3 | 11 x 5/0.2 | gm2/gm3 = 7.3, the M1 null at OUT |
 | MC | 34 x 5/0.15 | VDS about 0.4 V at tt; no Miller at S2 |
 | MQ | 52 x 5/0.3 | 6.4 mA on VBQ |
-| MQD | 5 x 5/0.2, diode | A' near 15, Q pole high |
+| MQD | 5 x 5/0.2, diode | A' near 20, Q pole high |
 | RF | res_high_po 1.41 um x 27.9 um, 7.2 kohm | DC of Q; Miller part at the input |
 | M4 | 40 x 5/0.2 | 2.8 mA at M2's density |
 | M5 | 9 x 5.5/0.45 | weak follower, 0.5 mA |
@@ -85,7 +85,7 @@ signal at S2 rather than with the amplified signal at Q.
 - M5's current is about a sixth of M4's, so an offset of a few mV between the sources of M4 and M2,
   or of tens of mV between those of M7 and MQ, moves it far (design review R2). The rails inside
   jw_core are ideal in the schematic.
-- A tone of -40 dBm compresses the output: the transient gain at 500 MHz is 14.1 dB at ss_cold and
-  16.5 dB at tt against a small-signal gain of 20 to 21 dB, because the weak follower runs out of
-  current on the positive swing into the 500 ohm load.
+- A tone of -40 dBm compresses: the transient gain at 500 MHz is 14.1 dB at ss_cold and 16.5 dB
+  at tt against a small-signal gain of 18.5 to 20.5 dB. The swing at Q (A' near 21) reaches the
+  cascode's source X, about 0.35 V below Q's DC level (see `failures.md`).
 - The OUTI pole is near 1.1 GHz, so the gain falls by about 2 dB from 500 MHz to 1 GHz.

@@ -6,7 +6,7 @@ bottom-plate estimate (12 aF/um2 plus fringe) on the node that can take it.
 
 | element | value | between | reason |
 |---|---|---|---|
-| C_S | 11 units, 20 pF | IN, S2 | with the Miller part of RF (about 450 ohm) the corner sits near 18 MHz |
+| C_S | 11 units, 20 pF | IN, S2 | with the Miller part of RF (about 350 ohm) the corner sits near 20 MHz |
 | C_T | 2 units, 3.6 pF | P, S3 | about 25 times M3's gate load |
 | R_T | res_high_po 0.35 um x 18.3 um, 20 kohm | S2, S3 | S3 takes S2's DC, so M2 and M3 share one VGS |
 | C5 | 3 units, 5.4 pF | Q, G5 | drives the bootstrapped gate of M5 |
