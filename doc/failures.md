@@ -36,8 +36,9 @@ tone 10 dB lower the same ss_cold wake run reads 18.6 dB. At that lower level Q 
 0.21 V peak about 0.82 V (A' near 21) while the cascode's source X sits at 0.48 V; at -40 dBm the
 swing is about three times larger, so Q reaches X and the cascode and M2 leave saturation. More
 current in M5 (M7 at 16 fingers) made it worse, 13.7 dB at ss_cold, and was not kept (wake runs at
-ss_cold outside CI). Not fixed in this cut: the gain at Q has to come down, which the fall of M2's
-share then has to survive.
+ss_cold outside CI). A larger diode at Q (MQD at 12 fingers, M7 at 17) lowered A' but cost gain and
+noise: 16.4 dB small-signal gain and NF 4.85 dB at tt, 5.46 dB at ss_hot, and still 13.4 dB of tone
+gain at ss_cold (signoff sim and a wake run at ss_cold); not kept. Not fixed in this cut.
 
 ## Bias
 
