@@ -35,7 +35,7 @@ sequencer's place-and-route flow are not built. What is open is listed in `signo
 ## Results
 
 The table is `build/signoff/jacana_wake/spec/table.md` of the whole `signoff run
-signoff/jacana_wake.toml` that `.ci/run` made on a fresh clone of commit 8799eff (2026-12-23, 215 s),
+signoff/jacana_wake.toml` that `.ci/run` made on a fresh clone of commit 8799eff (2026-12-23, 215 s; the run on 50ac52c gave the same table),
 copied here. Every figure comes from the schematic (transistors with estimated wire loads, gate
 resistance and MIM bottom plates); nothing is extracted yet, and no figure comes from the model. The
 noise figure and the M1 and M2 share falls come from `.noise`. Note the small margins of the tone gain
