@@ -81,7 +81,9 @@ Plan as first written
    * - L6
      - B
      - RD1's drop is largest hot with resistors low at 1.71 V.
-     - Not run yet.
+     - Run at ff, 85 C, resistors low, 1.71 V (ac, noise and startup benches with ``signoff sim
+       --corner ff_hot --at vdd=1.71``): P sits at 0.86 V, X at 0.36 V; NF 4.31 dB, gain 17.36 dB,
+       S11 -8.97 dB, M2 fall 4.62 dB, Iref 52.3 uA. The other crossings are not run yet.
      - pending: crossings
    * - B2
      - A
@@ -175,6 +177,7 @@ source and a small diode, a weak follower M5 with M7 supplying most of M4's curr
      - The cascode's gate follows the M5/M4 replica, not what M2 needs: at hot, resistors low and
        1.71 V, M2 keeps only 0.09 to 0.10 V above VDSsat, and VB5 sags 46 to 61 mV after the clamp
        opens, taking X down for over 300 ns.
-     - Open. The crossing is not run yet; the sag is inside the wake rows' margin at the five corners.
+     - Open. At ff, 85 C, resistors low and 1.71 V, X sits at 0.36 V and the rows hold (see L6); the
+       other crossings are not run. The sag is inside the wake rows' margin at the five corners.
        A separate cascode line with its own replica is the fix when the crossings are run.
      - pending: crossings; wake bench
