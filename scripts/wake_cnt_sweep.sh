@@ -27,8 +27,14 @@ for count in "$@"; do
 done
 wait
 
+# Report every count, then fail if any gave no figures
+missing=0
 for count in "$@"; do
   folder=build/wake_sweep/$corner/cnt$count
   echo "wake sweep: $corner CNT $count"
-  python3 scripts/wake_figures.py "$folder/wake.txt" --vdd "$vdd" || echo "wake sweep: CNT $count gave no figures, see $folder/run.log"
+  if ! python3 scripts/wake_figures.py "$folder/wake.txt" --vdd "$vdd"; then
+    echo "wake sweep: CNT $count gave no figures, see $folder/run.log"
+    missing=1
+  fi
 done
+exit $missing
