@@ -39,6 +39,7 @@ def test_gain_and_times(tmp_path):
     # The envelope is read once per tone period, so the settle time is known to 2 ns
     assert figures["settle_ns"] == pytest.approx(settle_ns(400, 30) - 100, abs=2.5)
     assert figures["time_ns"] == pytest.approx(400.0, abs=0.1)
+    assert figures["ready_margin_ns"] == pytest.approx(502 - settle_ns(400, 30), abs=2.5)
 
 
 def test_margin_of_a_settled_wake(tmp_path):
