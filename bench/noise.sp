@@ -1,6 +1,13 @@
 * jacana-wake noise: noise figure and the cancellation shares
 
+* The leaves are included for the core's own configuration, where jw_core alone is a cell;
+* the macro's configuration lists every leaf and drops these copies.
+
 .include $ROOT/spice/jacana_wake.spice
+.include $ROOT/build/netlist/jw_couple.spice
+.include $ROOT/build/netlist/jw_bias.spice
+.include $ROOT/build/netlist/jw_clamp.spice
+.include $ROOT/build/netlist/jw_ctl.spice
 .include $ROOT/bench/board.spice
 
 * Supply and controls: on, clamp released
