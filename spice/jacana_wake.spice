@@ -13,7 +13,7 @@ xclamp VDD VSS OUT clp clpb jw_clamp
 
 * Amplifier and its coupling network
 * The cascode gate shares the filtered VB5 line: both sit at two gate-source drops above VSS.
-xcore VDD VSS IN p g1 g2 g3 g4 s2 q g5 outi vbq vb5 jw_core
+xcore VDD VSS IN p g1 g2 g3 g4 s2 q g5 outi vbq vb5 vbq jw_core
 xcouple VDD VSS IN p s2 s3 q g5 vb5 outi OUT clp clpb jw_couple
 
 * Estimate: gate resistance, poly 48 ohm/sq, 5 um fingers contacted at both ends (R = Rsh W / 12 L)

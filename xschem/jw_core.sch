@@ -68,7 +68,7 @@ C {lab_pin.sym} 1060 260 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {M5 follower 9 x 5.5/0.45: kept weak (0.5 mA, 5 mS) so M2 share falls more than 2 dB} 1080 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 260 0 0 {name=M7 W=90 L=0.3 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 1 {name=l41 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 260 0 0 {name=l42 sig_type=std_logic lab=VBQ}
+C {lab_pin.sym} 1280 260 0 0 {name=l42 sig_type=std_logic lab=G7}
 C {lab_pin.sym} 1320 290 0 1 {name=l43 sig_type=std_logic lab=OUTI}
 C {lab_pin.sym} 1320 260 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {M7 18 x 5/0.3 on VBQ: 2.3 mA of the M4 current; fingers on one line with MQ, so I5 is a ratio} 1340 300 0 0 0.2 0.2 {}
@@ -86,4 +86,5 @@ C {ipin.sym} -300 300 0 0 {name=p11 lab=G5}
 C {opin.sym} -300 330 0 0 {name=p12 lab=OUTI}
 C {ipin.sym} -300 360 0 0 {name=p13 lab=VBQ}
 C {ipin.sym} -300 390 0 0 {name=p14 lab=VBC}
+C {ipin.sym} -300 420 0 0 {name=p15 lab=G7}
 T {jw_core: two-fold noise-cancelling amplifier} -300 -80 0 0 0.4 0.4 {}
