@@ -17,7 +17,8 @@ xload out 0 jw_mixer_load
 
 .control
 set num_threads=1
-ac dec 40 10meg 3g
+* Band figures on a 5 MHz grid
+ac lin 181 100meg 1g
 
 * Gain from the IN pin, reflection at IN
 let gain = db(v(out) / v(in))

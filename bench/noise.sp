@@ -26,14 +26,14 @@ xload out 0 jw_mixer_load
 set num_threads=1
 set filetype=ascii
 
-* Noise at OUT, at P (no cancellation of M1) and at Q (before the second pair)
-noise v(out) vsrc dec 20 100meg 1g 1
+* Noise at OUT, at P (no cancellation of M1) and at Q (before the second pair), 10 MHz grid
+noise v(out) vsrc lin 91 100meg 1g 1
 setplot noise1
 write noise_out.raw
-noise v(xdut.p) vsrc dec 20 100meg 1g 1
+noise v(xdut.p) vsrc lin 91 100meg 1g 1
 setplot noise3
 write noise_p.raw
-noise v(xdut.q) vsrc dec 20 100meg 1g 1
+noise v(xdut.q) vsrc lin 91 100meg 1g 1
 setplot noise5
 write noise_q.raw
 .endc
