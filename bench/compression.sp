@@ -1,0 +1,35 @@
+* jacana-wake compression: 500 MHz tone swept in level, amplifier on
+
+.include $ROOT/spice/jacana_wake.spice
+.include $ROOT/bench/board.spice
+
+* Supply and controls: on, clamp released
+vdd vdd 0 {vdd}
+vbias_en bias_en 0 {vdd}
+vclamp clamp 0 0
+
+* Tone from the 50 ohm port; amp is the open-circuit peak, P = amp^2 / (8 * 50)
+.param amp=6.325m
+vsrc src 0 dc 0 sin(0 {amp} 500meg)
+rport src in 50
+xshunt in 0 jw_shunt
+xdut vdd 0 in out bias_en clamp jacana_wake
+xload out 0 jw_mixer_load
+
+.control
+set num_threads=1
+set wr_singlescale
+
+* One run a level from the operating point: 20 ns to settle, then ten whole tone periods
+foreach dbm -40 -34 -30 -28 -26 -24 -22 -20 -18 -16
+  let peak = sqrt(8 * 50 * 1e-3 * 10^($dbm / 10))
+  alterparam amp = $&peak
+  reset
+  tran 20p 40n 0 20p
+  linearize v(in) v(out)
+  wrdata compression_{$dbm}.txt v(in) v(out)
+  destroy all
+end
+.endc
+
+.end
