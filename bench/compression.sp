@@ -21,7 +21,7 @@ set num_threads=1
 set wr_singlescale
 
 * One run a level from the operating point: 20 ns to settle, then ten whole tone periods
-foreach dbm -40 -34 -30 -28 -26 -24 -22 -20 -18 -16
+foreach dbm -46 -40 -34 -31 -28 -26 -24 -22 -20 -18 -16
   let peak = sqrt(8 * 50 * 1e-3 * 10^($dbm / 10))
   alterparam amp = $&peak
   reset

@@ -7,7 +7,7 @@ import math
 import sys
 from pathlib import Path
 
-LEVELS = (-40, -34, -30, -28, -26, -24, -22, -20, -18, -16)
+LEVELS = (-46, -40, -34, -31, -28, -26, -24, -22, -20, -18, -16)
 
 
 class CompressionError(Exception):
