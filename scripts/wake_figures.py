@@ -114,6 +114,7 @@ def wake_figures(time, values, vdd, tone_hz, stretch_s, tolerance_db=1.0):
         "ready_ns": (ready - en) * 1e9,
         "settle_ns": (settled - en) * 1e9,
         "out_amplitude_mv": final_out * 1e3,
+        "in_amplitude_mv": final_in * 1e3,
     }
 
 
@@ -141,8 +142,10 @@ def main(argv=None):
     except WakeError as error:
         print(f"wake: error: {error}", file=sys.stderr)
         return 1
+    # Round before printing. The margin is a whole number of tone periods, and its float error must
+    # not print as -0.0000.
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {round(value, 4) + 0.0:.4f}")
     return 0
 
 

@@ -62,6 +62,25 @@ def test_settle_after_ready(tmp_path):
     assert figures["ready_margin_ns"] < 0
 
 
+def test_amplitude_at_in(tmp_path):
+    print("wake: tone amplitude at IN, -40 dBm into a matched port")
+    # 6.325 mV peak open circuit behind 50 ohm is -40 dBm; a matched input takes half of it
+    path = waveform(tmp_path / "wake.txt", out_peak=0.0316, in_peak=3.1625e-3)
+    time, values = wake_figures.read_wrdata(path)
+    figures = wake_figures.wake_figures(time, values, VDD, TONE, 200e-9)
+    assert figures["in_amplitude_mv"] == pytest.approx(3.1625, rel=0.01)
+    assert figures["out_amplitude_mv"] == pytest.approx(31.6, rel=0.01)
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.05)
+
+
+def test_amplitude_at_in_is_printed(tmp_path, capsys):
+    print("wake: IN amplitude in the printed figures")
+    path = waveform(tmp_path / "wake.txt", in_peak=6.325e-3)
+    assert wake_figures.main([str(path), "--vdd", "1.8"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["in_amplitude_mv"]) == pytest.approx(6.325, rel=0.01)
+
+
 def test_gain_below_unity_keeps_sign(tmp_path):
     time, values = wake_figures.read_wrdata(waveform(tmp_path / "wake.txt", out_peak=0.01, in_peak=0.05))
     figures = wake_figures.wake_figures(time, values, VDD, TONE, 200e-9)
