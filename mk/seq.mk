@@ -2,14 +2,17 @@
 
 SEQ_BUILD := build/seq
 SEQ_RTL := rtl/jw_seq.sv
+SEQ_SWEEP := build/wake_sweep/seq
 
 # Treat the first evaluation as a change from X, so that the asynchronous clear also acts at time
 # zero in Verilator, which is two-state, as it does in Icarus.
 SEQ_VERILATOR_FLAGS := -Wall -j 2 --x-initial-edge --timescale 1ns/1ps
 
-.PHONY: seq-cosim seq-bench
+.PHONY: seq-cosim seq-cosim-sweep seq-bench
 
 seq-cosim: $(SEQ_BUILD)/jw_seq_cosim.so
+
+seq-cosim-sweep: $(SEQ_SWEEP)/jw_seq_cosim.so
 
 $(SEQ_BUILD):
 	@mkdir -p $@
@@ -25,6 +28,20 @@ $(SEQ_BUILD)/jw_seq_cosim.so: $(SEQ_RTL) rtl/jw_seq_cosim.sv mk/seq.mk | $(SEQ_B
 	  jw_seq_cosim.v $(CURDIR)/$(SEQ_RTL) < /dev/null > cosim.log 2>&1 \
 	  || { tail -n 30 cosim.log; echo "seq: vlnggen failed"; exit 1; }
 	@test -s $@ || { tail -n 30 $(SEQ_BUILD)/cosim.log; echo "seq: vlnggen made no library"; exit 1; }
+	@echo "seq: $@ built"
+
+# Build the d_cosim library of the sequencer with its floor at one cycle, for the wake sweep
+# The sweep times the analog settling against the clamp hold, so it must reach counts below the floor.
+$(SEQ_SWEEP)/jw_seq_cosim.so: $(SEQ_RTL) rtl/jw_seq_cosim.sv mk/seq.mk
+	@echo "seq: building the d_cosim library with the clamp floor at 1, for the wake sweep"
+	@rm -rf $(SEQ_SWEEP) && mkdir -p $(SEQ_SWEEP)
+	@sed -E "s/^(  localparam logic \[3:0\] CLAMP_FLOOR = )4'd[0-9]+;/\14'd1;/" $(SEQ_RTL) > $(SEQ_SWEEP)/jw_seq.sv
+	@grep -q "CLAMP_FLOOR = 4'd1;" $(SEQ_SWEEP)/jw_seq.sv || { echo "seq: CLAMP_FLOOR not found in $(SEQ_RTL)"; exit 1; }
+	@cp rtl/jw_seq_cosim.sv $(SEQ_SWEEP)/jw_seq_cosim.v
+	@cd $(SEQ_SWEEP) && ngspice vlnggen -- -sv $(SEQ_VERILATOR_FLAGS) --top-module jw_seq_cosim \
+	  jw_seq_cosim.v jw_seq.sv < /dev/null > cosim.log 2>&1 \
+	  || { tail -n 30 cosim.log; echo "seq: vlnggen failed"; exit 1; }
+	@test -s $@ || { tail -n 30 $(SEQ_SWEEP)/cosim.log; echo "seq: vlnggen made no library"; exit 1; }
 	@echo "seq: $@ built"
 
 # Build the Verilator testbench
