@@ -10,6 +10,10 @@ module jw_seq (
   output logic       ready
 );
 
+  // Shortest clamp hold in cycles of the 32 MHz CLK: the bias lines settle within it at the
+  // slowest corner, so no CNT can raise READY before the gain has settled.
+  localparam logic [3:0] CLAMP_FLOOR = 4'd14;
+
   logic       clear_n;
   logic       en_meta;
   logic [3:0] count;
@@ -30,14 +34,14 @@ module jw_seq (
     end
   end
 
-  // Hold the clamp for max(cnt, 1) cycles, then release it and raise ready
+  // Hold the clamp for max(cnt, CLAMP_FLOOR) cycles, then release it and raise ready
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
       count <= 4'd0;
       clamp <= 1'b1;
       ready <= 1'b0;
     end else if (!bias_en) begin
-      count <= cnt;
+      count <= (cnt < CLAMP_FLOOR) ? CLAMP_FLOOR : cnt;
     end else if (clamp) begin
       if (count <= 4'd1) begin
         clamp <= 1'b0;

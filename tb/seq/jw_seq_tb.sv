@@ -8,6 +8,9 @@ module jw_seq_tb;
   // 32 MHz
   localparam real HALF_PERIOD = 15.625;
 
+  // Shortest clamp hold that the sequencer must keep, whatever CNT asks for
+  localparam int CLAMP_FLOOR = 14;
+
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       en = 1'b0;
@@ -21,8 +24,6 @@ module jw_seq_tb;
   int failures = 0;
   int failures_before = 0;
 
-  logic [3:0] counts [4] = '{4'd0, 4'd1, 4'd10, 4'd15};
-
   jw_seq dut (
     .clk     (clk),
     .rst_n   (rst_n),
@@ -32,6 +33,11 @@ module jw_seq_tb;
     .clamp   (clamp),
     .ready   (ready)
   );
+
+  // Clamp hold in cycles for a count
+  function automatic int hold_of(input logic [3:0] count);
+    return (int'(count) > CLAMP_FLOOR) ? int'(count) : CLAMP_FLOOR;
+  endfunction
 
   // Compare the outputs with their expected values
   task automatic expect_outputs(input logic bias_expected, input logic clamp_expected,
@@ -107,6 +113,19 @@ module jw_seq_tb;
     expect_off({what, ", EN dropped"});
   endtask
 
+  // Wake from Off with the clock low, drop EN 1 ns after edge drop_edge and check that
+  // the clock alone then keeps the sequencer in Off
+  task automatic abort_wake(input logic [3:0] count, input int drop_edge, input string what);
+    cnt = count;
+    edge_and_check(1'b0, 1'b1, 1'b0, {what, ", before EN"});
+    en = 1'b1;
+    finish_cycle();
+    expect_wake(hold_of(count), drop_edge, what);
+    drop_en(what);
+    finish_cycle();
+    expect_off_cycles(hold_of(count) + 3, {what, ", after EN low"});
+  endtask
+
   // Report one group of checks
   task automatic report(input string what);
     if (failures == failures_before)
@@ -132,12 +151,12 @@ module jw_seq_tb;
     expect_off_cycles(3, "EN low, clock running");
     report("power-up and Off");
 
-    // Wake at each count of interest, then drop EN with the clock stopped low
-    foreach (counts[i]) begin
+    // Wake at every count, then drop EN with the clock stopped low
+    for (int i = 0; i < 16; i++) begin
       logic [3:0] count;
       int hold;
-      count = counts[i];
-      hold = (count == 0) ? 1 : int'(count);
+      count = 4'(i);
+      hold = hold_of(count);
       wake(count, hold, $sformatf("wake with CNT %0d", count));
       finish_cycle();
       #500;
@@ -149,13 +168,14 @@ module jw_seq_tb;
     end
 
     // Sample CNT once, when BIAS_EN rises
-    wake(4'd15, 10, "CNT 15 changed to 10 before the sampling edge", 1, 4'd10);
+    // CNT moves between 15 and 0, whose holds differ for any floor below 15.
+    wake(4'd15, hold_of(4'd0), "CNT 15 changed to 0 before the sampling edge", 1, 4'd0);
     drop_en("Ready");
     finish_cycle();
-    wake(4'd10, 10, "CNT 10 changed to 1 after the sampling edge", 2, 4'd1);
+    wake(4'd15, hold_of(4'd15), "CNT 15 changed to 0 after the sampling edge", 2, 4'd0);
     drop_en("Ready");
     finish_cycle();
-    wake(4'd3, 3, "CNT 3 changed to 15 while clamped", 4, 4'd15);
+    wake(4'd0, hold_of(4'd0), "CNT 0 changed to 15 while clamped", 4, 4'd15);
     drop_en("Ready");
     finish_cycle();
     report("CNT sampled once");
@@ -176,31 +196,31 @@ module jw_seq_tb;
     edge_and_check(1'b0, 1'b1, 1'b0, "Off");
     en = 1'b1;
     finish_cycle();
-    expect_wake(4, 1, "synchroniser");
+    expect_wake(hold_of(4'd4), 1, "synchroniser");
     drop_en("synchroniser");
     finish_cycle();
     expect_off_cycles(4, "after EN low in the synchroniser");
     report("EN toggled in the synchroniser");
 
     // Toggle EN while clamped, then wake again from the start
-    wake(4'd10, 10, "warm-up");
+    wake(4'd10, hold_of(4'd10), "warm-up");
     drop_en("Ready");
     finish_cycle();
     edge_and_check(1'b0, 1'b1, 1'b0, "Off");
     en = 1'b1;
     finish_cycle();
-    expect_wake(4, 5, "clamped");
+    expect_wake(hold_of(4'd10), 5, "clamped");
     drop_en("clamped, clock running");
     finish_cycle();
     expect_off_cycles(2, "after EN low while clamped");
-    wake(4'd2, 2, "wake after EN low while clamped");
+    wake(4'd2, hold_of(4'd2), "wake after EN low while clamped");
     report("EN toggled while clamped");
 
     // Toggle EN in Ready with the clock running, then wake again
     drop_en("Ready, clock running");
     finish_cycle();
     expect_off_cycles(2, "after EN low in Ready");
-    wake(4'd5, 5, "wake after EN low in Ready");
+    wake(4'd5, hold_of(4'd5), "wake after EN low in Ready");
     report("EN toggled in Ready");
 
     // Drop EN while clamped with the clock stopped high
@@ -209,7 +229,7 @@ module jw_seq_tb;
     edge_and_check(1'b0, 1'b1, 1'b0, "Off");
     en = 1'b1;
     finish_cycle();
-    expect_wake(8, 4, "clamped, clock to stop high");
+    expect_wake(hold_of(4'd5), 4, "clamped, clock to stop high");
     #300;
     drop_en("clamped, clock stopped high");
     #1000;
@@ -218,12 +238,29 @@ module jw_seq_tb;
     expect_off_cycles(2, "clock back, EN low");
     report("EN low while clamped, clock stopped");
 
+    // Drop EN in the synchroniser, in the first and the last clamped cycle and in the first
+    // Ready cycle, at every count, and check a whole wake after each
+    for (int i = 0; i < 16; i++) begin
+      logic [3:0] count;
+      int hold;
+      count = 4'(i);
+      hold = hold_of(count);
+      abort_wake(count, 1, $sformatf("CNT %0d, EN low in the synchroniser", count));
+      abort_wake(count, 2, $sformatf("CNT %0d, EN low in the first clamped cycle", count));
+      abort_wake(count, hold + 1, $sformatf("CNT %0d, EN low in the last clamped cycle", count));
+      abort_wake(count, hold + 2, $sformatf("CNT %0d, EN low in the first Ready cycle", count));
+      wake(count, hold, $sformatf("CNT %0d, wake after EN toggled in each state", count));
+      drop_en("Ready");
+      finish_cycle();
+      report($sformatf("EN toggled in each state, CNT %0d, clamp hold %0d", count, hold));
+    end
+
     // Reset while clamped with no clock edge, and release with EN high
     edge_and_check(1'b0, 1'b1, 1'b0, "Off");
     en = 1'b1;
     cnt = 4'd6;
     finish_cycle();
-    expect_wake(6, 5, "clamped, before reset");
+    expect_wake(hold_of(4'd6), 5, "clamped, before reset");
     finish_cycle();
     #200;
     rst_n = 1'b0;
@@ -236,7 +273,7 @@ module jw_seq_tb;
     expect_off("RST_N released, EN high, clock stopped");
     #1000;
     expect_off("RST_N released, 1 us later, clock stopped");
-    expect_wake(6, 10, "wake after the release of RST_N");
+    expect_wake(hold_of(4'd6), hold_of(4'd6) + 4, "wake after the release of RST_N");
     report("reset while clamped, no clock edge");
 
     // Reset in Ready with no clock edge
