@@ -83,10 +83,13 @@ M2 share fall at ss_cold.
 
 The sequencer `jw_seq` (`rtl/jw_seq.sv`) drives BIAS_EN and CLAMP. EN low or RST_N low puts it in Off
 (BIAS_EN 0, CLAMP 1, READY 0) at once, with no clock edge, so CLK may stop in Off. EN rising is taken
-through a two-flop synchroniser, BIAS_EN rises, CLAMP is held for max(CNT, 1) cycles and then falls
-as READY rises. CLK must run from EN rising until READY. CNT must be 9 or more at 32 MHz: with a
-shorter count the clamp opens before the bias lines have settled and the gain is wrong for hundreds
-of ns after READY (`doc/jw_seq.md`). CNT 14 and 15 exceed 500 ns from the sequencer alone.
+through a two-flop synchroniser, BIAS_EN rises, CLAMP is held for max(CNT, 14) cycles and then falls
+as READY rises. CLK must run from EN rising until READY. The floor of 14 cycles is the shortest clamp
+hold after which the tone is within 1 dB of its final gain when READY rises, at ss_cold and at ss_hot
+(wake sweep at -40 dBm, `doc/jw_seq.md`), so no count can open the clamp early. At 32 MHz and the
+worst synchroniser phase, every CNT from 0 to 14 raises READY 500.1 ns after EN, and the wake reads
+502.1 ns at tt, ss_cold and ss_hot. CNT 15 raises READY at 531.4 ns. With this floor no count meets
+the specification's 500 ns wake limit on the current circuit.
 
 ## Tools and set-up
 
