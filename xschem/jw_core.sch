@@ -33,10 +33,6 @@ C {lab_pin.sym} 1020 0 0 0 {name=l17 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1060 30 0 1 {name=l18 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1060 0 0 1 {name=l19 sig_type=std_logic lab=VSS}
 T {cascode 34 x 5/0.15: keeps the swing of Q off the drains of M2 and M3, so no Miller load at S2; VDS 0.4 V} 1080 40 0 0 0.2 0.2 {}
-C {capa.sym} 1300 0 0 0 {name=CWX value=10f}
-C {lab_pin.sym} 1300 -30 0 1 {name=l20 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1300 30 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {estimate: wire load on X, 0.1 fF per um of route} 1340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MQ W=260 L=0.3 nf=52 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 260 0 0 {name=l23 sig_type=std_logic lab=VBQ}
