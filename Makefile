@@ -49,3 +49,4 @@ COUNTS ?= 1 2 3 5 10
 .PHONY: wake-sweep
 wake-sweep: all
 	bash scripts/wake_cnt_sweep.sh $(CORNER) $(COUNTS)
+include mk/layout.mk
