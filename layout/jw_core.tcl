@@ -203,14 +203,16 @@ proc band {name net lo hi {kfrom 0} {kto -1} {xa_min ""} {xb_max ""}} {
     return [list [expr {$xa - 12}] $y1 [expr {$xb + 12}] $y2]
 }
 
-# The contact nearest x that is not on net, where a via2 meets no via1
-proc free_x {name net x {kfrom 0} {kto -1}} {
+# The contact nearest x that is not on net, where a via2 meets no via1;
+# with east set, only contacts east of x count
+proc free_x {name net x {kfrom 0} {kto -1} {east 0}} {
     global R
     if {$kto < 0} { set kto $R($name,nf) }
     set best ""
     for {set k $kfrom} {$k <= $kto} {incr k} {
         if {[lindex $R($name,nets) $k] eq $net} continue
         set xk [contact_x $name $k]
+        if {$east && $xk < $x} continue
         if {$best eq "" || abs($xk - $x) < abs($best - $x)} { set best $xk }
     }
     return $best
@@ -293,8 +295,8 @@ proc drop_to {x ytop name net lo hi} {
     set y1 [expr {$R($name,cy) + [u $lo]}]
     set y2 [expr {$R($name,cy) + [u $hi]}]
     vias [expr {$xf - 28}] $y1 [expr {$xf + 28}] $y2 2 3
-    rect metal3 [expr {min($x, $xf) - 60}] $y1 [expr {max($x, $xf) + 60}] $y2
-    rect metal3 [expr {$x - 60}] $y1 [expr {$x + 60}] $ytop
+    rect metal3 [expr {min($x, $xf) - 60}] [expr {$y1 - 12}] [expr {max($x, $xf) + 60}] [expr {$y2 + 12}]
+    rect metal3 [expr {$x - 60}] [expr {$y1 - 12}] [expr {$x + 60}] $ytop
 }
 
 drc off
@@ -515,17 +517,17 @@ foreach dx {-2.4 0 2.4} {
 }
 set k7 [expr {$n_dummy + $mq_nf}]
 set xo [free_x m5 OUTI [expr {$m5_cx + [u 1.5]}]]
-set xo7 [free_x mp OUTI $xo $k7]
+set xo7 [free_x mp OUTI $xo $k7 -1 1]
 vias [expr {$xo - 28}] [expr {$R(m5,cy) - [u 2.3]}] [expr {$xo + 28}] [expr {$R(m5,cy) - [u 0.6]}] 2 3
 vias [expr {$xo7 - 28}] [expr {$R(mp,cy) - [u 1.05]}] [expr {$xo7 + 28}] [expr {$R(mp,cy) - [u 0.45]}] 2 3
-rect metal3 [expr {$xo - 60}] [expr {$R(m5,cy) - [u 2.3]}] [expr {$xo + 60}] [expr {$R(mp,cy) - [u 0.45]}]
-rect metal3 [expr {min($xo, $xo7) - 60}] [expr {$R(mp,cy) - [u 1.05]}] [expr {max($xo, $xo7) + 60}] [expr {$R(mp,cy) - [u 0.45]}]
+rect metal3 [expr {$xo - 60}] [expr {$R(m5,cy) - [u 2.3] - 12}] [expr {$xo + 60}] [expr {$R(mp,cy) - [u 0.45] + 12}]
+rect metal3 [expr {min($xo, $xo7) - 60}] [expr {$R(mp,cy) - [u 1.05] - 12}] [expr {max($xo, $xo7) + 60}] [expr {$R(mp,cy) - [u 0.45] + 12}]
 pin OUTI metal2 $m5_cx [expr {$R(m4,cy) + [u 1.3]}]
 
 # M5's drains up to the VDD rail
 set xv [free_x m5 VDD [expr {$m5_cx - [u 1.5]}]]
 vias [expr {$xv - 28}] [expr {$R(m5,cy) + [u 0.6]}] [expr {$xv + 28}] [expr {$R(m5,cy) + [u 2.3]}] 2 3
-rect metal3 [expr {$xv - 60}] [expr {$R(m5,cy) + [u 0.6]}] [expr {$xv + 60}] [expr {$R(mp,cy) + [u 1.0]}]
+rect metal3 [expr {$xv - 60}] [expr {$R(m5,cy) + [u 0.6] - 12}] [expr {$xv + 60}] [expr {$R(mp,cy) + [u 1.0]}]
 
 # Port labels on the gate bars and bands
 pin IN metal2 [contact_x m1 5] [expr {$R(m1,cy) + [u 0.75]}]
