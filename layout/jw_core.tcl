@@ -479,7 +479,7 @@ pin Q metal2 [expr {($rf_q_x2 + $R(mp,x1)) / 2}] $rf_cy
 set rf_s_x1 [expr {$rf_cx - $rf_outer}]
 set rf_s_x2 [expr {$rf_cx - $rf_inner}]
 vias $rf_s_x1 [expr {$rf_cy - $rf_half}] $rf_s_x2 [expr {$rf_cy + $rf_half}] 1 2
-pin S2 metal2 [expr {($rf_s_x1 + $rf_s_x2) / 2}] $rf_cy
+pin S2 metal2 [expr {$rf_s_x1 - 6}] $rf_cy
 
 # X and Q risers between the rows
 proc riser {x ybottom ytop} {
