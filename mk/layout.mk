@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BUILD := build/layout
 PYTHON_EXE ?= python3
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png layout-caps
 
 all: layout
 
@@ -22,3 +22,9 @@ layout:
 # Picture of the drawn core for doc/
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py $(LAYOUT_BUILD)/jw_core.gds doc/jw_core_layout.png
+
+# Wiring capacitance of the core's signal nets, from signoff's extraction
+CAP_NETS := P G3 S2 Q X G5 OUTI G4 IN G2
+layout-caps: layout
+	@signoff extract signoff/jw_core.toml jw_core
+	@python3 layout/net_caps.py build/extracted/jw_core.spice $(CAP_NETS)
