@@ -1,12 +1,13 @@
 # jw_core layout
 
-# Counts and sizes, as in xschem/jw_core.sch
+# Counts and sizes, as in xschem/jw_core.sch; the reasons for them are there
 set unit_w 5
 set unit_l 0.2
 set n_m2 80
 set n_m3 11
 set n_m4 40
 set n_mqd 5
+# Dummies at each end of the matched rows
 set n_dummy 2
 
 set m1_nf 10
@@ -26,7 +27,7 @@ set rd1_l 9.84
 set rf_w 1.41
 set rf_l 27.9
 
-# Floorplan, in um
+# Floorplan, in um: ring-to-ring gap, which holds two gate joins, and the rows' centre lines
 set gap 2.5
 set y_low 5.5
 set y_mid 13.5
@@ -39,9 +40,12 @@ cd $out_dir
 # Start from nothing: Magic would read old views of the same names
 foreach old [glob -nocomplain *.mag jw_core.gds] { file delete $old }
 
-# Magic internal units are 5 nm
+# Convert to Magic's internal units of 5 nm
 proc u {um} { return [expr {int(round($um * 200.0))}] }
 proc um {units} { return [expr {$units / 200.0}] }
+
+# Finger pitch of the generator, internal units; it stretches gates under 0.185 um
+proc pitch {l} { return [expr {2 * int(ceil((max($l, 0.185) + 0.29) * 100 - 1e-6))}] }
 
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
@@ -82,7 +86,7 @@ proc place {name kind cx cy params {turn 0}} {
     return $box
 }
 
-# Contact nets of a row of segments {dummy N} or {NAME N GATE DRAIN SOURCE}
+# Work out the contact nets of a row of segments {dummy N} or {NAME N GATE DRAIN SOURCE}
 proc row_nets {segments start} {
     set nets {}
     set gates {}
@@ -172,7 +176,7 @@ proc finger_x {name f} {
     return [expr {$R($name,left) + $f * $R($name,pitch) + $R($name,pitch) / 2}]
 }
 
-# Sides of the pads of finger f: 1 top, -1 bottom
+# Give the sides of the pads of finger f: 1 top, -1 bottom
 proc pad_sides {name f} {
     global R
     if {!$R($name,interleaved)} { return {1 -1} }
@@ -203,7 +207,7 @@ proc band {name net lo hi {kfrom 0} {kto -1} {xa_min ""} {xb_max ""}} {
     return [list [expr {$xa - 12}] $y1 [expr {$xb + 12}] $y2]
 }
 
-# The contact nearest x that is not on net, where a via2 meets no via1;
+# Find the contact nearest x that is not on net, where a via2 meets no via1;
 # with east set, only contacts east of x count
 proc free_x {name net x {kfrom 0} {kto -1} {east 0}} {
     global R
@@ -218,7 +222,7 @@ proc free_x {name net x {kfrom 0} {kto -1} {east 0}} {
     return $best
 }
 
-# Gate bars over the pads, one per run of fingers on one gate net, on the given sides.
+# Draw gate bars over the pads, one per run of fingers on one gate net, on the given sides.
 # Nets in tall get a second track across the whole row, joined round both ends;
 # nets in thin keep to the height of the pads.
 proc gate_bars {name tall {sides {1 -1}} {thin {}}} {
@@ -288,7 +292,7 @@ proc tap {name side lo hi {top 1}} {
     return $x
 }
 
-# Metal3 from a point down into a band, with a via2 where the band has no via1
+# Drop metal3 from a point into a band, with a via2 where the band has no via1
 proc drop_to {x ytop name net lo hi} {
     global R
     set xf [free_x $name $net $x]
@@ -307,61 +311,62 @@ snap internal
 set w_row [u $unit_w]
 set x [u 1.0]
 
-# RD1, upright at the left edge
-set rd1_cx [expr {$x + 686}]
-set rd1_cy [u [expr {1.9 + 7.565}]]
+# Place RD1 upright at the left edge; a resistor cell's ring lies 113 units beside its body
+# and 529 units beyond its length
+set rd1_cx [expr {$x + [u $rd1_w] / 2 + 113}]
+set rd1_cy [expr {[u 1.9] + [u $rd1_l] / 2 + 529}]
 lassign [place rd1 sky130_fd_pr__res_high_po_5p73 $rd1_cx $rd1_cy [list w $rd1_w l $rd1_l guard 1]] rd1_x1 rd1_y1 rd1_x2 rd1_y2
 set x [expr {$rd1_x2 + [u $gap]}]
 
-# M1, common gate
-set m1_width [expr {$m1_nf * 96 + 228}]
+# Place M1, the common gate
+set m1_width [expr {$m1_nf * [pitch $m1_l] + 228}]
 row m1 sky130_fd_pr__nfet_01v8 $unit_w $m1_l [expr {$x + $m1_width / 2}] [u $y_low] \
     [list [list M1 $m1_nf G1 P IN]] 50
 set x [expr {$R(m1,x2) + [u $gap]}]
 
-# M2 and M3: M3 grouped at the centre, M2 split round it, dummies at both ends
+# Place M2 and M3 in one row: M3 grouped at the centre, M2 split round it, dummies at both ends
 set n_m2_left [expr {$n_m2 / 2}]
 set n_m2_right [expr {$n_m2 - $n_m2_left}]
 set nf23 [expr {$n_m2 + $n_m3 + 2 * $n_dummy}]
-set w23 [expr {$nf23 * 98 + 228}]
+set w23 [expr {$nf23 * [pitch $unit_l] + 228}]
 row m23 sky130_fd_pr__nfet_01v8 $unit_w $unit_l [expr {$x + $w23 / 2}] [u $y_low] \
     [list [list dummy $n_dummy] [list M2 $n_m2_left G2 X VSS] [list M3 $n_m3 G3 X VSS] \
          [list M2 $n_m2_right G2 X VSS] [list dummy $n_dummy]] 50
 set x [expr {$R(m23,x2) + [u $gap]}]
 set centre [finger_x m23 [expr {$n_dummy + $n_m2_left + $n_m3 / 2}]]
 
-# M4 beside the row, same unit finger
+# Place M4 beside the row, on the same unit finger
 set nf4 [expr {$n_m4 + 2 * $n_dummy}]
-set w4 [expr {$nf4 * 98 + 228}]
+set w4 [expr {$nf4 * [pitch $unit_l] + 228}]
 row m4 sky130_fd_pr__nfet_01v8 $unit_w $unit_l [expr {$x + $w4 / 2}] [u $y_low] \
     [list [list dummy $n_dummy] [list M4 $n_m4 G4 OUTI VSS] [list dummy $n_dummy]]
 set m4_cx [expr {($R(m4,x1) + $R(m4,x2)) / 2}]
 
-# MQ and M7 in one row and one n-well, M7 above M4
+# Place MQ and M7 in one row and one n-well, with M7 above M4
 set nfp [expr {$mq_nf + $m7_nf + 2 * $n_dummy}]
-set m7_offset [expr {($n_dummy + $mq_nf + $m7_nf / 2.0 - $nfp / 2.0) * 118}]
+set m7_offset [expr {($n_dummy + $mq_nf + $m7_nf / 2.0 - $nfp / 2.0) * [pitch $p_l]}]
 row mp sky130_fd_pr__pfet_01v8 $p_w $p_l [expr {int($m4_cx - $m7_offset)}] [u $y_top] \
     [list [list dummy $n_dummy] [list MQ $mq_nf VBQ Q VDD] [list M7 $m7_nf G7 OUTI VDD] [list dummy $n_dummy]] 50
 
-# MC above the row, clear of the M3 gate column
-set mc_width [expr {$mc_nf * 96 + 228}]
+# Place MC above the row, clear of the M3 gate column
+set mc_width [expr {$mc_nf * [pitch $mc_l] + 228}]
 set mc_cx [expr {$centre + [u 10]}]
 row mc sky130_fd_pr__nfet_01v8 $unit_w $mc_l $mc_cx [u $y_mid] [list [list MC $mc_nf VBC Q X]] 50
 
-# MQD, diode at Q, right of MC
-set mqd_width [expr {$n_mqd * 98 + 228}]
+# Place MQD, the diode at Q, right of MC
+set mqd_width [expr {$n_mqd * [pitch $unit_l] + 228}]
 row mqd sky130_fd_pr__nfet_01v8 $unit_w $unit_l [expr {$R(mc,x2) + [u $gap] + $mqd_width / 2}] [u $y_mid] \
     [list [list MQD $n_mqd Q Q VSS]] 50
 
-# M5 between M4 and M7
+# Place M5 between M4 and M7
 row m5 sky130_fd_pr__nfet_01v8 $m5_w $m5_l $m4_cx [u $y_mid] [list [list M5 $m5_nf G5 VDD OUTI]]
 
-# RF lying along the top left, its Q end at the MQ row
+# Lay RF along the top left, its Q end at the MQ row
 set rf_cy [expr {[u $y_top] - [u 0.75]}]
-set rf_cx [expr {$R(mp,x1) - [u 1.5] - [u 16.6]}]
+set rf_cx [expr {$R(mp,x1) - [u 1.5] - [u $rf_l] / 2 - 529}]
 lassign [place rf sky130_fd_pr__res_high_po_1p41 $rf_cx $rf_cy [list w $rf_w l $rf_l guard 1] 1] rf_x1 rf_y1 rf_x2 rf_y2
 
-# Gate bars
+# Strap the gates
 gate_bars m1 {G1}
 gate_bars m23 {G2} {1 -1} {G3}
 gate_bars m4 {G4}
@@ -370,7 +375,7 @@ gate_bars mqd {Q}
 gate_bars m5 {} {1}
 gate_bars mp {} {1}
 
-# Source and drain bands
+# Join sources and drains in bands
 band m1 IN 0.35 1.15
 set p_band [band m1 P -1.15 -0.35]
 band m23 X 0.35 1.15
@@ -387,7 +392,7 @@ set vdd_band [band mp VDD 0.35 1.15 0 -1 [expr {$R(mp,x1) - 40}] [expr {$R(mp,x2
 set q_band [band mp Q -1.15 -0.35 0 [expr {$n_dummy + $mq_nf}]]
 band mp OUTI -1.15 -0.35 [expr {$n_dummy + $mq_nf}]
 
-# Ring taps; the rows with a VSS or VDD band take them into it
+# Tap the guard rings; the rows with a VSS or VDD band take them into it
 foreach name {m23 m4} {
     tap $name left -1.05 -0.45 3
     tap $name right -1.05 -0.45 3
@@ -399,7 +404,7 @@ tap m1 right -0.5 0.5 3
 tap mc right -0.5 0.5 3
 tap m5 left -0.5 0.5 3
 
-# VSS rail along the bottom, with drops from the rows
+# Run the VSS rail along the bottom, with drops from the rows
 set rail_lo [u 0.3]
 set rail_hi [u 1.5]
 rect metal3 [u 0.3] $rail_lo [expr {$R(m4,x2) + [u 1.0]}] $rail_hi
@@ -416,7 +421,7 @@ drop_to $R(mc,x2) [expr {$R(mc,cy) + [u 0.5]}] m23 VSS -1.05 -0.45
 drop_to $R(mqd,x1) [expr {$R(mqd,cy) - [u 0.45]}] m23 VSS -1.05 -0.45
 drop_to $R(m5,x1) [expr {$R(m5,cy) + [u 0.5]}] m4 VSS -1.05 -0.45
 
-# Resistor rings: RD1 to the rail, RF to the top of RD1's ring
+# Tie the resistor rings: RD1 to the rail, RF to the top of RD1's ring
 set rd1_mid [expr {($rd1_y1 + $rd1_y2) / 2}]
 rect metal1 [expr {$rd1_x1 - 32}] [expr {$rd1_mid - [u 1.0]}] [expr {$rd1_x1 + 32}] [expr {$rd1_mid + [u 1.0]}]
 rect mcon [expr {$rd1_x1 - 17}] [expr {$rd1_mid - [u 0.9]}] [expr {$rd1_x1 + 17}] [expr {$rd1_mid + [u 0.9]}]
@@ -433,7 +438,7 @@ vias [expr {$rf_x1 - 28}] [expr {$rf_mid - [u 0.4]}] [expr {$rf_x1 + 28}] [expr 
 rect metal3 [expr {$rf_x1 - 60}] [expr {$rd1_y2 - 60}] [expr {$rf_x1 + 60}] [expr {$rf_mid + 60}]
 rect metal3 $rd1_corner [expr {$rd1_y2 - 60}] [expr {$rf_x1 + 60}] [expr {$rd1_y2 + 60}]
 
-# Resistor heads, in the cell's own axes
+# Locate the resistor heads, in the cell's own axes
 set rd1_inner [expr {[u $rd1_l] / 2 + 20}]
 set rd1_outer [expr {[u $rd1_l] / 2 + 380}]
 set rd1_half [expr {[u $rd1_w] / 2 - 40}]
@@ -441,7 +446,7 @@ set rf_inner [expr {[u $rf_l] / 2 + 20}]
 set rf_outer [expr {[u $rf_l] / 2 + 380}]
 set rf_half [expr {[u $rf_w] / 2 - 40}]
 
-# P: M1 drains to the foot of RD1
+# Join P: M1 drains to the foot of RD1
 set fx1 [expr {$rd1_cx - $rd1_half}]
 set fx2 [expr {$rd1_cx + $rd1_half}]
 set fy1 [expr {$rd1_cy - $rd1_outer}]
@@ -452,7 +457,7 @@ rect metal2 [expr {$fx2 - [u 1.0]}] $py1 $px1 $py2
 rect metal2 [expr {$fx2 - [u 1.0]}] $fy1 $fx2 $py2
 pin P metal2 [contact_x m1 4] [expr {($py1 + $py2) / 2}]
 
-# VDD: rail over the MQ and M7 sources, down to the head of RD1
+# Run VDD over the MQ and M7 sources and down to the head of RD1
 lassign $vdd_band vx1 vy1 vx2 vy2
 set vdd_x [expr {$rd1_cx - [u 1.5]}]
 rect metal3 $vdd_x $vy1 $vx2 $vy2
@@ -467,7 +472,7 @@ vias [expr {$vdd_x + 40}] $rd1_head_y1 [expr {$vdd_x + [u 1.2]}] $rd1_head_y2 1 
 rect metal3 $vdd_x $rd1_head_y1 [expr {$vdd_x + [u 1.2] + 52}] $vy2
 pin VDD metal3 [expr {$vdd_x + [u 0.6]}] [expr {($vy1 + $vy2) / 2}]
 
-# Q: RF's right head into the MQ drain band
+# Join Q: RF's right head into the MQ drain band
 set rf_q_x1 [expr {$rf_cx + $rf_inner}]
 set rf_q_x2 [expr {$rf_cx + $rf_outer}]
 lassign $q_band qx1 qy1 qx2 qy2
@@ -475,13 +480,13 @@ rect metal2 [expr {$rf_q_x1 - 40}] [expr {min($qy1, $rf_cy - $rf_half - 40)}] $q
 rect via1 $rf_q_x1 [expr {$rf_cy - $rf_half}] $rf_q_x2 [expr {$rf_cy + $rf_half}]
 pin Q metal2 [expr {($rf_q_x2 + $R(mp,x1)) / 2}] $rf_cy
 
-# S2 on RF's left head
+# Bring S2 up on RF's left head
 set rf_s_x1 [expr {$rf_cx - $rf_outer}]
 set rf_s_x2 [expr {$rf_cx - $rf_inner}]
 vias $rf_s_x1 [expr {$rf_cy - $rf_half}] $rf_s_x2 [expr {$rf_cy + $rf_half}] 1 2
 pin S2 metal2 [expr {$rf_s_x1 - 6}] $rf_cy
 
-# X and Q risers between the rows
+# Raise X and Q between the rows
 proc riser {x ybottom ytop} {
     rect metal2 [expr {$x - 50}] $ybottom [expr {$x + 50}] $ytop
 }
@@ -494,7 +499,7 @@ set xr [finger_x mqd [expr {$n_mqd / 2}]]
 riser $xr [expr {$R(mqd,cy) + [u 1.0]}] [expr {$R(mp,cy) - [u 1.0]}]
 rect via1 [expr {$xr - 28}] [expr {$R(mqd,cy) + $R(mqd,pad) + 20}] [expr {$xr + 28}] [expr {$R(mqd,cy) + $R(mqd,pad) + 168}]
 
-# G3: one metal3 column over the centre of the row joins the top and bottom gate bars.
+# Join G3: one metal3 column over the centre of the row ties the top and bottom gate bars.
 # The via1 of each side sits beside that side's pads; the lower one jogs in metal2.
 set f_top [expr {$n_dummy + $n_m2_left + $n_m3 / 2}]
 if {[lsearch [pad_sides m23 $f_top] 1] >= 0} { incr f_top }
@@ -510,7 +515,7 @@ vias [expr {$g3_x - 28}] [expr {$g3_yb - 28}] [expr {$g3_x + 28}] [expr {$g3_yb 
 rect metal3 [expr {$g3_x - 40}] [expr {$g3_yb - 40}] [expr {$g3_x + 40}] [expr {$g3_yt + 40}]
 pin G3 metal3 $g3_x $R(m23,cy)
 
-# OUTI: M4 to M5 in metal2, M5 to M7 in metal3
+# Join OUTI: M4 to M5 in metal2, M5 to M7 in metal3
 set m5_cx $m4_cx
 foreach dx {-2.4 0 2.4} {
     riser [expr {$m5_cx + [u $dx]}] [expr {$R(m4,cy) + [u 1.0]}] [expr {$R(m5,cy) - [u 1.0]}]
@@ -524,12 +529,12 @@ rect metal3 [expr {$xo - 60}] [expr {$R(m5,cy) - [u 2.3] - 12}] [expr {$xo + 60}
 rect metal3 [expr {min($xo, $xo7) - 60}] [expr {$R(mp,cy) - [u 1.05] - 12}] [expr {max($xo, $xo7) + 60}] [expr {$R(mp,cy) - [u 0.45] + 12}]
 pin OUTI metal2 $m5_cx [expr {$R(m4,cy) + [u 1.3]}]
 
-# M5's drains up to the VDD rail
+# Take M5's drains up to the VDD rail
 set xv [free_x m5 VDD [expr {$m5_cx - [u 1.5]}]]
 vias [expr {$xv - 28}] [expr {$R(m5,cy) + [u 0.6]}] [expr {$xv + 28}] [expr {$R(m5,cy) + [u 2.3]}] 2 3
 rect metal3 [expr {$xv - 60}] [expr {$R(m5,cy) + [u 0.6] - 12}] [expr {$xv + 60}] [expr {$R(mp,cy) + [u 1.0]}]
 
-# Port labels on the gate bars and bands
+# Label the ports on the gate bars and bands
 pin IN metal2 [contact_x m1 5] [expr {$R(m1,cy) + [u 0.75]}]
 pin G1 metal1 [contact_x m1 5] [expr {$R(m1,cy) - $R(m1,pad) - 148}]
 pin G2 metal1 [contact_x m23 10] [expr {$R(m23,cy) - $R(m23,pad) - 148}]
