@@ -10,12 +10,12 @@ is tuned. The drawn core measures 92.4 x 25.4 um (2346 um2).
 
 ## Floorplan
 
-The core has three rows of transistors. Each device sits in its own guard ring, tied to its well's
-supply with metal.
+The core has three rows. Each device sits in its own guard ring, tied to its well's supply with
+metal.
 
 | row | left to right |
 |---|---|
-| bottom, on VSS | RD1 standing upright, M1, the M2 and M3 row, M4 |
+| bottom | RD1 standing upright, M1, the M2 and M3 row, M4 |
 | middle | MC over the right half of the M2 and M3 row, MQD, M5 over M4 |
 | top | RF lying on its side, then MQ and M7 in one row and one n-well |
 
@@ -24,7 +24,7 @@ via1 on every strip of that net. The X band of the M2 and M3 row rises in three 
 X band of MC, and MC's Q band rises in the same three places to the Q band of the MQ fingers. MQD
 joins the Q band directly above it, and its gate bar takes Q from the same riser. OUTI runs in
 metal2 from M4 up to M5 and in metal3 from M5 up to M7. VDD is a metal3 rail over the MQ and M7
-sources, which turns down at the left to the head of RD1. VSS is a metal3 rail along the bottom,
+sources, which turns down at the left to the head of RD1 and takes M5's drains in metal3. VSS is a metal3 rail along the bottom,
 with drops from every nfet ring and from the VSS bands.
 
 On M1, the M2 and M3 row, MC, MQD and the MQ and M7 row, metal1 covers only the middle half of each
