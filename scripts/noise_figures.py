@@ -105,16 +105,24 @@ def subcircuit(netlist, cell):
     return [line.split() for line in match[1].split("\n") if line.strip() and line[0] not in "*."]
 
 
-def find_devices(netlist, cell, gate, source=None, drain=None):
-    """Instance names of the nfets in the cell with these terminals (drain gate source body)."""
+def find_devices(netlist, cell, gate, ends):
+    """Instance names and widths of the nfets in the cell with this gate and these two other terminals.
+
+    Drain and source are taken in either order, because an extraction names them by position.
+    """
     found = []
     for words in subcircuit(netlist, cell):
         model = next((word for word in words[1:] if "=" not in word and word.lower().startswith("sky130_fd_pr__")), None)
         if model is None or model.lower() != NFET or words[0][0] not in "XxMm":
             continue
         d, g, s = (node.upper() for node in words[1:4])
-        if g == gate.upper() and (source is None or s == source.upper()) and (drain is None or d == drain.upper()):
-            found.append(words[0])
+        if g == gate.upper() and {d, s} == {node.upper() for node in ends}:
+            widths = [word.split("=", 1)[1] for word in words if word.lower().startswith("w=")]
+            try:
+                width = float(widths[0])
+            except (IndexError, ValueError):
+                raise NoiseError(f"{netlist}: {words[0]} has no plain width") from None
+            found.append((words[0], width))
     return found
 
 
@@ -128,10 +136,12 @@ def device_vectors(raw, instances, path):
     return names
 
 
-def exactly(found, count, what):
-    if len(found) != count:
-        raise NoiseError(f"found {len(found)} {what} by their terminals, expected {count}")
-    return found
+def total_width(found, width, what):
+    """Instance names, after checking that the devices found add up to the width drawn."""
+    total = sum(w for _, w in found)
+    if not found or abs(total - width) > 0.01 * width:
+        raise NoiseError(f"found {len(found)} {what} of {total:g} um in all by their terminals, expected {width:g} um")
+    return [name for name, _ in found]
 
 
 def main(argv=None):
@@ -141,7 +151,8 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, required=True, help="circuit temperature in C (reported only)")
     parser.add_argument("--port-ohms", type=float, default=50.0)
     parser.add_argument("--core", default="xdut.xcore", help="the core's instance path in the deck")
-    parser.add_argument("--m2-fingers", type=int, default=86)
+    parser.add_argument("--m1-width", type=float, help="M1's total gate width in um")
+    parser.add_argument("--m2-width", type=float, help="M2's total gate width in um")
     parser.add_argument("--nf-only", action="store_true", help="only the noise figure of noise_out.raw")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
@@ -160,12 +171,15 @@ def main(argv=None):
         print(f"nf_500m_db = {figure[middle]:.4f}")
         if args.nf_only:
             return 0
+        if args.m1_width is None or args.m2_width is None:
+            raise NoiseError("the shares need --m1-width and --m2-width")
 
         # Devices by their terminals
-        m1 = exactly(find_devices(args.netlist, "jw_core", gate="G1", source="IN"), 1, "M1 devices (gate G1, source IN)")
-        m2 = exactly(find_devices(args.netlist, "jw_core", gate="G2", source="VSS"), args.m2_fingers,
-                     "M2 fingers (gate G2, source VSS)")
-        print(f"noise: M1 is {m1[0]}, M2 is {len(m2)} fingers", file=sys.stderr)
+        m1 = total_width(find_devices(args.netlist, "jw_core", gate="G1", ends=("P", "IN")), args.m1_width,
+                         "M1 devices (gate G1, between P and IN)")
+        m2 = total_width(find_devices(args.netlist, "jw_core", gate="G2", ends=("X", "VSS")), args.m2_width,
+                         "M2 fingers (gate G2, between X and VSS)")
+        print(f"noise: M1 is {len(m1)} devices, M2 is {len(m2)} devices", file=sys.stderr)
 
         # Shares at P, Q and OUT
         at_p = read_raw(folder / "noise_p.raw")

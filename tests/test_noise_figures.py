@@ -37,9 +37,9 @@ def device(instance):
 NETLIST = f"""* test cell
 .subckt jw_core VDD VSS IN P G1 G2 G3 G4 S2 Q G5 OUTI VBQ
 X0 P G1 IN VSS {NFET} L=0.15 W=55 nf=11
-X7 Q G2 VSS VSS {NFET} L=0.3 W=5 nf=1
-X8 Q G2 VSS VSS {NFET} L=0.3 W=5 nf=1
-X9 Q G3 VSS VSS {NFET} L=0.3 W=5 nf=1
+X7 X G2 VSS VSS {NFET} L=0.3 W=5 nf=1
+X8 X G2 VSS VSS {NFET} L=0.3 W=5 nf=1
+X9 X G3 VSS VSS {NFET} L=0.3 W=5 nf=1
 X10 OUTI G4 VSS VSS {NFET} L=0.3 W=5 nf=1
 .ends
 """
@@ -93,7 +93,7 @@ def test_source_share_uses_290_kelvin(tmp_path):
 
 def test_shares_and_drops(tmp_path, capsys):
     folder = bench_folder(tmp_path)
-    code, values = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m2-fingers", 2)
+    code, values = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m1-width", 55, "--m2-width", 10)
     assert code == 0
     assert values["m1_drop_db"] == pytest.approx(10 * math.log10(0.5 / 0.05), abs=0.01)
     assert values["m2_drop_db"] == pytest.approx(10 * math.log10(0.4 / 0.2), abs=0.01)
@@ -101,7 +101,7 @@ def test_shares_and_drops(tmp_path, capsys):
 
 def test_drop_keeps_its_sign(tmp_path, capsys):
     folder = bench_folder(tmp_path, m1_p=0.05, m1_out=0.5, m2_q=0.2, m2_out=0.4)
-    code, values = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m2-fingers", 2)
+    code, values = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m1-width", 55, "--m2-width", 10)
     assert code == 0
     assert values["m1_drop_db"] == pytest.approx(-10.0, abs=0.01)
     assert values["m2_drop_db"] == pytest.approx(-3.01, abs=0.01)
@@ -110,27 +110,51 @@ def test_drop_keeps_its_sign(tmp_path, capsys):
 def test_devices_found_by_terminals(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST)
-    assert noise_figures.find_devices(path, "jw_core", gate="G1", source="IN") == ["X0"]
-    assert noise_figures.find_devices(path, "jw_core", gate="G2", source="VSS") == ["X7", "X8"]
+    assert noise_figures.find_devices(path, "jw_core", gate="G1", ends=("P", "IN")) == [("X0", 55.0)]
+    assert noise_figures.find_devices(path, "jw_core", gate="G2", ends=("X", "VSS")) == [("X7", 5.0), ("X8", 5.0)]
+
+
+EXTRACTED = f"""* extracted test cell
+.subckt jw_core VDD VSS IN P G1 G2 G3 G4 S2 Q G5 OUTI VBQ
+X0 P G1 IN VSS {NFET} ad=0.725 pd=5.29 as=0.725 ps=5.29 w=27.5 l=0.15
+X1 IN G1 P VSS {NFET} ad=0.725 pd=5.29 as=0.725 ps=5.29 w=27.5 l=0.15
+X2 x G2 VSS VSS {NFET} ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.3
+X3 VSS G2 x VSS {NFET} ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.3
+X4 x x x VSS {NFET} ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.3
+X5 VSS G3 x VSS {NFET} ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.3
+.ends
+"""
+
+
+def test_extracted_fingers_either_way_round(tmp_path):
+    print("noise: extracted fingers with drain and source either way round")
+    path = tmp_path / "extracted.spice"
+    path.write_text(EXTRACTED)
+    m1 = noise_figures.find_devices(path, "jw_core", gate="G1", ends=("P", "IN"))
+    m2 = noise_figures.find_devices(path, "jw_core", gate="G2", ends=("X", "VSS"))
+    assert noise_figures.total_width(m1, 55, "M1") == ["X0", "X1"]
+    assert noise_figures.total_width(m2, 10, "M2") == ["X2", "X3"]
+    with pytest.raises(noise_figures.NoiseError):
+        noise_figures.total_width(m2, 20, "M2")
 
 
 def test_wrong_finger_count_fails(tmp_path, capsys):
     folder = bench_folder(tmp_path)
-    code, _ = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m2-fingers", 3)
+    code, _ = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m1-width", 55, "--m2-width", 15)
     assert code == 1
 
 
 def test_second_m1_fails(tmp_path, capsys):
     folder = bench_folder(tmp_path)
-    (folder / "cells.spice").write_text(NETLIST.replace("X10 OUTI G4", "X11 P G1 IN VSS sky130_fd_pr__nfet_01v8\nX10 OUTI G4"))
-    code, _ = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m2-fingers", 2)
+    (folder / "cells.spice").write_text(NETLIST.replace("X10 OUTI G4", "X11 P G1 IN VSS sky130_fd_pr__nfet_01v8 W=5\nX10 OUTI G4"))
+    code, _ = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m1-width", 55, "--m2-width", 10)
     assert code == 1
 
 
 def test_missing_run_fails(tmp_path, capsys):
     folder = bench_folder(tmp_path)
     (folder / "noise_q.raw").unlink()
-    code, _ = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m2-fingers", 2)
+    code, _ = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m1-width", 55, "--m2-width", 10)
     assert code == 1
 
 
@@ -138,7 +162,7 @@ def test_garbled_raw_fails(tmp_path, capsys):
     folder = bench_folder(tmp_path)
     text = (folder / "noise_out.raw").read_text()
     (folder / "noise_out.raw").write_text(text[: len(text) // 2])
-    code, _ = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m2-fingers", 2)
+    code, _ = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m1-width", 55, "--m2-width", 10)
     assert code == 1
 
 
