@@ -4,8 +4,8 @@
 set unit_w 5
 set unit_l 0.2
 set n_m2 80
-set n_m3 11
-set n_m4 40
+set n_m3 12
+set n_m4 46
 set n_mqd 5
 # Dummies at each end of the matched rows
 set n_dummy 2
@@ -14,7 +14,7 @@ set m1_nf 10
 set m1_l 0.15
 set mc_nf 34
 set mc_l 0.15
-set mq_nf 52
+set mq_nf 54
 set m7_nf 18
 set p_w 5
 set p_l 0.3
@@ -405,7 +405,8 @@ tap mc right -0.5 0.5 3
 tap m5 left -0.5 0.5 3
 
 # Run the VSS rail along the bottom, with drops from the rows
-set rail_lo [u 0.3]
+# The rail is 3.7 um wide, so that the 11 mA of the core drop under 15 mV along it.
+set rail_lo [u -2.2]
 set rail_hi [u 1.5]
 rect metal3 [u 0.3] $rail_lo [expr {$R(m4,x2) + [u 1.0]}] $rail_hi
 pin VSS metal3 [u 2.0] [expr {($rail_lo + $rail_hi) / 2}]
@@ -461,6 +462,9 @@ pin P metal2 [contact_x m1 4] [expr {($py1 + $py2) / 2}]
 lassign $vdd_band vx1 vy1 vx2 vy2
 set vdd_x [expr {$rd1_cx - [u 1.5]}]
 rect metal3 $vdd_x $vy1 $vx2 $vy2
+
+# Widen the VDD rail upwards over the MQ and M7 row and past its ring, clear of the Q band below
+rect metal3 $vdd_x $vy1 $vx2 [expr {$R(mp,cy) + [u 6.0]}]
 for {set k 0} {$k <= $R(mp,nf)} {incr k} {
     if {[lindex $R(mp,nets) $k] eq "VDD"} continue
     set xk [contact_x mp $k]

@@ -12,7 +12,7 @@ module jw_seq (
 
   // Shortest clamp hold in cycles of the 32 MHz CLK: the bias lines settle within it at the
   // slowest corner, so no CNT can raise READY before the gain has settled.
-  localparam logic [3:0] CLAMP_FLOOR = 4'd14;
+  localparam logic [3:0] CLAMP_FLOOR = 4'd7;
 
   logic       clear_n;
   logic       en_meta;

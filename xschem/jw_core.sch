@@ -21,24 +21,24 @@ C {lab_pin.sym} 500 0 0 0 {name=l9 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 540 30 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 0 0 1 {name=l11 sig_type=std_logic lab=VSS}
 T {M2 80 unit fingers near weak inversion: gm2 about 60 mS; L 0.2 keeps the S2 load small, flicker at 100 MHz stays inside the NF row} 560 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M3[10:0] W=5 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M3[11:0] W=5 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l12 sig_type=std_logic lab=X}
 C {lab_pin.sym} 760 0 0 0 {name=l13 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 800 30 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {M3 11 unit fingers: gm2/gm3 = 7.3 sets the M1 null at OUT} 820 40 0 0 0.2 0.2 {}
+T {M3 12 unit fingers: gm2/gm3 = 6.7 sets the M1 null at OUT with the stronger M4 path} 820 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MC W=170 L=0.15 nf=34 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l16 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1020 0 0 0 {name=l17 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1060 30 0 1 {name=l18 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1060 0 0 1 {name=l19 sig_type=std_logic lab=VSS}
 T {cascode 34 x 5/0.15: keeps the swing of Q off the drains of M2 and M3, so no Miller load at S2; VDS 0.4 V} 1080 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MQ W=260 L=0.3 nf=52 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MQ W=270 L=0.3 nf=54 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 260 0 0 {name=l23 sig_type=std_logic lab=VBQ}
 C {lab_pin.sym} 20 290 0 1 {name=l24 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 20 260 0 1 {name=l25 sig_type=std_logic lab=VDD}
-T {Q load 52 x 5/0.3 from VBQ: 6.4 mA, VSD 1.0 V} 40 300 0 0 0.2 0.2 {}
+T {Q load 54 x 5/0.3 from VBQ: 6.7 mA, VSD 1.0 V} 40 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 260 0 0 {name=MQD W=25 L=0.2 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 230 0 1 {name=l26 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 240 260 0 0 {name=l27 sig_type=std_logic lab=Q}
@@ -50,12 +50,12 @@ C {lab_pin.sym} 520 230 0 1 {name=l30 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 520 290 0 0 {name=l31 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 500 260 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {RF 7.2 kohm: Q DC = VGS2; Miller part about 350 ohm at the input} 560 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=M4 W=200 L=0.2 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=M4 W=230 L=0.2 nf=46 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 230 0 1 {name=l33 sig_type=std_logic lab=OUTI}
 C {lab_pin.sym} 760 260 0 0 {name=l34 sig_type=std_logic lab=G4}
 C {lab_pin.sym} 800 290 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 260 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {M4 40 x 5/0.2 at the density of M2: 2.8 mA, carries signal around Q without its noise} 820 300 0 0 0.2 0.2 {}
+T {M4 46 x 5/0.2 at the density of M2: 3.3 mA, carries signal around Q without its noise} 820 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 260 0 0 {name=M5 W=49.5 L=0.45 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 260 0 0 {name=l38 sig_type=std_logic lab=G5}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 1320 230 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 260 0 0 {name=l42 sig_type=std_logic lab=G7}
 C {lab_pin.sym} 1320 290 0 1 {name=l43 sig_type=std_logic lab=OUTI}
 C {lab_pin.sym} 1320 260 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {M7 18 x 5/0.3 on VBQ: 2.3 mA of the M4 current; fingers on one line with MQ, so I5 is a ratio} 1340 300 0 0 0.2 0.2 {}
+T {M7 18 x 5/0.3 on G7, the servo line: supplies what M4 draws beyond M5, so I5 follows its own reference} 1340 300 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 30 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 60 0 0 {name=p3 lab=IN}

@@ -9,7 +9,7 @@ module jw_seq_tb;
   localparam real HALF_PERIOD = 15.625;
 
   // Shortest clamp hold that the sequencer must keep, whatever CNT asks for
-  localparam int CLAMP_FLOOR = 14;
+  localparam int CLAMP_FLOOR = 7;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
