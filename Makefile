@@ -50,3 +50,15 @@ COUNTS ?= 1 2 3 5 10
 wake-sweep: all
 	bash scripts/wake_cnt_sweep.sh $(CORNER) $(COUNTS)
 include mk/layout.mk
+
+# Crossings of the corners, outside CI: each block's shortest bench once at every crossing
+CROSSING_BENCHES := ac noise startup supply wake
+.PHONY: crossings
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench"; \
+	  signoff sim crossings/crossings.toml $$bench --samples 0 > build/crossings/$$bench.log 2>&1 \
+	    || echo "crossings: $$bench missed a row or failed, see build/crossings/$$bench.log"; \
+	  grep -v '^Not a sign-off' build/crossings/$$bench.log; \
+	done

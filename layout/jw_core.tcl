@@ -410,6 +410,12 @@ set rail_lo [u -2.2]
 set rail_hi [u 1.5]
 rect metal3 [u 0.3] $rail_lo [expr {$R(m4,x2) + [u 1.0]}] $rail_hi
 pin VSS metal3 [u 2.0] [expr {($rail_lo + $rail_hi) / 2}]
+
+# Double the VSS rail in metal4 and label it at both ends, where the level above feeds it
+set rail_x2 [expr {$R(m4,x2) + [u 1.0]}]
+vias [u 0.6] [expr {$rail_lo + [u 0.3]}] [expr {$rail_x2 - [u 0.3]}] [expr {$rail_hi - [u 0.3]}] 3 4
+rect metal4 [u 0.3] $rail_lo $rail_x2 $rail_hi
+pin VSS metal4 [expr {$rail_x2 - [u 2.0]}] [expr {($rail_lo + $rail_hi) / 2}]
 proc drop {x ytop ybottom} {
     rect metal3 [expr {$x - 60}] $ybottom [expr {$x + 60}] $ytop
 }
@@ -463,8 +469,14 @@ lassign $vdd_band vx1 vy1 vx2 vy2
 set vdd_x [expr {$rd1_cx - [u 1.5]}]
 rect metal3 $vdd_x $vy1 $vx2 $vy2
 
-# Widen the VDD rail upwards over the MQ and M7 row and past its ring, clear of the Q band below
-rect metal3 $vdd_x $vy1 $vx2 [expr {$R(mp,cy) + [u 6.0]}]
+# Widen the VDD rail upwards over the MQ and M7 row and past its ring, clear of the Q band below,
+# double it in metal4 over the ring and label it at both ends
+set vdd_top [expr {$R(mp,cy) + [u 6.0]}]
+rect metal3 $vdd_x $vy1 $vx2 $vdd_top
+set vdd_m4 [expr {$R(mp,cy) + [u 3.3]}]
+vias [expr {$vdd_x + [u 0.3]}] [expr {$vdd_m4 + [u 0.3]}] [expr {$vx2 - [u 0.3]}] [expr {$vdd_top - [u 0.3]}] 3 4
+rect metal4 $vdd_x $vdd_m4 $vx2 $vdd_top
+pin VDD metal4 [expr {$vx2 - [u 2.0]}] [expr {($vdd_m4 + $vdd_top) / 2}]
 for {set k 0} {$k <= $R(mp,nf)} {incr k} {
     if {[lindex $R(mp,nets) $k] eq "VDD"} continue
     set xk [contact_x mp $k]

@@ -23,10 +23,11 @@ rg2 s2 g2 1.25
 rg4 s2 g4 2.17
 rg3 s3 g3 8.33
 
-* Estimate: core rails, metal3 at 47 mohm/sq fed from one end, a third of the end-to-end resistance
-* VSS 3.7 um x 96 um (1.2 ohm end to end), VDD 5.6 um x 87 um (0.7 ohm)
-rrail_vss VSS vss_core 0.4
-rrail_vdd VDD vdd_core 0.25
+* Estimate: core rails, metal3 and metal4 at 47 mohm/sq each, fed at both labelled ends; a twelfth
+* of the end-to-end resistance for a load spread along the rail
+* VSS 3.7 um in both metals x 96 um (0.60 ohm end to end), VDD 5.6 and 2.7 um x 87 um (0.49 ohm)
+rrail_vss VSS vss_core 0.05
+rrail_vdd VDD vdd_core 0.04
 
 * Estimate: routes between the leaves; the wiring inside the drawn core is extracted
 cw_in IN VSS 20f
