@@ -17,6 +17,16 @@ xload out 0 jw_mixer_load
 
 .control
 set num_threads=1
+
+* Headroom: DC levels of the core's inner nodes
+op
+let p_v = v(xdut.p)
+let x_v = v(xdut.xcore.x)
+let q_v = v(xdut.q)
+let outi_v = v(xdut.outi)
+let g7_v = v(xdut.g7)
+let vbc_v = v(xdut.vbc)
+print p_v x_v q_v outi_v g7_v vbc_v
 * Band figures on a 5 MHz grid
 ac lin 181 100meg 1g
 

@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice: once as first written, before it was built (findings O, L and B), and
-once after the first transistor cut changed the architecture (findings R). Each review read only
-the specification and the plan, had no part in the design, and worked failing
-cases through it. A third list of cases (C) came from a second reading of the plan. The table keeps
+The plan was reviewed as first written, before it was built (findings O, L and B), after the
+first transistor cut changed the architecture (findings R), on the landed first cut (findings F),
+and twice more on the changes that the F findings brought: the cascode line and M5's servo
+(findings V) and the bypass switches at the amplifier's inputs (findings W). Each review of a plan
+read only the specification and the plan, had no part in the design, and worked failing cases
+through it. A list of cases (C) came from a second reading of the plan. The table keeps
 each finding, its severity (A: breaks a row or hides a failure; B: costs margin or time), the fix or
 the reason for none, and the test or run that covers it.
 
@@ -127,10 +129,9 @@ Cases from the second reading
      - A
      - A wake delay taken from the CNT = 10 run makes short counts look settled (or unsettled).
      - The model is not built yet; it is to take its timing from a CNT sweep on the transistors and
-       flag a release before the bias has settled. The sweep on the transistors was run: at ss_cold
-       the gain settles about 335 ns after EN whatever the count, so CNT 5 leaves READY 114 ns early
-       and CNT 3 176 ns early; at ss_hot short counts settle only after 650 ns or more. CNT must be
-       9 or more (``doc/jw_seq.md``).
+       flag a release before the bias has settled. The sweep on the transistors is ``make
+       wake-sweep``; with the fixes of F5 the shortest safe count is 5 at ss_cold, and the sequencer
+       holds the clamp for at least 7 cycles (``doc/jw_seq.md``).
      - ``make wake-sweep`` (outside CI); pending: model_wake_timing
 
 The changed plan
@@ -161,10 +162,12 @@ source and a small diode, a weak follower M5 with M7 supplying most of M4's curr
      - M5's current is about a sixth of M4's, so 5 mV between the sources of M4 and M2 or about 40 mV
        between those of M7 and MQ moves NF, gain or the M2 fall past a row; capacitance-only
        extraction cannot show a rail drop.
-     - Open. A first try (M5 at 1 mA with a 100 ohm source resistor) pushed OUTI to 0.3 V and NF to
-       5.1 dB at ss_hot, and was not kept. M5 needs its own current reference, and the rails of
-       jw_core need labelled resistance estimates when it is drawn.
-     - not covered yet: listed in ``doc/jw_core.md``; the layout work must add rail estimates
+     - Fixed as F6: a servo holds OUTI at the source of an M5 replica, so M5's current follows its
+       own reference. A first try (M5 at 1 mA with a 100 ohm source resistor) pushed OUTI to 0.3 V
+       and NF to 5.1 dB at ss_hot, and was not kept. The core's rails carry labelled resistance
+       estimates from the drawn widths.
+     - rows nf, gain, m2_cancel on the extracted core, every corner; ``rrail_vss`` and ``rrail_vdd``
+       in ``spice/jacana_wake.spice``
    * - R3
      - B
      - The OUTI pole is near 1.1 GHz against the 1.5 GHz budget; the gain falls 3 to 4 dB from
@@ -177,7 +180,5 @@ source and a small diode, a weak follower M5 with M7 supplying most of M4's curr
      - The cascode's gate follows the M5/M4 replica, not what M2 needs: at hot, resistors low and
        1.71 V, M2 keeps only 0.09 to 0.10 V above VDSsat, and VB5 sags 46 to 61 mV after the clamp
        opens, taking X down for over 300 ns.
-     - Open. At ff, 85 C, resistors low and 1.71 V, X sits at 0.36 V and the rows hold (see L6); the
-       other crossings are not run. The sag is inside the wake rows' margin at the five corners.
-       A separate cascode line with its own replica is the fix when the crossings are run.
-     - pending: crossings; wake bench
+     - Fixed as F2: MC has its own line VBC from a replica that puts X at 2 Iref R_X.
+     - ``doc/crossings.md``; compression bench; wake benches, every corner

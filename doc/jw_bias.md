@@ -1,14 +1,15 @@
 # jw_bias: constant-gm bias
 
-jw_bias makes the three bias lines of the core from one constant-gm beta multiplier, with its start-up
-branch, power-down devices and filtered outputs.
+jw_bias makes the core's bias lines from one constant-gm beta multiplier, with its start-up branch,
+power-down devices and filtered outputs, and holds the servo that sets M5's current.
 
 ## Reference
 
 The beta multiplier has MA, one finger of M1 (5/0.15), against MB, four copies of the same finger,
 with R_B (res_high_po 1.41 um wide, 1.54 kohm) under MB. Its pMOS mirror is made of 8/1 um units that
-carry Iref/4 each. Iref is read in MB1 to MB4, which the start-up never feeds. Iref is 39.8 uA at tt
-and 23.9 to 62.3 uA over the corners (startup bench, sign-off run on e0dc709).
+carry Iref/4 each, on line VP; nMOS units of 4/1 um on VQN sink Iref/4 each. Iref is read in MB1 to
+MB4, which the start-up never feeds. Iref is 39.8 uA at tt and 23.9 to 62.3 uA over the corners
+(startup bench).
 
 ## Lines
 
@@ -17,23 +18,50 @@ and 23.9 to 62.3 uA over the corners (startup bench, sign-off run on e0dc709).
 | VB1 | a replica finger of M1 fed by 10 mirror units (2.5 Iref) | 0.81 V | 107 kohm into 2.1 pF |
 | VBQ | a pMOS replica finger (5/0.5) with an L = 1 um nMOS sink | 0.39 V | 107 kohm into 1.6 pF to VDD |
 | VB5 | eight stacks of an M5 finger over an M4 finger at 5 uA a finger | 1.39 V | 107 kohm into 1.6 pF |
+| VBC | 8 mirror units (2 Iref) into MCR, a 2.5/0.15 nfet diode, over R_X | 1.32 V | 107 kohm into 1.6 pF |
+| G7 | the servo's output | 0.36 V | 6.5 pF to VDD |
 
 The M1 current per finger is (number of VB1 mirror units / 4) x Iref; that ratio is the one to change.
-VB5 also biases the cascode MC of the core.
+
+MCR runs at MC's current per um of width, so VBC less MC's VGS puts the cascode's source X at the
+drop across R_X (res_high_po 0.35 x 4.2 um). In a constant-gm bias Iref times a res_high_po tracks
+the overdrive of the core's devices, so X follows M2's VDSsat: 0.36 V at tt, which leaves M2 about
+0.14 V above VDSsat at ss_cold and MC about 0.45 V of VDS for Q's downward swing.
+
+## M5's current and the servo on M7
+
+M5's current is set by its own reference. MR5R, one M5 finger (5.5/0.45) with its gate on VB5 (the
+DC level of G5), carries 7 VQN units, so its source VR sits one VGS5 below G5 at 7 Iref/4. A pMOS
+pair (40/0.25, its body on its common source) with an nMOS mirror load compares OUTI with VR and
+drives G7, M7's gate, so that OUTI settles at VR and each of M5's nine fingers carries the replica's
+current. M4 and M7 no longer decide M5's current between them, so a few mV between the sources of
+M4 and M2 move it by a few percent only. OUTI high raises G7 and lowers M7's current.
+
+CC (6.5 pF from G7 to VDD) sets the loop's dominant pole. The loop's unity gain lies at a few MHz,
+two decades below the band, and the pair's noise at G7 is half what a 3.2 pF capacitor gave (at
+100 MHz, 3.60 dB against 3.75 dB of noise figure at ff_hot, on the schematic).
+
+While CLAMP is high six more tail units join the pair's two through MSET, so that the amplifier pulls
+G7 down from VDD within the clamp. They leave when CLAMP falls.
+
+## Bypass while clamped
 
 Each filter resistor is bypassed by a transmission gate (10/0.15 nMOS and pMOS) while CLAMP is high,
-so the lines slew back within the clamp count after power-down. While CLAMP is high a second VBQ
-replica and a five-fold VB5 stack are switched in at the same current per finger, which speeds the
-lines without moving their levels by more than about 1.3 mV.
+so the lines slew back within the clamp after power-down. While CLAMP is high a second VBQ replica
+and a five-fold VB5 stack are switched in at the same current per finger, which speeds the lines
+without moving their levels by more than about 1.3 mV.
 
 ## Start-up and power-down
 
 The start-up node is precharged high in power-down; the injector feeds only the mirror's gate line
 and is in series with an nMOS gated by EN, so it draws nothing while off. Once the loop runs, the
-start-up leg draws 0.23 to 0.44 uA over the corners (startup bench). With EN low VB1 and VB5 are
-pulled to VSS and VBQ to VDD. The whole macro then draws 0.17 uA at ff_hot (supply bench).
+start-up leg draws 0.23 to 0.44 uA over the corners (startup bench). With EN low VB1, VB5 and VBC are
+pulled to VSS, and VBQ, G7 and VR to VDD. The servo's mirror load has a footer (MELF, 2/0.15) that
+opens in power-down: with G7 at VDD the drain of MEB forward-biases the pair's well, and without the
+footer 65 uA ran from G7 through the pair to VSS. The footer is 2 um wide, because at 10 um its VDS
+was so small that the model gave a noise density of nan at ff_cold. The whole macro draws 0.18 uA at
+ff_hot in power-down (supply bench).
 
 ## Current
 
-The bias draws about 0.29 mA at tt and 0.47 mA at ff_hot, where the constant-gm loop raises Iref to
-62 uA (bias-block runs outside CI). While clamped the speed-up branches roughly double it.
+The bias draws about 0.5 mA at tt. While clamped the speed-up branches roughly double it.

@@ -12,8 +12,23 @@ bottom-plate estimate (12 aF/um2 plus fringe) on the node that can take it.
 | C5 | 3 units, 5.4 pF | Q, G5 | drives the bootstrapped gate of M5 |
 | R5 | 20 kohm | VB5, G5 | G5 takes VB5 |
 | MT5N, MT5P | 10/0.15 each | VB5, G5 | transmission gate across R5, closed while CLAMP is high |
+| MTFN, MTFP | 10/0.15 each | Q, S2 | transmission gate across RF, closed while CLAMP is high |
+| MTTN, MTTP | 2/0.15 each | S2, S3 | transmission gate across R_T, closed while CLAMP is high |
 | C_OUT | 6 units, 10.9 pF | OUTI, OUT | 0.4 dB droop at 100 MHz into 500 ohm |
 
-The bottom plates sit on IN (0.17 pF estimate), P, G5 and OUT. Without the bypass across R5, C5
-charged through 20 kohm after the clamp opened, and the gain at ss_cold and ss_hot stayed 0.6 to
-0.9 dB low for about 0.7 us (bias-block runs outside CI).
+The bottom plates sit on IN (0.17 pF estimate), P, G5 and OUT.
+
+## Settling after power-down
+
+Three DC paths of the amplifier are slow RC products: S2 takes Q's level through RF (7.2 kohm, 8.2
+kohm with resistors high) into C_S, about 150 to 180 ns; S3 takes S2's through R_T into C_T, about
+90 ns; G5 takes VB5's through R5 into C5, about 110 ns. While CLAMP is high a transmission gate closes
+across each resistor, so that S2 and S3 reach their levels in a few ns and G5 follows the bypassed
+VB5 line. RF and R_T carry no DC current, so opening the gates moves no operating point. The gate
+across R_T is 2 um wide, because S3 is the node whose capacitance costs the most noise figure at
+1 GHz (about 0.37 dB for 50 fF at ss_hot); it adds about 3 fF there.
+
+On the first cut, which had no gates across RF and R_T, a -40 dBm tone at CNT 10 was still more than 1 dB low 96 ns
+after READY at ss_cold: the clamp opened while S2 and S3 were still charging, and the operating
+point then moved through RF and C_S. With them, counts of 5 and more settle before READY at both
+slow corners (`make wake-sweep`, see `doc/jw_seq.md`).
