@@ -28,19 +28,62 @@ the pMOS Q load of L = 0.5 um was biased 0.8 V below VDD, close to its threshold
 raised to 1 mA with 100 ohm in its source. OUTI fell to 0.29 to 0.36 V, M4 left saturation and NF rose
 to 5.07 dB at ss_hot (signoff sim). Not kept.
 
+## Noise margin for the drawn core
+
+The plan's budget before drawing was 4.2 dB at ss_hot on the schematic, with the P and S3 estimates
+taken from the core's floorplan, because the first cut's 4.33 dB left 0.17 dB for the drawn wiring.
+"Scratch runs" below are runs of the noise bench on copies of the netlists, made while sizing and not
+kept.
+
+| attempt | design | NF at ss_hot, 1 GHz | cause, or result |
+|---|---|---|---|
+| 1 | VBC line and the M5 servo, RF and R_T bypassed, M5 reference of 8 units, X near 0.26 V, CC 3.2 pF, first-cut core | 4.22 dB, schematic (scratch runs) | the lower X cost 0.4 dB of gain; the gates and the servo's noise took back what the stronger M5 gave |
+| 2 | M5 reference of 7 units, X near 0.31 V, CC 6.5 pF, MQ 54, M3 12, M4 46 fingers | 4.10 dB, schematic (signoff sim on 1036598 before the core was extracted); 4.23 dB with the core extracted and one-end-fed rails of 0.4 and 0.25 ohm | the rail estimate alone cost 0.08 dB: the signal currents of M2 and M4 return through it |
+| 3 | as 2 with RD1 at 9.0 um (575 ohm) and 13 M3 fingers | 4.10 dB, schematic (scratch runs) | no better; S11 at ff_hot improved to -9.2 dB; not kept |
+| 4 | as 2 with the core's rails doubled in metal4 and fed at both ends (0.05 and 0.04 ohm) | 4.16 dB extracted (signoff sim on e97ea37) | kept |
+
+With the floorplan's estimates on the schematic (P 16 fF, S3 11 fF) and the rails of attempt 4, the
+schematic reads 4.15 dB at ss_hot (scratch run). The drawn wiring of Q (78 fF) and X (99 fF) costs
+most of the rest, as the core's layout notes give.
+
 ## Output
 
-**Compression at -40 dBm.** The wake bench's transient gain at 500 MHz is 14.1 dB at ss_cold and
-16.5 dB at tt (sign-off run on 8799eff), against a small-signal gain of 18.5 to 20.5 dB. With the
-tone 10 dB lower the same ss_cold wake run reads 18.6 dB. At that lower level Q already swings
-0.21 V peak about 0.82 V (A' near 21) while the cascode's source X sits at 0.48 V; at -40 dBm the
-swing is about three times larger, so Q reaches X and the cascode and M2 leave saturation. More
-current in M5 (M7 at 16 fingers) made it worse, 13.7 dB at ss_cold, and was not kept (wake runs at
-ss_cold outside CI). A larger diode at Q (MQD at 12 fingers, M7 at 17) lowered A' but cost gain and
-noise: 16.4 dB small-signal gain and NF 4.85 dB at tt, 5.46 dB at ss_hot, and still 13.4 dB of tone
-gain at ss_cold (signoff sim and a wake run at ss_cold); not kept. Not fixed in this cut.
+**Compression read as -40 dBm.** The first cut's wake bench drove 63.25 mV peak open circuit, which is
+-20 dBm available from 50 ohm, not -40 dBm (P = Vpk^2 / (8 Rs)). Its transient gain of 14.1 dB at
+ss_cold and 16.5 dB at tt (sign-off run on 8799eff) was compression at -20 dBm, and the two fixes
+tried then (more current in M5, a larger diode at Q) were aimed at it. The benches now drive
+6.325 mV and print the amplitude at IN. A compression bench gives input P1dB at every corner; on the
+first cut it was -26.0 dBm at tt and -30.9 dBm at ss_cold (signoff sim on 10bb36e). The swing at Q
+reached the cascode's source X, which sat at 0.42 to 0.50 V because MC's gate shared VB5. With MC on
+its own line VBC, X sits near 0.36 V at tt and P1dB rose to -24.0 dBm at tt and -28.3 dBm at ss_cold
+(signoff sim on 1036598, jw_core extracted).
+
+## Wake
+
+**Slow tail after the clamp at -40 dBm.** At -40 dBm the first cut's tone at CNT 10 was still more
+than 1 dB low 96 ns after READY at ss_cold (wake sweep on bb444a6); at -20 dBm compression had
+hidden this. S2 takes its DC level from Q through RF into C_S
+(150 to 180 ns) and S3 from S2 through R_T into C_T (about 90 ns), and neither had settled when the
+clamp opened. Transmission gates across RF and R_T, closed while CLAMP is high, fix it: counts of 5
+and more now settle before READY at ss_cold and ss_hot (`doc/jw_seq.md`). A floor of 14 cycles in
+the sequencer had been chosen on the first cut, which pushed every wake past 500 ns; the floor is now
+7.
+
+**M7's gate tied to VBQ while clamped.** The servo's first plan tied G7 to VBQ while CLAMP was high,
+to spare the amplifier the slew from VDD. The amplifier then drove its tail current into the VBQ line
+and the clamped state became a positive loop through VBQ, MQ and M4 (design review V1, V2). The tie
+was removed; six more tail units join while CLAMP is high instead.
 
 ## Bias
+
+**Sleep current through the servo's pair.** With G7 pulled to VDD in power-down, the drain of MEB
+forward-biased the pair's well (its body is the pair's common source), and 65 uA ran from G7 through
+MEA and the mirror load to VSS at tt. A footer under the mirror load, off in power-down, removed the
+path: 0.18 uA at ff_hot (supply bench).
+
+**Noise of nan from the footer.** At 10/0.15 um the footer's VDS was very small, and the kit's model gave
+a noise density of nan at ff_cold, so the noise script refused the run. At 2/0.15 um it is finite.
+
 
 **VB5 above the supply.** A replica stack of one M5 finger over one M4 finger at the core's current
 densities gave 1.69 V at tt and 1.79 V at ss_cold, above the 1.71 V supply, because of the body

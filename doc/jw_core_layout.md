@@ -4,7 +4,7 @@ The amplifier core is drawn by one Magic script, `layout/jw_core.tcl`. It places
 devices with Magic's sky130 generators, one generator cell for each row of fingers, and draws the
 wiring as boxes. Every finger count and size is a variable at the top of the script, and the
 placement, the straps and the dummies follow them, so the layout can be rebuilt as the schematic
-is tuned. The drawn core measures 92.4 x 25.4 um (2346 um2).
+is tuned. The drawn core measures 95.8 x 30.3 um (2903 um2).
 
 ![jw_core as drawn](jw_core_layout.png)
 
@@ -23,9 +23,12 @@ Source and drain strips are joined by metal2 bands across each row, one band for
 via1 on every strip of that net. The X band of the M2 and M3 row rises in three metal2 risers to the
 X band of MC, and MC's Q band rises in the same three places to the Q band of the MQ fingers. MQD
 joins the Q band directly above it, and its gate bar takes Q from the same riser. OUTI runs in
-metal2 from M4 up to M5 and in metal3 from M5 up to M7. VDD is a metal3 rail over the MQ and M7
-sources, which turns down at the left to the head of RD1 and takes M5's drains in metal3. VSS is a metal3 rail along the bottom,
-with drops from every nfet ring and from the VSS bands.
+metal2 from M4 up to M5 and in metal3 from M5 up to M7. VDD is a metal3 plate over the upper half
+of the MQ and M7 row and past its ring, 5.6 um wide, doubled in metal4 over the ring; it turns down
+at the left to the head of RD1 and takes M5's drains in metal3. VSS is a rail 3.7 um wide along the
+bottom, in metal3 and metal4, with drops from every nfet ring and from the VSS bands. Both rails are
+labelled at both ends, where the level above feeds them; fed so, the core's 12 mA drop less than
+1 mV along them on average.
 
 On M1, the M2 and M3 row, MC, MQD and the MQ and M7 row, metal1 covers only the middle half of each
 source and drain strip, and the bands (0.8 um high) lie within it. Against full strips under
@@ -37,13 +40,13 @@ M4 and the MQ and M7 row also have two dummies at each end, on VSS and on VDD.
 
 ## The M2 and M3 row
 
-The row holds 95 unit fingers of 5/0.2 um at a pitch of 0.49 um, in one diffusion. From left to
-right they are two dummies, 40 M2 fingers, the 11 M3 fingers, 40 M2 fingers and two dummies. M3 is
+The row holds 96 unit fingers of 5/0.2 um at a pitch of 0.49 um, in one diffusion. From left to
+right they are two dummies, 40 M2 fingers, the 12 M3 fingers, 40 M2 fingers and two dummies. M3 is
 grouped about the row's centre finger and M2 is split evenly on both sides, so both centroids lie
 on that finger and a gradient along the row moves gm2 and gm3 alike. Drains (X) and sources (VSS)
-alternate strip by strip. Because the row has an odd number of active fingers, its right end is an
-X strip, so the two right dummies have gate, drain and source on X, and the two left ones on VSS.
-LVS drops both pairs, because each dummy has all three terminals on one net.
+alternate strip by strip. With an even number of active fingers both ends of the row are VSS
+strips, so the dummies have gate, drain and source on VSS, and LVS drops them. With an odd number
+the script puts the two dummies at the X end on X, which LVS drops as well.
 
 The generator contacts the gates of a short finger on alternate sides. M2's pads on each side are
 joined by metal1 bars, with a second metal1 track outside them that runs the length of the row and
@@ -60,8 +63,8 @@ their labels, so neither net runs to the edge of the core.
 
 | port | layer | place |
 |---|---|---|
-| VDD | metal3 | rail over the MQ and M7 sources, top left |
-| VSS | metal3 | rail along the bottom edge |
+| VDD | metal3, metal4 | plate over the MQ and M7 row, at its left and right ends |
+| VSS | metal3, metal4 | rail along the bottom edge, at its left and right ends |
 | IN | metal2 | M1's source band |
 | P | metal2 | M1's drain band, beside RD1 |
 | G1 | metal1 | M1's lower outer gate track |
@@ -94,20 +97,22 @@ few seconds.
 These are the wiring capacitances of each net to all others, summed over the coupling capacitors of
 build/extracted/jw_core.spice, as printed by `make layout-caps` (that is, `signoff extract
 signoff/jw_core.toml jw_core` and then `python3 layout/net_caps.py build/extracted/jw_core.spice P G3
-S2 Q X G5 OUTI G4`). The devices' own junction and gate capacitances are in their models and are
+S2 Q X G5 OUTI G4 IN G2`, on commit e97ea37). The devices' own junction and gate capacitances are in their models and are
 not counted here. S3 itself and the rg3 estimate lie outside the core, so G3 is the core's part of
 the S3 node.
 
 | net | total (fF) | largest parts (fF) |
 |---|---|---|
-| P | 10.7 | IN 6.6, VSS 3.1, G1 1.1 |
-| G3 | 5.6 | VSS 3.1, X 1.4, G2 1.1 |
+| P | 10.9 | IN 6.6, VSS 3.3, G1 1.1 |
+| G3 | 6.1 | VSS 3.4, x 1.5, G2 1.2 |
 | S2 | 1.3 | VSS 1.2, VDD 0.1 |
-| Q | 75.9 | VDD 33.4, X 22.5, VSS 8.6 |
-| X | 99.8 | VSS 62.3, Q 22.5, G2 9.6 |
+| Q | 78.0 | VDD 35.2, x 22.5, VSS 8.7 |
+| X | 99.0 | VSS 61.9, Q 22.5, G2 9.1 |
 | G5 | 7.0 | VDD 2.4, OUTI 2.3, VSS 2.1 |
-| OUTI | 69.7 | VSS 39.2, VDD 19.3, G4 6.5 |
-| G4 | 24.8 | VSS 17.8, OUTI 6.5, G2 0.3 |
+| OUTI | 76.4 | VSS 44.8, VDD 19.5, G4 7.4 |
+| G4 | 28.4 | VSS 20.5, OUTI 7.4, G2 0.3 |
+| IN | 8.8 | P 6.6, VSS 1.1, G1 1.1 |
+| G2 | 44.1 | VSS 32.1, x 9.1, G3 1.2 |
 
 Most of Q, X and OUTI is the coupling between neighbouring source and drain strips of the large
 rows (MQ on Q, the M2 and M3 row on X, M4 on OUTI), about 0.5 fF a strip. The P to IN part is the
@@ -115,20 +120,8 @@ same coupling inside M1. The extracted netlist names X in lower case.
 
 ## Noise figure on the extracted core
 
-The noise bench of the configuration simulates the extracted core with the other leaves as
-schematics and with the macro's labelled wire estimates. These are the worst points from 100 MHz to
-1 GHz, read with `signoff sim signoff/jw_core.toml noise --corner CORNER` and then
-`python3 scripts/noise_figures.py --dir build/signoff/jw_core.sim.noise/spec/noise/CORNER --netlist
-build/signoff/jw_core.sim.noise/spec/noise/CORNER/cells.spice --temp T --nf-only`.
-
-| corner | NF, worst (dB) | at |
-|---|---|---|
-| tt | 3.57 | 1 GHz |
-| ss_cold | 3.31 | 1 GHz |
-| ss_hot | 4.57 | 1 GHz |
-| ff_cold | 3.30 | 100 MHz |
-| ff_hot | 4.14 | 100 MHz |
-
-At ss_hot the same bench on the schematic gives 4.33 dB. Taking all of the core's wiring
-capacitance out of the extracted netlist gives 4.35 dB, so the drawn wiring adds about 0.22 dB. Q
-(0.11 dB) and X (0.06 dB) take the largest shares.
+Both sign-off configurations simulate the extracted core with the other leaves as schematics and
+with the macro's labelled estimates, and the README gives the figures at every corner. At ss_hot the
+extracted core reads 4.16 dB (signoff sim on e97ea37). On the first drawn version, taking all of the
+drawn wiring out of the extracted netlist lowered the noise figure at ss_hot by 0.22 dB, of which Q
+took 0.11 dB and X 0.06 dB.

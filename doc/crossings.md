@@ -1,0 +1,70 @@
+# Crossings of the corners
+
+The five signed-off corners put process, supply, temperature and the passives at their matched
+extremes. The crossings below mix them the other way, as the specification's ranges allow. Each
+block's shortest bench was run once at every crossing, with jw_core extracted from its layout and
+the other leaves as schematics: the amplifier's ac and noise benches, the bias's startup bench,
+power-down's supply bench and the wake bench at the shortest count (CNT = 0, so the clamp is held
+for the sequencer's floor of 7 cycles). The runs are outside CI.
+
+You can repeat them with `make crossings`, which runs `signoff sim crossings/crossings.toml BENCH
+--samples 0` for each bench and leaves its log in build/crossings/. The figures below come from that
+command on commit e97ea37, except the DC levels, which come from
+`signoff sim crossings/crossings.toml ac` on 4306be9, whose circuit is the same.
+
+| crossing | process | supply | temperature | res and cap |
+|---|---|---|---|---|
+| ss_cold_rlow | ss | 1.71 V | -40 C | low |
+| ss_hot_rlow | ss | 1.71 V | 85 C | low |
+| ff_hot_lowv | ff | 1.71 V | 85 C | low |
+| tt_hot_lowv | tt | 1.71 V | 85 C | low |
+| ff_cold_rhigh | ff | 1.89 V | -40 C | high |
+
+The kit moves res and cap together, so the tt crossing with resistors low has its capacitors low as
+well.
+
+## Amplifier
+
+| crossing | NF worst (dB) | at (MHz) | gain min (dB) | S11 max (dB) | M1 fall (dB) | M2 fall (dB) |
+|---|---|---|---|---|---|---|
+| ss_cold_rlow | 3.09 | 100 | 18.55 | -10.97 | 17.89 | 2.84 |
+| ss_hot_rlow | 3.99 | 1000 | 17.92 | -10.78 | 17.61 | 2.98 |
+| ff_hot_lowv | 3.77 | 100 | 17.51 | -8.48 | 18.31 | 3.59 |
+| tt_hot_lowv | 3.83 | 1000 | 17.86 | -9.91 | 17.94 | 3.18 |
+| ff_cold_rhigh | 2.55 | 1000 | 19.81 | -9.69 | 16.15 | 2.59 |
+
+Every row of the specification holds at every crossing. The smallest margin is S11 at ff_hot_lowv,
+0.48 dB inside -8 dB, which is also where the fast corner at 1.89 V puts it (-8.52 dB).
+
+## Headroom
+
+DC levels of the core's inner nodes (V):
+
+| crossing | P | X | Q | OUTI | G7 | VBC |
+|---|---|---|---|---|---|---|
+| ss_cold_rlow | 1.203 | 0.258 | 0.853 | 0.543 | 0.204 | 1.217 |
+| ss_hot_rlow | 0.953 | 0.407 | 0.841 | 0.408 | 0.265 | 1.425 |
+| ff_hot_lowv | 0.897 | 0.402 | 0.805 | 0.382 | 0.313 | 1.371 |
+| tt_hot_lowv | 0.932 | 0.413 | 0.822 | 0.396 | 0.288 | 1.402 |
+| ff_cold_rhigh | 1.161 | 0.313 | 0.806 | 0.525 | 0.444 | 1.180 |
+
+P is lowest hot with resistors low at 1.71 V (0.90 V at ff), where RD1's drop is largest; M1 keeps
+its VDS of 0.9 V there. X stays between 0.26 and 0.41 V, so the cascode keeps at least 0.39 V of VDS.
+G7 is lowest at ss_cold_rlow (0.20 V), where the servo's mirror output still sits about 0.1 V above
+its VDSsat.
+
+## Bias, power-down and wake
+
+| crossing | Iref after the ramp (uA) | Iref after enable (uA) | start-up leg (uA) | sleep (uA) | active (mW) | wake, CNT 0 (ns) | READY margin (ns) | tone gain (dB) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_rlow | 32.9 | 32.9 | 0.23 | 0.0003 | 16.0 | 283.4 | 0 | 20.39 |
+| ss_hot_rlow | 52.5 | 52.5 | 0.23 | 0.0043 | 24.3 | 283.4 | 0 | 19.79 |
+| ff_hot_lowv | 52.3 | 52.3 | 0.29 | 0.12 | 26.1 | 283.4 | 0 | 18.91 |
+| tt_hot_lowv | 52.7 | 52.7 | 0.26 | 0.021 | 25.3 | 283.4 | 0 | 19.50 |
+| ff_cold_rhigh | 27.8 | 27.8 | 0.44 | 0.0005 | 17.9 | 283.4 | 0 | 21.72 |
+
+The bias starts on the ramp and on enable at every crossing, and its start-up leg stays under 1 uA.
+Sleep current is far under 5 uA. The specification states active power at the typical corner only,
+so the 24 to 26 mW drawn hot with resistors low is no row, but it is what a system sees there: the
+constant-gm loop raises Iref to about 52 uA when R_B is 15 % low. The tone is within 1 dB of its
+final gain when READY rises at every crossing.
