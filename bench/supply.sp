@@ -19,6 +19,12 @@ xshunt in 0 jw_shunt
 xdut vdd 0 in out bias_en clamp jacana_wake
 xload out 0 jw_mixer_load
 
+* Speed-up switches of the bias, which must be off once the clamp is released
+.save v(vdd) i(vdd)
+.save @m.xdut.xbias.xmset.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xms5s.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xbias.xms5x.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmsqs.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xbias.xmsqx.msky130_fd_pr__nfet_01v8[id]
+
 .control
 set num_threads=1
 tran 2n 9u
@@ -31,6 +37,14 @@ let sleep_ua = -sleep_a * 1e6
 let active_ma = -active_a * 1e3
 let active_mw = active_ma * supply_v
 print sleep_ua
+
+* Current through the clamp speed-up switches with the amplifier on
+let speedup = abs(@m.xdut.xbias.xmset.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xms5s.msky130_fd_pr__pfet_01v8[id])
+let speedup = speedup + abs(@m.xdut.xbias.xms5x.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xmsqs.msky130_fd_pr__nfet_01v8[id])
+let speedup = speedup + abs(@m.xdut.xbias.xmsqx.msky130_fd_pr__nfet_01v8[id])
+meas tran speedup_a avg speedup from=8.5u to=9u
+let speedup_ua = speedup_a * 1e6
+print speedup_ua
 print active_ma
 print active_mw
 .endc

@@ -182,3 +182,163 @@ source and a small diode, a weak follower M5 with M7 supplying most of M4's curr
        opens, taking X down for over 300 ns.
      - Fixed as F2: MC has its own line VBC from a replica that puts X at 2 Iref R_X.
      - ``doc/crossings.md``; compression bench; wake benches, every corner
+
+Review of the first transistor cut
+----------------------------------
+
+Held on the landed first cut with decks written apart from the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 5 30 32 25
+
+   * - id
+     - sev.
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - F1
+     - A
+     - The wake and function benches drove -20 dBm (63.25 mV peak open circuit), not -40 dBm, and no
+       figure gave P1dB (near -31 dBm at ss_cold).
+     - The wake benches drive 6.325 mV and print the tone's amplitude at IN (3.6 to 3.8 mV). A
+       compression bench sweeps the tone from -46 to -16 dBm and prints input P1dB at every corner.
+       ``doc/failures.md`` corrected.
+     - wake and wake_cnt0 benches (``in_amplitude_mv``); compression bench, every corner;
+       ``tests/test_wake_figures.py``, ``tests/test_compression_figures.py``
+   * - F2
+     - A
+     - MC's gate shared VB5, so X sat at 0.42 to 0.50 V and Q's downward swing put MC in triode.
+     - MC has its own line VBC from a replica (an MC-density diode over R_X, 2 Iref), filtered and
+       bypassed like the others; X sits at 0.36 V at tt. P1dB rose from -26.0 to -24.0 dBm at tt and
+       from -30.9 to -28.3 dBm at ss_cold (the README lists every corner).
+     - compression bench and the ac bench's DC levels, every corner; ``doc/crossings.md``
+   * - F3
+     - A
+     - NF at ss_hot was 4.33 dB on the schematic, 0.17 dB from the limit, before any drawn wiring.
+     - Four recorded attempts (``doc/failures.md``). The schematic with the floorplan's P and S3
+       estimates reads 4.15 dB at ss_hot and the extracted core 4.16 dB. M3's fingers sit at the
+       centre of the row, its gate column is short and on its own track.
+     - rows nf and nf_mismatch, noise bench, jw_core extracted, every corner
+   * - F4
+     - B
+     - Band maxima were read on 40 points a decade, which missed the S11 maximum by 0.15 dB.
+     - The ac bench reads the band on a 5 MHz grid, the noise bench on a 10 MHz grid.
+     - ac and noise benches
+   * - F5
+     - A
+     - A legal CNT raised READY with the gain more than 1 dB off.
+     - Gates across RF and R_T while clamped make counts of 5 and more settle at both slow corners; the
+       sequencer holds the clamp for max(CNT, 7) cycles. The wake bench at CNT = 0 keeps the shortest
+       count as a project row at every corner. The testbench checks every CNT, and a planted fault
+       moves the floor by one.
+     - rows wake, ready_margin, ready_margin_cnt0 (every corner), seq_bench; fault
+       seq_floor_off_by_one; ``make wake-sweep``
+   * - F6
+     - A
+     - M5's current was a difference of two ratioed currents, so a few mV of rail drop moved a row.
+     - A servo holds OUTI at the source of an M5 replica carrying 7 Iref/4 and drives M7's gate. The
+       core's rails are doubled in metal4 and carry labelled resistance estimates.
+     - rows nf, gain, m2_cancel, stability and stability_kick, every corner; ``rrail_vss`` and
+       ``rrail_vdd`` in ``spice/jacana_wake.spice``
+
+The cascode line and M5's servo
+-------------------------------
+
+The changed plan (a VBC replica and a servo on M7's gate, with G7 tied to VBQ while clamped) was
+reviewed with an idealized ngspice model rebuilt from the plan's sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 5 30 32 25
+
+   * - id
+     - sev.
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - V1
+     - A
+     - With G7 tied to VBQ while clamped, the amplifier pushed its tail current into the VBQ line;
+       at ss_cold the gain came within 1 dB 240 to 720 ns after READY.
+     - The tie is gone. The loop stays closed while clamped, and six more tail units join then, so the
+       amplifier slews G7 within the clamp.
+     - rows wake, ready_margin and ready_margin_cnt0, every corner and the crossings
+   * - V2
+     - A
+     - With the tie, the clamped state was a positive loop through VBQ, MQ and M4: at the hot,
+       resistors-low crossing the core current fell by up to a third and the gain was 0.4 to 3.5 dB
+       off at READY.
+     - As V1.
+     - ``doc/crossings.md`` (wake at every crossing)
+   * - V3
+     - B
+     - The amplifier's noise reached M7's gate filtered only by 3.2 pF: +0.25 dB at 100 MHz at ff_hot.
+     - CC is 6.5 pF, which halves the noise at G7 and keeps M7 whole on G7 (the reviewer's split of M7
+       gave the same noise with half the trim range): 3.60 against 3.75 dB at ff_hot in scratch runs.
+     - row nf, every corner
+   * - V4
+     - B
+     - X at 0.26 V cost 0.65 to 1.0 dB of gain with no noise benefit.
+     - R_X raised so that X sits at 0.36 V at tt.
+     - row gain; ac bench DC levels
+   * - V5
+     - B
+     - A single 1.2/0.15 replica put 15 mV of threshold mismatch into X.
+     - The replica is 2.5/0.15 at 2 Iref, about 10 mV by the square root of the area. A full 5/0.15
+       finger at MC's density would take 170 uA more, which the power row cannot spare (21.5 mW
+       against 22 mW at tt).
+     - not simulated under mismatch; X is 0.25 V or more at every corner and crossing (ac bench)
+
+The bypass gates and the servo without the tie
+----------------------------------------------
+
+The second change (the servo closed while clamped with six more tail units, CC of 6.5 pF, the
+power-down footer, and gates across RF and R_T while clamped) was reviewed with the first reviewer's
+model moved to the new sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 5 30 32 25
+
+   * - id
+     - sev.
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - W1
+     - A or B
+     - With the speed-up units on, the 4/1 mirror load and the OUTI-side pair device leave
+       saturation at the hot crossings, so the servo settles at the wrong point while clamped: at ss,
+       resistors low, 85 C, 1.71 V and a VB5 of 1.12 V, -1.63 dB at READY for 40 ns (reviewer's model).
+     - The mirror load is 16/1, four times as wide; the reviewer's model then gives a clamped step of
+       9 mV on G7 and at most 0.32 dB at READY. NF rises 0.02 dB at ss_hot.
+     - wake and wake_cnt0 benches, every corner; wake at every crossing (``doc/crossings.md``)
+   * - W2
+     - B
+     - At ss_cold the tail has too little headroom to slew G7 in the budgeted 120 ns: about 223 ns
+       from S2 being up (hand), so G7 can still be high at READY.
+     - No change to the circuit: the gain at ss_cold barely depends on M5's current, and the floor
+       comes from a sweep of the whole circuit with its real bias lines (the shortest safe hold is 5
+       cycles, the floor 7).
+     - ``make wake-sweep`` at ss_cold and ss_hot; row ready_margin_cnt0, every corner
+   * - W3
+     - B
+     - The 2/0.15 transmission gate across R_T hardly conducts at cold (21.6 kohm at ss_cold, 45 to
+       51 kohm at the slow cold crossing with resistors low), because its pMOS is off at S2's level.
+     - A single 4/0.15 nfet: 8.1 kohm, the same load on S3.
+     - row ready_margin_cnt0 at ss_cold; ``make wake-sweep``
+   * - W4
+     - B
+     - The gate across R_T adds its own route to S3, the node whose capacitance costs the most
+       noise figure at 1 GHz, and only its 3 fF were budgeted.
+     - No change: the gate sits in jw_couple on S3's route between C_T and R_T, and that route is in
+       the macro's S3 estimate (5 fF).
+     - row nf, every corner; ``cw_s3`` in ``spice/jacana_wake.spice``
+   * - W5
+     - B
+     - A speed-up switch gated by CLP in place of CLPB stays on in operation: +0.2 dB of NF at
+       100 MHz at ff_hot, and no row moves.
+     - The supply bench prints the current through every clamp speed-up switch with the amplifier on,
+       held to 1 uA by a project row.
+     - row speedup_off, supply bench, every corner

@@ -83,16 +83,10 @@ C {lab_pin.sym} 380 600 0 0 {name=l36 sig_type=std_logic lab=CLPB}
 C {lab_pin.sym} 420 630 0 1 {name=l37 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 420 600 0 1 {name=l38 sig_type=std_logic lab=VDD}
 T {equal widths: edge coupling cancels} 440 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MTTN W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MTTN W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l39 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 780 600 0 0 {name=l40 sig_type=std_logic lab=CLP}
 C {lab_pin.sym} 820 630 0 1 {name=l41 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 820 600 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {R_T bypass while clamped: S3 follows S2; 2 um keeps the S3 load near 3 fF} 840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MTTP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l43 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 1180 600 0 0 {name=l44 sig_type=std_logic lab=CLPB}
-C {lab_pin.sym} 1220 630 0 1 {name=l45 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 1220 600 0 1 {name=l46 sig_type=std_logic lab=VDD}
-T {R_T bypass, pMOS half} 1240 640 0 0 0.2 0.2 {}
+T {R_T bypass while clamped: S3 follows S2. An nfet alone: at S2 level a pMOS barely conducts at ss_cold; 4 um keeps the S3 load near 3 fF} 840 640 0 0 0.2 0.2 {}
 T {jw_couple: coupling network} -300 -80 0 0 0.4 0.4 {}

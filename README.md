@@ -7,31 +7,34 @@ holds its output with a clamp while it wakes, and is woken by a small SystemVeri
 500 ns. It drives a passive-mixer input (500 ohm in parallel with 0.5 pF) and needs a 1.3 uH shunt
 inductor at its input on the board.
 
-This is a first cut: every block is a schematic, nothing is drawn yet, and the model and the
-sequencer's place-and-route flow are not built. What is open is listed in `signoff/pending`.
+The amplifier core jw_core is drawn (a Magic script) and signed off on its own; every row of the
+macro simulates its extracted netlist, with the bias, coupling, clamp and control cells as
+schematics. The real-number model, the sequencer's place-and-route flow and the datasheet are not
+built yet. What is open is listed in `signoff/pending`.
 
 ## Block diagram
 
 ```
- board                 jacana_wake (SPICE above xschem leaf cells)                         mixer
+ board                 jacana_wake (SPICE above xschem leaf cells; jw_core drawn)          mixer
  50 ohm --+-- IN --+----------------> M1 (CG, gate VB1) -- P -- RD1 -- VDD
           |        |                                       |
  Ls 1.3 uH|       C_S                                     C_T
  to VSS   |        |                                       |
           |        S2 --+-- RF --+                        S3 (DC from S2 through R_T)
           |        |    |        |                         |
-          |        |    |        Q <-- MC (cascode, gate VB5) <-- X <-- M2 (gate S2) + M3 (gate S3)
+          |        |    |        Q <-- MC (cascode, gate VBC) <-- X <-- M2 (gate S2) + M3 (gate S3)
           |        |    |        |     Q load: MQ (pMOS, VBQ) and MQD (diode)
           |        |    |        +-- C5 -- G5 (DC from VB5 through R5)
           |        |    |                   |
           |        |    +-- M4 (CS, gate S2) -- OUTI -- M5 (follower, gate G5)
-          |        |                            |   + M7 (pMOS source, VBQ)
+          |        |                            |   + M7 (pMOS source, gate G7 from the servo)
           |        |                          C_OUT -- OUT --+-- clamp nMOS ---- 500 ohm || 0.5 pF
- jw_bias: beta multiplier, start-up, power-down -> VB1, VBQ, VB5 (RC filtered, bypassed while CLAMP)
+ jw_bias: beta multiplier, start-up, power-down -> VB1, VBQ, VB5, VBC (RC filtered, bypassed while
+          CLAMP); servo holding OUTI at an M5 replica's source -> G7
+ jw_couple: RF, R_T and R5 bypassed while CLAMP is high, so the operating point settles in the clamp
  jw_ctl: buffers for BIAS_EN and CLAMP, both polarities
  jw_seq (sky130_fd_sc_hd, SoC supply): CLK 32 MHz, RST_N, EN, CNT[3:0] -> BIAS_EN, CLAMP, READY
 ```
-
 ## Results
 
 The table is `build/signoff/jacana_wake/spec/table.md` of the whole `signoff run
@@ -83,46 +86,55 @@ M2 share fall at ss_cold.
 
 The sequencer `jw_seq` (`rtl/jw_seq.sv`) drives BIAS_EN and CLAMP. EN low or RST_N low puts it in Off
 (BIAS_EN 0, CLAMP 1, READY 0) at once, with no clock edge, so CLK may stop in Off. EN rising is taken
-through a two-flop synchroniser, BIAS_EN rises, CLAMP is held for max(CNT, 14) cycles and then falls
-as READY rises. CLK must run from EN rising until READY. The floor of 14 cycles is the shortest clamp
-hold after which the tone is within 1 dB of its final gain when READY rises, at ss_cold and at ss_hot
-(wake sweep at -40 dBm, `doc/jw_seq.md`), so no count can open the clamp early. At 32 MHz and the
-worst synchroniser phase, every CNT from 0 to 14 raises READY 500.1 ns after EN, and the wake reads
-502.1 ns at tt, ss_cold and ss_hot. CNT 15 raises READY at 531.4 ns. With this floor no count meets
-the specification's 500 ns wake limit on the current circuit.
+through a two-flop synchroniser, BIAS_EN rises, CLAMP is held for max(CNT, 7) cycles and then falls
+as READY rises. CLK must run from EN rising until READY. The floor of 7 cycles is two cycles longer
+than the shortest clamp hold after which the tone is within 1 dB of its final gain when READY rises,
+at ss_cold and at ss_hot (wake sweep at -40 dBm, `doc/jw_seq.md`), so no count can open the clamp
+early. At 32 MHz and the worst synchroniser phase, every CNT from 0 to 7 raises READY 281.4 ns after
+EN and the wake reads 283.4 ns; CNT 10 reads 375 to 377 ns. CNT 14 and 15 exceed the specification's
+500 ns from the sequencer alone.
 
 ## Tools and set-up
 
-The project needs ngspice 45, xschem, Verilator, Icarus Verilog, GNU make, Python 3 with pytest, the
-sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. The sign-off is
-`signoff run signoff/jacana_wake.toml`; only a last line of `SIGNOFF PASS` is signed off. While open
-items remain the last line is `SIGNOFF OPEN` (all failures are listed in `signoff/pending`) or
+The project needs ngspice 45, xschem, Magic, netgen and KLayout, Verilator, Icarus Verilog, GNU make,
+Python 3 with pytest, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this
+machine. The sign-off is `signoff run signoff/jacana_wake.toml` for the macro and `signoff run
+signoff/jw_core.toml` for the drawn core; only a last line of `SIGNOFF PASS` is signed off. While
+open items remain the last line is `SIGNOFF OPEN` (all failures are listed in `signoff/pending`) or
 `SIGNOFF FAIL`.
 
 On a fresh machine two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make sim-tt` | netlists the leaf cells, builds the sequencer's d_cosim library and runs every bench of the macro at the typical corner |
+| `make sim-tt` | netlists the leaf cells, draws jw_core, builds the sequencer's d_cosim library and runs every bench of the macro at the typical corner |
 | `make test` | builds the same and runs the project's tests (`python3 -m pytest tests`) |
 
-`make wake-sweep CORNER=ss_cold COUNTS="2 3 5"` runs the wake bench for other settle counts; it is a
-design-time sweep, not part of CI.
+Design-time targets, outside CI:
+
+| command | what it does |
+|---|---|
+| `make layout` | draws jw_core with Magic into build/layout |
+| `make layout-png`, `make layout-caps` | the core's picture in doc/, and its extracted wiring capacitance |
+| `make wake-sweep CORNER=ss_cold COUNTS="4 5 6 7"` | the wake bench for other clamp holds, with the sequencer's floor at one cycle |
+| `make crossings` | each block's shortest bench at the crossings of the corners (`doc/crossings.md`) |
 
 `.ci/run` installs pytest from PyPI and make, patch and rsync from Debian, runs `make test`, then
-`signoff run` on every configuration in `signoff/`.
+`signoff run` on every configuration in `signoff/`, and prints its time.
 
 ## Files
 
 | path | contents |
 |---|---|
 | `xschem/` | leaf cells: jw_core, jw_couple, jw_bias, jw_clamp, jw_ctl |
+| `layout/` | the Magic script that draws jw_core, its picture renderer and capacitance reader |
 | `spice/jacana_wake.spice` | the macro above the leaves, with the labelled estimates |
 | `spice/jw_seq_cosim.inc` | the sequencer in ngspice through d_cosim |
 | `rtl/` | jw_seq and its d_cosim wrapper |
-| `bench/` | ngspice benches: ac, noise, stab, supply, startup, wake; board and mixer models |
+| `bench/` | ngspice benches: ac, noise, stab, supply, startup, compression, wake at CNT 10 and at CNT 0; board and mixer models |
 | `tb/seq/` | the sequencer's Verilator bench and Icarus reset test |
-| `scripts/` | measurement scripts for the noise and wake benches |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design notes, design review, failures |
+| `scripts/` | measurement scripts for the noise, compression and wake benches, and the wake sweep |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `crossings/` | the configuration for the crossings of the corners |
+| `doc/` | design notes, layout notes, crossings, design review, failures |
 | `tests/` | tests of the scripts, planted faults (`tests/faults/`) and own inputs (`tests/cases/`) |

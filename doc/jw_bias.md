@@ -25,14 +25,16 @@ The M1 current per finger is (number of VB1 mirror units / 4) x Iref; that ratio
 
 MCR runs at MC's current per um of width, so VBC less MC's VGS puts the cascode's source X at the
 drop across R_X (res_high_po 0.35 x 4.2 um). In a constant-gm bias Iref times a res_high_po tracks
-the overdrive of the core's devices, so X follows M2's VDSsat: 0.36 V at tt, which leaves M2 about
-0.14 V above VDSsat at ss_cold and MC about 0.45 V of VDS for Q's downward swing.
+the overdrive of the core's devices, so X follows M2's VDSsat: 0.36 V at tt and 0.25 to 0.47 V over
+the corners (ac bench). At ss_cold M2 keeps 0.17 V above its VDSsat and MC has 0.58 V of VDS for Q's
+downward swing; at ff_hot, where X is highest, MC keeps 0.34 V of VDS against a VDSsat of 0.23 V
+(operating points of the schematic).
 
 ## M5's current and the servo on M7
 
 M5's current is set by its own reference. MR5R, one M5 finger (5.5/0.45) with its gate on VB5 (the
 DC level of G5), carries 7 VQN units, so its source VR sits one VGS5 below G5 at 7 Iref/4. A pMOS
-pair (40/0.25, its body on its common source) with an nMOS mirror load compares OUTI with VR and
+pair (40/0.25, its body on its common source) with an nMOS mirror load (16/1) compares OUTI with VR and
 drives G7, M7's gate, so that OUTI settles at VR and each of M5's nine fingers carries the replica's
 current. M4 and M7 no longer decide M5's current between them, so a few mV between the sources of
 M4 and M2 move it by a few percent only. OUTI high raises G7 and lowers M7's current.

@@ -18,8 +18,8 @@ under mismatch.
 
 The cascode MC carries the current from X to Q, so the swing at Q never reaches the drains of M2 and
 M3 and their Miller capacitance stays off S2 and the input. Its gate is on its own filtered line VBC,
-from a replica that puts X at 2 Iref R_X (0.36 V at tt, 0.26 to 0.41 V over the corners and
-crossings), so Q can swing about 0.45 V down before MC leaves saturation.
+from a replica that puts X at 2 Iref R_X (0.36 V at tt, 0.25 to 0.47 V over the corners), so Q can
+swing about 0.3 V down at tt before MC leaves saturation.
 
 The Q load is the pMOS source MQ (54 x 5/0.3 on VBQ, 6.7 mA) and a small diode MQD (5 unit fingers
 at VGS = VQ). MQD runs at M2's current density, so its share of the Q current is a ratio, and it holds
