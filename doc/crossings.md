@@ -9,8 +9,7 @@ for the sequencer's floor of 7 cycles). The runs are outside CI.
 
 You can repeat them with `make crossings`, which runs `signoff sim crossings/crossings.toml BENCH
 --samples 0` for each bench and leaves its log in build/crossings/. The figures below come from that
-command on commit e97ea37, except the DC levels, which come from
-`signoff sim crossings/crossings.toml ac` on 4306be9, whose circuit is the same.
+command on commit 501b2fd. The ac bench prints the DC levels too.
 
 | crossing | process | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -27,14 +26,14 @@ well.
 
 | crossing | NF worst (dB) | at (MHz) | gain min (dB) | S11 max (dB) | M1 fall (dB) | M2 fall (dB) |
 |---|---|---|---|---|---|---|
-| ss_cold_rlow | 3.09 | 100 | 18.55 | -10.97 | 17.89 | 2.84 |
-| ss_hot_rlow | 3.99 | 1000 | 17.92 | -10.78 | 17.61 | 2.98 |
-| ff_hot_lowv | 3.77 | 100 | 17.51 | -8.48 | 18.31 | 3.59 |
-| tt_hot_lowv | 3.83 | 1000 | 17.86 | -9.91 | 17.94 | 3.18 |
-| ff_cold_rhigh | 2.55 | 1000 | 19.81 | -9.69 | 16.15 | 2.59 |
+| ss_cold_rlow | 3.11 | 100 | 18.53 | -10.98 | 17.73 | 2.89 |
+| ss_hot_rlow | 4.01 | 1000 | 17.91 | -10.78 | 17.44 | 3.04 |
+| ff_hot_lowv | 3.80 | 100 | 17.51 | -8.49 | 18.08 | 3.68 |
+| tt_hot_lowv | 3.85 | 1000 | 17.85 | -9.91 | 17.75 | 3.25 |
+| ff_cold_rhigh | 2.57 | 1000 | 19.78 | -9.69 | 16.23 | 2.66 |
 
 Every row of the specification holds at every crossing. The smallest margin is S11 at ff_hot_lowv,
-0.48 dB inside -8 dB, which is also where the fast corner at 1.89 V puts it (-8.52 dB).
+0.49 dB inside -8 dB, close to the fast hot corner at 1.89 V.
 
 ## Headroom
 
@@ -42,11 +41,11 @@ DC levels of the core's inner nodes (V):
 
 | crossing | P | X | Q | OUTI | G7 | VBC |
 |---|---|---|---|---|---|---|
-| ss_cold_rlow | 1.203 | 0.258 | 0.853 | 0.543 | 0.204 | 1.217 |
-| ss_hot_rlow | 0.953 | 0.407 | 0.841 | 0.408 | 0.265 | 1.425 |
-| ff_hot_lowv | 0.897 | 0.402 | 0.805 | 0.382 | 0.313 | 1.371 |
-| tt_hot_lowv | 0.932 | 0.413 | 0.822 | 0.396 | 0.288 | 1.402 |
-| ff_cold_rhigh | 1.161 | 0.313 | 0.806 | 0.525 | 0.444 | 1.180 |
+| ss_cold_rlow | 1.203 | 0.258 | 0.853 | 0.545 | 0.202 | 1.217 |
+| ss_hot_rlow | 0.953 | 0.407 | 0.841 | 0.413 | 0.260 | 1.425 |
+| ff_hot_lowv | 0.897 | 0.402 | 0.805 | 0.388 | 0.308 | 1.371 |
+| tt_hot_lowv | 0.932 | 0.413 | 0.822 | 0.401 | 0.283 | 1.402 |
+| ff_cold_rhigh | 1.161 | 0.313 | 0.806 | 0.528 | 0.442 | 1.180 |
 
 P is lowest hot with resistors low at 1.71 V (0.90 V at ff), where RD1's drop is largest; M1 keeps
 its VDS of 0.9 V there. X stays between 0.26 and 0.41 V, so the cascode keeps at least 0.39 V of VDS.
@@ -57,12 +56,13 @@ its VDSsat.
 
 | crossing | Iref after the ramp (uA) | Iref after enable (uA) | start-up leg (uA) | sleep (uA) | active (mW) | wake, CNT 0 (ns) | READY margin (ns) | tone gain (dB) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_rlow | 32.9 | 32.9 | 0.23 | 0.0003 | 16.0 | 283.4 | 0 | 20.39 |
-| ss_hot_rlow | 52.5 | 52.5 | 0.23 | 0.0043 | 24.3 | 283.4 | 0 | 19.79 |
+| ss_cold_rlow | 32.9 | 32.9 | 0.23 | 0.0003 | 16.0 | 283.4 | 0 | 20.38 |
+| ss_hot_rlow | 52.5 | 52.5 | 0.23 | 0.0043 | 24.3 | 283.4 | 0 | 19.78 |
 | ff_hot_lowv | 52.3 | 52.3 | 0.29 | 0.12 | 26.1 | 283.4 | 0 | 18.91 |
-| tt_hot_lowv | 52.7 | 52.7 | 0.26 | 0.021 | 25.3 | 283.4 | 0 | 19.50 |
-| ff_cold_rhigh | 27.8 | 27.8 | 0.44 | 0.0005 | 17.9 | 283.4 | 0 | 21.72 |
+| tt_hot_lowv | 52.7 | 52.7 | 0.26 | 0.021 | 25.3 | 283.4 | 0 | 19.49 |
+| ff_cold_rhigh | 27.8 | 27.8 | 0.44 | 0.0005 | 17.9 | 283.4 | 0 | 21.70 |
 
+The clamp speed-up switches carry at most 0.09 uA with the amplifier on (ff_hot_lowv).
 The bias starts on the ramp and on enable at every crossing, and its start-up leg stays under 1 uA.
 Sleep current is far under 5 uA. The specification states active power at the typical corner only,
 so the 24 to 26 mW drawn hot with resistors low is no row, but it is what a system sees there: the
