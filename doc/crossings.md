@@ -48,7 +48,7 @@ DC levels of the core's inner nodes (V):
 | ff_cold_rhigh | 1.161 | 0.313 | 0.806 | 0.528 | 0.442 | 1.180 |
 
 P is lowest hot with resistors low at 1.71 V (0.90 V at ff), where RD1's drop is largest; M1 keeps
-its VDS of 0.9 V there. X stays between 0.26 and 0.41 V, so the cascode keeps at least 0.39 V of VDS.
+its VDS of 0.9 V there. X stays between 0.26 and 0.41 V, so the cascode keeps at least 0.40 V of VDS.
 G7 is lowest at ss_cold_rlow (0.20 V), where the servo's mirror output still sits about 0.1 V above
 its VDSsat.
 
