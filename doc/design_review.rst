@@ -217,7 +217,7 @@ Held on the landed first cut with decks written apart from the project's benches
      - A
      - NF at ss_hot was 4.33 dB on the schematic, 0.17 dB from the limit, before any drawn wiring.
      - Four recorded attempts (``doc/failures.md``). The schematic with the floorplan's P and S3
-       estimates reads 4.15 dB at ss_hot and the extracted core 4.16 dB. M3's fingers sit at the
+       estimates reads 4.17 dB at ss_hot and the extracted core 4.18 dB. M3's fingers sit at the
        centre of the row, its gate column is short and on its own track.
      - rows nf and nf_mismatch, noise bench, jw_core extracted, every corner
    * - F4

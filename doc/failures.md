@@ -43,8 +43,9 @@ kept.
 | 4 | as 2 with the core's rails doubled in metal4 and fed at both ends (0.05 and 0.04 ohm) | 4.16 dB extracted (signoff sim on e97ea37) | kept |
 
 With the floorplan's estimates on the schematic (P 16 fF, S3 11 fF) and the rails of attempt 4, the
-schematic reads 4.15 dB at ss_hot (scratch run). The drawn wiring of Q (78 fF) and X (99 fF) costs
-most of the rest, as the core's layout notes give.
+schematic reads 4.15 dB at ss_hot (scratch run). The wider mirror load that the review's W1 asked for
+then added 0.02 dB: 4.17 dB on the schematic with the floorplan's estimates (scratch run) and
+4.18 dB with the core extracted (the sign-off run in the README). The 4.2 dB budget is met both ways.
 
 ## Output
 
