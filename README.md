@@ -38,41 +38,67 @@ built yet. What is open is listed in `signoff/pending`.
 ## Results
 
 The table is `build/signoff/jacana_wake/spec/table.md` of the whole `signoff run
-signoff/jacana_wake.toml` that `.ci/run` made on a fresh clone of commit 8799eff (2026-12-23, 215 s; the run on 50ac52c gave the same table),
-copied here. Every figure comes from the schematic (transistors with estimated wire loads, gate
-resistance and MIM bottom plates); nothing is extracted yet, and no figure comes from the model. The
-noise figure and the M1 and M2 share falls come from `.noise`. Note the small margins of the tone gain
-at ss_cold (the swing at Q compresses at -40 dBm, see `doc/failures.md`), of mu near 10 MHz, and of the
-M2 share fall at ss_cold.
+signoff/jacana_wake.toml` that `.ci/run` made on a fresh clone of commit 61c3c55 (2026-12-23, 477 s
+for the whole of CI), copied here with a column that names the netlist. Every analog row simulates
+jw_core extracted from its layout (capacitance only, with the labelled gate-resistance and rail
+estimates) and the other leaves as schematics with their labelled estimates; signoff's status column
+says "on the schematic" because those leaves are schematics. No figure comes from the model, which is
+not built. The noise figure and the M1 and M2 share falls come from `.noise`. The same CI run gave
+`SIGNOFF PASS` for `signoff/jw_core.toml` (DRC, LVS, the extracted core's M1 fall, the layout fault;
+jw_core measures 95.8 x 30.3 um, 2903 um2).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| noise figure at OUT, worst from 100 MHz to 1 GHz, source at 290 K, from .noise | at most 4.5 | 4.3304 | dB | ss_hot | 3.0896 | 4.3304 | met on the schematic |
-| noise figure under mismatch (cancellation ratio of the M2 and M3 fingers), from .noise | at most 4.5 | 3.655 | dB | tt sample 10 | 3.3816 | 3.655 | met on the schematic |
-| voltage gain from the IN pin to the 500 ohm \|\| 0.5 pF mixer load, least from 100 MHz to 1 GHz | at least 14 | 17.678 | dB | ff_hot | 17.678 | 19.857 | met on the schematic |
-| input reflection at IN (50 ohm, external 1.3 uH shunt in place), worst from 100 MHz to 1 GHz | at most -8 | -8.9271 | dB | ff_hot | -10.968 | -8.9271 | met on the schematic |
-| supply power with the amplifier on and settled, from a transient | at most 22 | 19.256 | mW | tt | 19.256 | 19.256 | met on the schematic |
-| M1's share of the noise integrated over 100 MHz to 1 GHz, at P (no cancellation) over its share at OUT, from .noise: a null | at least 6 | 14.716 | dB | ff_cold | 14.716 | 17.961 | met on the schematic |
-| the same drop of M1's share under mismatch of the M2 and M3 fingers | at least 6 | 17.572 | dB | tt sample 19 | 17.572 | 18.177 | met on the schematic |
-| M2's share of the noise integrated over 100 MHz to 1 GHz, at Q (before the second pair) over its share at OUT, from .noise: the second pair's fall | at least 2 | 2.4131 | dB | ss_cold | 2.4131 | 4.5154 | met on the schematic |
-| supply current with BIAS_EN low, from a transient | at most 5 | 0.17465 | uA | ff_hot | 0.17465 | 0.17465 | met on the schematic |
-| bias reference current 10 us after a 100 us supply ramp with BIAS_EN following the supply (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic |
-| bias reference current 1 us after BIAS_EN rises on a steady supply, after 20 us of power-down (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic |
-| start-up branch current once the bias runs, worst of the ramp and the enable case: the start-up turns itself off | at least 0, at most 1 | 0.22947 | uA | ss_cold | 0.22947 | 0.44108 | met on the schematic |
-| from EN rising at the sequencer until READY is high and a 500 MHz tone at OUT stays within 1 dB of its final amplitude, whole circuit with the sequencer | at most 500 | 377.15 | ns | tt | 377.13 | 377.15 | met on the schematic |
-| failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
-| sequencer outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the routed sequencer, sky130_fd_sc_hd, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing DRC and antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| real-number model's gain at 500 MHz against the transistors, parameters from the same run | at most 1 |  | dB |  |  |  | not measured |
-| whole circuit with the sequencer: transient gain of a 500 MHz tone from IN to OUT after wake | at least 14 | 16.493 | dB | tt | 16.493 | 16.493 | met on the schematic |
-| the same at every corner | at least 14 | 14.14 | dB | ss_cold | 14.14 | 17.209 | met on the schematic |
-| Edwards-Sinsky mu, least from 10 MHz to 10 GHz, IN (with the 1.3 uH shunt) and OUT as 50 ohm ports: unconditionally stable | at least 1 | 1.0042 |  | ff_hot | 1.0042 | 1.0093 | met on the schematic |
-| peak-to-peak at OUTI, Q and G5 over 1.8 to 2 us after a current kick into Q and into G5 with no input, worst of the clamped and the on state: no sustained ringing | at most 1 | 0.51112 | mV | ss_hot | 0.37721 | 0.51112 | met on the schematic |
-| IIP3 on the model, tones at 500 and 510 MHz | at least -10 |  | dBm |  |  |  | not measured (stretch) |
-| noise figure at typical, worst from 100 MHz to 1 GHz, from .noise | at most 3.5 | 3.4606 | dB | tt | 3.4606 | 3.4606 | met on the schematic (stretch) |
-| READY against the settling of the 500 MHz tone at OUT, CNT = 10, on whole tone periods: 0 or more when the tone is within 1 dB of its final amplitude from the second period after READY, so READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| noise figure at OUT, worst from 100 MHz to 1 GHz, source at 290 K, from .noise | at most 4.5 | 4.1797 | dB | ss_hot | 2.9836 | 4.1797 | met on the schematic | jw_core extracted, other leaves schematic |
+| noise figure under mismatch (cancellation ratio of the M2 and M3 fingers), from .noise | at most 4.5 | 3.5715 | dB | tt sample 10 | 3.1053 | 3.5715 | met on the schematic | jw_core extracted, other leaves schematic |
+| voltage gain from the IN pin to the 500 ohm \|\| 0.5 pF mixer load, least from 100 MHz to 1 GHz | at least 14 | 17.787 | dB | ss_hot | 17.787 | 19.868 | met on the schematic | jw_core extracted, other leaves schematic |
+| input reflection at IN (50 ohm, external 1.3 uH shunt in place), worst from 100 MHz to 1 GHz | at most -8 | -8.3983 | dB | ff_hot | -10.149 | -8.3983 | met on the schematic | jw_core extracted, other leaves schematic |
+| supply power with the amplifier on and settled, from a transient | at most 22 | 21.511 | mW | tt | 21.511 | 21.511 | met on the schematic | jw_core extracted, other leaves schematic |
+| M1's share of the noise integrated over 100 MHz to 1 GHz, at P (no cancellation) over its share at OUT, from .noise: a null | at least 6 | 14.425 | dB | ss_hot | 14.425 | 17.937 | met on the schematic | jw_core extracted, other leaves schematic |
+| the same drop of M1's share under mismatch of the M2 and M3 fingers | at least 6 | 17.458 | dB | tt sample 10 | 17.458 | 17.86 | met on the schematic | jw_core extracted, other leaves schematic |
+| M2's share of the noise integrated over 100 MHz to 1 GHz, at Q (before the second pair) over its share at OUT, from .noise: the second pair's fall | at least 2 | 2.4666 | dB | ss_hot | 2.4666 | 3.676 | met on the schematic | jw_core extracted, other leaves schematic |
+| supply current with BIAS_EN low, from a transient | at most 5 | 0.17529 | uA | ff_hot | 0.17529 | 0.17529 | met on the schematic | jw_core extracted, other leaves schematic |
+| bias reference current 10 us after a 100 us supply ramp with BIAS_EN following the supply (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic | jw_core extracted, other leaves schematic |
+| bias reference current 1 us after BIAS_EN rises on a steady supply, after 20 us of power-down (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic | jw_core extracted, other leaves schematic |
+| start-up branch current once the bias runs, worst of the ramp and the enable case: the start-up turns itself off | at least 0, at most 1 | 0.22947 | uA | ss_cold | 0.22947 | 0.44108 | met on the schematic | jw_core extracted, other leaves schematic |
+| from EN rising at the sequencer until READY is high and a 500 MHz tone at OUT stays within 1 dB of its final amplitude, whole circuit with the sequencer | at most 500 | 377.13 | ns | tt | 375.13 | 377.13 | met on the schematic | jw_core extracted, other leaves schematic |
+| failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met | logic (Verilator, Icarus) |
+| sequencer outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | logic (Verilator, Icarus) |
+| worst setup slack of the routed sequencer, sky130_fd_sc_hd, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| routing DRC and antenna violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured | not built |
+| real-number model's gain at 500 MHz against the transistors, parameters from the same run | at most 1 |  | dB |  |  |  | not measured | not built |
+| whole circuit with the sequencer: transient gain of a 500 MHz tone from IN to OUT after wake | at least 14 | 20.63 | dB | tt | 20.63 | 20.63 | met on the schematic | jw_core extracted, other leaves schematic |
+| the same at every corner | at least 14 | 19.233 | dB | ff_hot | 19.233 | 21.258 | met on the schematic | jw_core extracted, other leaves schematic |
+| Edwards-Sinsky mu, least from 10 MHz to 10 GHz, IN (with the 1.3 uH shunt) and OUT as 50 ohm ports: unconditionally stable | at least 1 | 1.0029 |  | ff_hot | 1.0029 | 1.0075 | met on the schematic | jw_core extracted, other leaves schematic |
+| peak-to-peak at OUTI, Q and G5 over 1.8 to 2 us after a current kick into Q and into G5 with no input, worst of the clamped and the on state: no sustained ringing | at most 1 | 0.51524 | mV | ss_hot | 0.36962 | 0.51524 | met on the schematic | jw_core extracted, other leaves schematic |
+| IIP3 on the model, tones at 500 and 510 MHz | at least -10 |  | dBm |  |  |  | not measured (stretch) | not built |
+| noise figure at typical, worst from 100 MHz to 1 GHz, from .noise | at most 3.5 | 3.2648 | dB | tt | 3.2648 | 3.2648 | met on the schematic (stretch) | jw_core extracted, other leaves schematic |
+| READY against the settling of the 500 MHz tone at OUT, CNT = 10, on whole tone periods: 0 or more when the tone is within 1 dB of its final amplitude from the second period after READY, so READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 2 | met on the schematic | jw_core extracted, other leaves schematic |
+| READY against the settling of the 500 MHz tone at OUT at the shortest count, CNT = 0, where the sequencer's floor sets the clamp hold, on whole tone periods: 0 or more when READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 0 | met on the schematic | jw_core extracted, other leaves schematic |
+| current through the bias's clamp speed-up switches with the amplifier on and the clamp released: the speed-up branches of VBQ, VB5 and the servo's tail are off in operation | at least 0, at most 1 | 7.2805e-10 | uA | ss_cold | 7.2805e-10 | 0.1255 | met on the schematic | jw_core extracted, other leaves schematic |
+| input P1dB of a 500 MHz tone available from the 50 ohm port: at least 6 dB above the -40 dBm tone of the wake and function rows, so that their gain is small-signal | at least -34 | -28.447 | dBm | ss_cold | -28.447 | -21.076 | met on the schematic | jw_core extracted, other leaves schematic |
+
+Per corner, from `build/signoff/jacana_wake/spec/values.csv` of the same run:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| noise figure, worst 100 MHz to 1 GHz (dB) | 3.26 | 3.05 | 4.18 | 2.98 | 3.67 |
+| gain, least (dB) | 18.74 | 17.98 | 17.79 | 19.87 | 17.97 |
+| S11, worst (dB) | -9.96 | -10.15 | -10.13 | -9.81 | -8.40 |
+| M1's share fall (dB) | 17.74 | 15.76 | 14.42 | 16.42 | 17.94 |
+| M2's share fall (dB) | 2.84 | 2.51 | 2.47 | 3.11 | 3.68 |
+| input P1dB at 500 MHz (dBm) | -24.1 | -28.4 | -25.0 | -24.4 | -21.1 |
+| tone gain after wake (dB) | 20.63 | 20.50 | 20.37 | 21.26 | 19.23 |
+| mu, least | 1.0049 | 1.0075 | 1.0075 | 1.0031 | 1.0029 |
+| kick, peak-to-peak (mV) | 0.473 | 0.497 | 0.515 | 0.370 | 0.405 |
+| READY margin at CNT = 0 (ns) | 0 | 0 | 0 | 0 | 0 |
+| Iref after the supply ramp (uA) | 39.8 | 23.9 | 38.5 | 37.5 | 62.3 |
+
+On the schematic core (`signoff sim signoff/jacana_wake.toml noise --schematic`, same circuit as 61c3c55)
+the noise figure is 3.18 dB at tt and 4.05 dB at ss_hot. The crossings of the corners are in
+`doc/crossings.md`; every row holds there too. Note the small margins of S11 at ff_hot (0.40 dB), of
+the active power at tt (0.49 mW) and of mu near 10 MHz.
 
 ## Pins
 

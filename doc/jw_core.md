@@ -57,9 +57,10 @@ ends; the macro carries their resistance as labelled estimates (0.05 ohm on VSS,
 ## Noise
 
 The noise figure and the share falls are read by the noise bench on the extracted core, and the
-README gives them at every corner. At ss_hot the worst point is 1 GHz (4.18 dB with the core
-extracted, 4.05 dB on the schematic with the macro's route estimates), and the 100 MHz point carries the flicker of M2, M3 and M4. The shares are of the whole
-output noise integrated over 100 MHz to 1 GHz, with the port at 290 K.
+README gives them at every corner. At ss_hot the worst point is 1 GHz: 4.18 dB with the core
+extracted, 4.05 dB on the schematic with the macro's route estimates. The 100 MHz point carries the
+flicker of M2, M3 and M4. The shares are of the whole output noise integrated over 100 MHz to 1 GHz,
+with the port at 290 K.
 
 M4's own channel noise is the largest single term after the source: it is not cancelled, and it is
 compared with the signal at S2 rather than with the amplified signal at Q. A stronger M5 lowers the
