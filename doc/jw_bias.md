@@ -9,7 +9,7 @@ The beta multiplier has MA, one finger of M1 (5/0.15), against MB, four copies o
 with R_B (res_high_po 1.41 um wide, 1.54 kohm) under MB. Its pMOS mirror is made of 8/1 um units that
 carry Iref/4 each, on line VP; nMOS units of 4/1 um on VQN sink Iref/4 each. Iref is read in MB1 to
 MB4, which the start-up never feeds. Iref is 39.8 uA at tt and 23.9 to 62.3 uA over the corners
-(startup bench).
+(startup bench, sign-off run on 61c3c55).
 
 ## Lines
 
@@ -26,7 +26,7 @@ The M1 current per finger is (number of VB1 mirror units / 4) x Iref; that ratio
 MCR runs at MC's current per um of width, so VBC less MC's VGS puts the cascode's source X at the
 drop across R_X (res_high_po 0.35 x 4.2 um). In a constant-gm bias Iref times a res_high_po tracks
 the overdrive of the core's devices, so X follows M2's VDSsat: 0.36 V at tt and 0.25 to 0.47 V over
-the corners (ac bench). At ss_cold M2 keeps 0.17 V above its VDSsat and MC has 0.58 V of VDS for Q's
+the corners (ac bench, `signoff sim` on 501b2fd). At ss_cold M2 keeps 0.17 V above its VDSsat and MC has 0.58 V of VDS for Q's
 downward swing; at ff_hot, where X is highest, MC keeps 0.34 V of VDS against a VDSsat of 0.23 V
 (operating points of the schematic).
 
@@ -41,7 +41,8 @@ M4 and M2 move it by a few percent only. OUTI high raises G7 and lowers M7's cur
 
 CC (6.5 pF from G7 to VDD) sets the loop's dominant pole. The loop's unity gain lies at a few MHz,
 two decades below the band, and the pair's noise at G7 is half what a 3.2 pF capacitor gave (at
-100 MHz, 3.60 dB against 3.75 dB of noise figure at ff_hot, on the schematic).
+100 MHz, 3.60 dB against 3.75 dB of noise figure at ff_hot, on the schematic in scratch runs made
+while sizing).
 
 While CLAMP is high six more tail units join the pair's two through MSET, so that the amplifier pulls
 G7 down from VDD within the clamp. They leave when CLAMP falls.
@@ -57,13 +58,13 @@ without moving their levels by more than about 1.3 mV.
 
 The start-up node is precharged high in power-down; the injector feeds only the mirror's gate line
 and is in series with an nMOS gated by EN, so it draws nothing while off. Once the loop runs, the
-start-up leg draws 0.23 to 0.44 uA over the corners (startup bench). With EN low VB1, VB5 and VBC are
+start-up leg draws 0.23 to 0.44 uA over the corners (startup bench, sign-off run on 61c3c55). With EN low VB1, VB5 and VBC are
 pulled to VSS, and VBQ, G7 and VR to VDD. The servo's mirror load has a footer (MELF, 2/0.15) that
 opens in power-down: with G7 at VDD the drain of MEB forward-biases the pair's well, and without the
 footer 65 uA ran from G7 through the pair to VSS. The footer is 2 um wide, because at 10 um its VDS
 was so small that the model gave a noise density of nan at ff_cold. The whole macro draws 0.18 uA at
-ff_hot in power-down (supply bench).
+ff_hot in power-down (supply bench, sign-off run on 61c3c55).
 
 ## Current
 
-The bias draws about 0.5 mA at tt. While clamped the speed-up branches roughly double it.
+The bias draws about 0.5 mA at tt (operating point of the schematic). While clamped the speed-up branches roughly double it.

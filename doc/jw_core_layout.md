@@ -8,6 +8,8 @@ is tuned. The drawn core measures 95.8 x 30.3 um (2903 um2).
 
 ![jw_core as drawn](jw_core_layout.png)
 
+The picture is made by `make layout-png` (layout/render.py) from the layout of commit cd34c6b.
+
 ## Floorplan
 
 The core has three rows. Each device sits in its own guard ring, tied to its well's supply with
