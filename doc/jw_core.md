@@ -69,7 +69,7 @@ noise figure but lowers M2's fall with it, so the M5 reference (7 units) is the 
 ## Limits
 
 - The OUTI pole is near 1.1 GHz, so the gain falls by about 2 dB from 500 MHz to 1 GHz.
-- Active power at tt is 21.5 mW against the 22 mW limit (supply bench, jw_core extracted), so there is
-  little room for more current in the core.
-- S11 is closest to its limit at the fast, hot corners (-8.5 dB at ff_hot and at the ff crossing at
-  1.71 V).
+- Active power at tt is 21.5 mW against the 22 mW limit (supply bench, jw_core extracted, sign-off run
+  on 61c3c55), so there is little room for more current in the core.
+- S11 is closest to its limit at the fast, hot corners (-8.40 dB at ff_hot in the sign-off run on
+  61c3c55, -8.49 dB at the ff crossing at 1.71 V).
