@@ -27,6 +27,7 @@ let outi_v = v(xdut.outi)
 let g7_v = v(xdut.g7)
 let vbc_v = v(xdut.vbc)
 print p_v x_v q_v outi_v g7_v vbc_v
+
 * Band figures on a 5 MHz grid
 ac lin 181 100meg 1g
 
