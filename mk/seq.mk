@@ -17,18 +17,23 @@ seq-cosim-sweep: $(SEQ_SWEEP)/jw_seq_cosim.so
 $(SEQ_BUILD):
 	@mkdir -p $@
 
-# Build the d_cosim library
+# Run vlnggen in folder $(1) on the sequencer source $(2), relative to that folder
 # vlnggen names its output after the first .v source, so the wrapper is copied in as a .v file.
 # ngspice exits with status 0 even when vlnggen fails, so the library itself is checked.
+define seq_vlnggen
+	@cp rtl/jw_seq_cosim.sv $(1)/jw_seq_cosim.v
+	@cd $(1) && ngspice vlnggen -- -sv $(SEQ_VERILATOR_FLAGS) --top-module jw_seq_cosim \
+	  jw_seq_cosim.v $(2) < /dev/null > cosim.log 2>&1 \
+	  || { tail -n 30 cosim.log; echo "seq: vlnggen failed"; exit 1; }
+	@test -s $(1)/jw_seq_cosim.so || { tail -n 30 $(1)/cosim.log; echo "seq: vlnggen made no library"; exit 1; }
+	@echo "seq: $(1)/jw_seq_cosim.so built"
+endef
+
+# Build the d_cosim library
 $(SEQ_BUILD)/jw_seq_cosim.so: $(SEQ_RTL) rtl/jw_seq_cosim.sv mk/seq.mk | $(SEQ_BUILD)
 	@echo "seq: building the d_cosim library"
 	@rm -rf $@ $(SEQ_BUILD)/jw_seq_cosim_obj_dir $(SEQ_BUILD)/jw_seq_cosim.v
-	@cp rtl/jw_seq_cosim.sv $(SEQ_BUILD)/jw_seq_cosim.v
-	@cd $(SEQ_BUILD) && ngspice vlnggen -- -sv $(SEQ_VERILATOR_FLAGS) --top-module jw_seq_cosim \
-	  jw_seq_cosim.v $(CURDIR)/$(SEQ_RTL) < /dev/null > cosim.log 2>&1 \
-	  || { tail -n 30 cosim.log; echo "seq: vlnggen failed"; exit 1; }
-	@test -s $@ || { tail -n 30 $(SEQ_BUILD)/cosim.log; echo "seq: vlnggen made no library"; exit 1; }
-	@echo "seq: $@ built"
+	$(call seq_vlnggen,$(SEQ_BUILD),$(CURDIR)/$(SEQ_RTL))
 
 # Build the d_cosim library of the sequencer with its floor at one cycle, for the wake sweep
 # The sweep times the analog settling against the clamp hold, so it must reach counts below the floor.
@@ -37,12 +42,7 @@ $(SEQ_SWEEP)/jw_seq_cosim.so: $(SEQ_RTL) rtl/jw_seq_cosim.sv mk/seq.mk
 	@rm -rf $(SEQ_SWEEP) && mkdir -p $(SEQ_SWEEP)
 	@sed -E "s/^(  localparam logic \[3:0\] CLAMP_FLOOR = )4'd[0-9]+;/\14'd1;/" $(SEQ_RTL) > $(SEQ_SWEEP)/jw_seq.sv
 	@grep -q "CLAMP_FLOOR = 4'd1;" $(SEQ_SWEEP)/jw_seq.sv || { echo "seq: CLAMP_FLOOR not found in $(SEQ_RTL)"; exit 1; }
-	@cp rtl/jw_seq_cosim.sv $(SEQ_SWEEP)/jw_seq_cosim.v
-	@cd $(SEQ_SWEEP) && ngspice vlnggen -- -sv $(SEQ_VERILATOR_FLAGS) --top-module jw_seq_cosim \
-	  jw_seq_cosim.v jw_seq.sv < /dev/null > cosim.log 2>&1 \
-	  || { tail -n 30 cosim.log; echo "seq: vlnggen failed"; exit 1; }
-	@test -s $@ || { tail -n 30 $(SEQ_SWEEP)/cosim.log; echo "seq: vlnggen made no library"; exit 1; }
-	@echo "seq: $@ built"
+	$(call seq_vlnggen,$(SEQ_SWEEP),jw_seq.sv)
 
 # Build the Verilator testbench
 $(SEQ_BUILD)/bench/Vjw_seq_tb: $(SEQ_RTL) tb/seq/jw_seq_tb.sv mk/seq.mk | $(SEQ_BUILD)
