@@ -157,7 +157,7 @@ Design-time targets, outside CI:
 | `spice/jacana_wake.spice` | the macro above the leaves, with the labelled estimates |
 | `spice/jw_seq_cosim.inc` | the sequencer in ngspice through d_cosim |
 | `rtl/` | jw_seq and its d_cosim wrapper |
-| `bench/` | ngspice benches: ac, noise, stab, supply, startup, compression, wake at CNT 10 and at CNT 0; board and mixer models |
+| `bench/` | ngspice benches: ac, noise, stab, supply, startup, compression, wake at CNT 10 and at CNT 0; board and mixer models; `benches.toml`, the bench list that the configurations include |
 | `tb/seq/` | the sequencer's Verilator bench and Icarus reset test |
 | `scripts/` | measurement scripts for the noise, compression and wake benches, and the wake sweep |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
