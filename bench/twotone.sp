@@ -1,0 +1,36 @@
+* jacana-wake two-tone: third-order intermodulation at 500 and 510 MHz, amplifier on
+
+.include $ROOT/spice/jacana_wake.spice
+.include $ROOT/bench/board.spice
+
+* Supply and controls: on, clamp released
+vdd vdd 0 {vdd}
+vbias_en bias_en 0 {vdd}
+vclamp clamp 0 0
+
+* Two equal tones from the 50 ohm port; amp is each tone's open-circuit peak, P = amp^2 / (8 * 50)
+.param amp=2m
+vtone1 src mid dc 0 sin(0 {amp} 500meg)
+vtone2 mid 0 dc 0 sin(0 {amp} 510meg)
+rport src in 50
+xshunt in 0 jw_shunt
+xdut vdd 0 in out bias_en clamp jacana_wake
+xload out 0 jw_mixer_load
+
+.control
+set num_threads=1
+set wr_singlescale
+
+* One run a level: 200 ns for the slow DC paths, then one whole 100 ns beat period
+foreach dbm -50 -45 -40
+  let peak = sqrt(8 * 50 * 1e-3 * 10^($dbm / 10))
+  alterparam amp = $&peak
+  reset
+  tran 10p 300n 200n 10p
+  linearize v(in) v(out)
+  wrdata twotone_{$dbm}.txt v(in) v(out)
+  destroy all
+end
+.endc
+
+.end
