@@ -46,28 +46,48 @@ def window(time, beats=1, beat_s=BEAT_S):
     return slice(len(time) - 1 - count, len(time) - 1), step
 
 
-def amplitudes(time, wave, frequencies, beats=1):
-    """Peak amplitude at each frequency over whole beat periods, by a single-bin DFT each."""
+def phasors(time, wave, frequencies, beats=1):
+    """Complex peak amplitude at each frequency over whole beat periods, by a single-bin DFT each."""
     span, _ = window(time, beats)
     t, v = time[span], wave[span]
-    return [2 * abs(np.mean(v * np.exp(-2j * math.pi * f * t))) for f in frequencies]
+    return [2 * np.mean(v * np.exp(-2j * math.pi * f * t)) for f in frequencies]
+
+
+def spectrum(time, wave, tones=TONES_HZ, beats=1):
+    """Phasors of the lower tone, the upper tone, 2 f1 - f2 and 2 f2 - f1."""
+    low, high = sorted(tones)
+    values = phasors(time, wave, (low, high, 2 * low - high, 2 * high - low), beats)
+    tone_low, tone_high = abs(values[0]), abs(values[1])
+    if min(tone_low, tone_high) <= 0 or max(tone_low, tone_high) > 1.5 * min(tone_low, tone_high):
+        raise TwoToneError(f"the two tones differ or one is missing ({tone_low:.3g} V, {tone_high:.3g} V)")
+    return values
 
 
 def products(time, wave, tones=TONES_HZ, beats=1):
     """Mean tone and mean third-order product amplitudes (2 f1 - f2 and 2 f2 - f1)."""
-    low, high = sorted(tones)
-    frequencies = (low, high, 2 * low - high, 2 * high - low)
-    tone_low, tone_high, im_low, im_high = amplitudes(time, wave, frequencies, beats)
-    if min(tone_low, tone_high) <= 0 or max(tone_low, tone_high) > 1.5 * min(tone_low, tone_high):
-        raise TwoToneError(f"the two tones differ or one is missing ({tone_low:.3g} V, {tone_high:.3g} V)")
+    tone_low, tone_high, im_low, im_high = (abs(value) for value in spectrum(time, wave, tones, beats))
     return (tone_low + tone_high) / 2, (im_low + im_high) / 2
+
+
+def cubic_sign(at_in, at_out):
+    """+1 where a3 has a1's sign (expansive), -1 where it opposes it (compressive).
+
+    For y = a1 x + a3 x^3 the product at 2 f1 - f2 is 3/4 a3 X1^2 conj(X2), so dividing the output's
+    product by the input tones' term and the gain at f1 leaves 3/4 a3 / a1; likewise at 2 f2 - f1.
+    """
+    x1, x2 = at_in[0], at_in[1]
+    y1, y2, im_low, im_high = at_out
+    ratio = im_low / ((y1 / x1) * x1 ** 2 * np.conj(x2)) + im_high / ((y2 / x2) * x2 ** 2 * np.conj(x1))
+    return 1 if ratio.real >= 0 else -1
 
 
 def level_reading(path, level_dbm, beats=1):
     """Tone and IM3 at OUT, the tones' amplitude at IN, and IM3 below the tones (dBc) for one level."""
     time, at_in, at_out = read_table(path)
-    tone_in, _ = products(time, at_in, beats=beats)
-    tone_out, im3_out = products(time, at_out, beats=beats)
+    spectrum_in, spectrum_out = spectrum(time, at_in, beats=beats), spectrum(time, at_out, beats=beats)
+    tone_in = (abs(spectrum_in[0]) + abs(spectrum_in[1])) / 2
+    tone_out = (abs(spectrum_out[0]) + abs(spectrum_out[1])) / 2
+    im3_out = (abs(spectrum_out[2]) + abs(spectrum_out[3])) / 2
     source = math.sqrt(8 * PORT_OHMS * 1e-3 * 10 ** (level_dbm / 10))
     if not 0.2 * source < tone_in < 0.8 * source:
         raise TwoToneError(f"{path}: the tone at IN ({tone_in * 1e3:.3f} mV) does not fit a source of "
@@ -75,7 +95,12 @@ def level_reading(path, level_dbm, beats=1):
     if im3_out <= 0 or tone_out <= tone_in:
         raise TwoToneError(f"{path}: no gain or no third-order product at OUT")
     return {"level": level_dbm, "tone_in": tone_in, "tone_out": tone_out, "im3_out": im3_out,
-            "im3_dbc": 20 * math.log10(im3_out / tone_out)}
+            "im3_dbc": 20 * math.log10(im3_out / tone_out), "sign": cubic_sign(spectrum_in, spectrum_out)}
+
+
+def a3_over_a1(reading):
+    """a3 / a1 at the IN pin, 1/V^2, from IM3 / tone = 3/4 |a3 / a1| A^2 and the product's phase."""
+    return reading["sign"] * 4 / 3 * (reading["im3_out"] / reading["tone_out"]) / reading["tone_in"] ** 2
 
 
 def intercept(reading):
@@ -123,8 +148,9 @@ def main(argv=None):
             readings.append(reading)
             print(f"twotone: {level:g} dBm a tone, IN {reading['tone_in'] * 1e3:.3f} mV, "
                   f"gain {20 * math.log10(reading['tone_out'] / reading['tone_in']):.2f} dB, "
-                  f"IM3 {reading['im3_dbc']:.2f} dBc, IIP3 from this level {intercept(reading):.2f} dBm",
-                  file=sys.stderr)
+                  f"IM3 {reading['im3_dbc']:.2f} dBc, "
+                  f"{'expansive' if reading['sign'] > 0 else 'compressive'}, "
+                  f"IIP3 from this level {intercept(reading):.2f} dBm", file=sys.stderr)
         value, rise, level, passed = iip3(readings)
         for reason in passed:
             print(f"twotone: passed over {reason}", file=sys.stderr)
@@ -135,6 +161,8 @@ def main(argv=None):
     print(f"iip3_dbm = {value:.4f}")
     print(f"im3_slope = {rise:.4f}")
     print(f"iip3_level_dbm = {level:.1f}")
+    lowest = next(reading for reading in readings if reading["level"] == level)
+    print(f"a3_sign = {lowest['sign']}")
     for reading in readings:
         print(f"iip3_at_{abs(reading['level']):g}_dbm = {intercept(reading):.4f}")
     return 0
