@@ -50,6 +50,7 @@ COUNTS ?= 1 2 3 5 10
 wake-sweep: all
 	bash scripts/wake_cnt_sweep.sh $(CORNER) $(COUNTS)
 include mk/layout.mk
+include mk/antenna.mk
 
 # Crossings of the corners, outside CI: each block's shortest bench once at every crossing
 CROSSING_BENCHES := ac noise startup supply wake
