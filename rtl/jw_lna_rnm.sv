@@ -19,14 +19,16 @@ module jw_lna_rnm #(
 
   // Parameters, each from a transistor run at the same corner
   real a1;                 // IN to OUT gain at 500 MHz, V/V
-  real a3;                 // third-order coefficient, V/V^3
+  real a3;                 // small-signal third-order coefficient, V/V^3
+  real v_lim;              // output level of the soft limit, V
   real vn_in;              // added noise density referred to the IN pin, V/sqrt(Hz)
   real i_on;               // supply current, on and settled, A
   real i_off;              // supply current, BIAS_EN low, A
   real t_settle;           // shortest BIAS_EN to CLAMP fall that gives settled gain, ns
   real t_release;          // from CLAMP fall until the gain is within 1 dB, ns
   real t_early;            // from BIAS_EN to settled gain after an early release, ns
-  real v_peak;             // IN amplitude where the cubic peaks; beyond it the output holds, V
+  real a3_core;            // cubic ahead of the limit, so that the whole small-signal cubic is a3
+  real v_peak;             // IN amplitude where a compressive a3_core peaks; beyond it the input holds, V
 
   // Read the parameter file: one "name value" a line, # starts a comment
   task automatic read_params();
@@ -34,7 +36,7 @@ module jw_lna_rnm #(
     string line;
     reg [8*32-1:0] name;
     real value;
-    bit [7:0] seen;
+    bit [8:0] seen;
 
     fd = $fopen(PARAMS, "r");
     if (fd == 0) $fatal(1, "jw_lna_rnm: cannot open %0s", PARAMS);
@@ -53,15 +55,18 @@ module jw_lna_rnm #(
         "t_settle_ns":  begin t_settle = value;        seen[5] = 1'b1; end
         "t_release_ns": begin t_release = value;       seen[6] = 1'b1; end
         "t_early_ns":   begin t_early = value;         seen[7] = 1'b1; end
+        "v_lim_v":      begin v_lim = value;           seen[8] = 1'b1; end
         default: $fatal(1, "jw_lna_rnm: %0s: unknown parameter %0s", PARAMS, name);
       endcase
     end
     $fclose(fd);
     if (seen != '1) $fatal(1, "jw_lna_rnm: %0s lacks parameters (found mask %b)", PARAMS, seen);
-    if (a1 <= 0.0 || vn_in < 0.0 || t_settle < 0.0 || t_release < 0.0 || t_early < t_settle + t_release)
-      $fatal(1, "jw_lna_rnm: %0s: a1, the noise and the times must not be negative, nor t_early below t_settle + t_release",
+    if (a1 <= 0.0 || v_lim <= 0.0 || vn_in < 0.0 || t_settle < 0.0 || t_release < 0.0 || t_early < t_settle + t_release)
+      $fatal(1, "jw_lna_rnm: %0s: a1 and the limit must be positive, the noise and the times not negative, and t_early no shorter than t_settle + t_release",
              PARAMS);
-    v_peak = (a3 < 0.0) ? $sqrt(a1 / (-3.0 * a3)) : 1.0e9;
+    // tanh(u / v_lim) takes u^3 / (3 v_lim^2) off the cubic, so the core's cubic puts it back
+    a3_core = a3 + a1 ** 3 / (3.0 * v_lim ** 2);
+    v_peak = (a3_core < 0.0) ? $sqrt(a1 / (-3.0 * a3_core)) : 1.0e9;
   endtask
 
   initial read_params();
@@ -113,15 +118,17 @@ module jw_lna_rnm #(
   always #(STEP_NS) gain_ok = bias_en === 1'b1 && clamp === 1'b0 && $realtime >= t_ok;
   initial gain_ok = 1'b0;
 
-  // Hold the input at the cubic's peak, so that the output saturates and never folds back
-  function automatic real limited(input real v);
-    return (v > v_peak) ? v_peak : ((v < -v_peak) ? -v_peak : v);
+  // Cubic, then a tanh limit: monotonic, so the output saturates and never folds back
+  function automatic real transfer(input real v);
+    real x;
+    x = (v > v_peak) ? v_peak : ((v < -v_peak) ? -v_peak : v);
+    return v_lim * $tanh((a1 * x + a3_core * x ** 3) / v_lim);
   endfunction
 
   // Output and supply
   always @* begin
     if (gain_ok && bias_en === 1'b1 && clamp === 1'b0)
-      vout = a1 * limited(vin) + a3 * limited(vin) ** 3 + noise;
+      vout = transfer(vin) + noise;
     else
       vout = 0.0;
     idd = (bias_en === 1'b1) ? i_on : i_off;

@@ -7,7 +7,7 @@ import math
 import sys
 from pathlib import Path
 
-LEVELS = (-46, -40, -34, -31, -28, -26, -24, -22, -20, -18, -16)
+LEVELS = (-46, -40, -34, -30, -27, -24, -21, -18, -15, -12, -10)
 
 
 class CompressionError(Exception):

@@ -13,6 +13,7 @@ import numpy as np
 
 import compression_figures
 import noise_figures
+import twotone_figures
 import wake_figures
 
 BOLTZMANN = 1.380649e-23
@@ -176,9 +177,51 @@ def noise_reference(onoise, inoise, a1, port_ohms=PORT_OHMS):
     return vn_in, port_at_in, total_out
 
 
-def a3_from_p1db(a1, amplitude_1db):
-    """The cubic whose 1 dB compression point at the IN pin is the transistors': a1 + 3/4 a3 A^2."""
-    return 4 / 3 * (10 ** (-1 / 20) - 1) * a1 / amplitude_1db ** 2
+def a3_from_twotone(folder, levels=twotone_figures.LEVELS):
+    """a3 / a1 at the IN pin from the transistors' IM3 at the two lowest levels that rise 3:1, and
+    every level's reading."""
+    readings = [twotone_figures.level_reading(Path(folder) / f"twotone_{level:g}.txt", level) for level in levels]
+    _, _, lowest, passed = twotone_figures.iip3(readings)
+    for reason in passed:
+        log(f"two tones: passed over {reason}")
+    pair = [reading for reading in readings if reading["level"] >= lowest][:2]
+    return sum(twotone_figures.a3_over_a1(reading) for reading in pair) / 2, readings
+
+
+def transfer(x, a1, a3, v_lim):
+    """The model's transfer from the IN pin to OUT, as rtl/jw_lna_rnm.sv computes it."""
+    a3_core = a3 + a1 ** 3 / (3 * v_lim ** 2)
+    if a3_core < 0:
+        peak = math.sqrt(a1 / (-3 * a3_core))
+        x = np.clip(x, -peak, peak)
+    return v_lim * np.tanh((a1 * x + a3_core * x ** 3) / v_lim)
+
+
+def tone_gain(amplitude, a1, a3, v_lim, points=1024):
+    """Gain of a tone of this amplitude through the transfer: its fundamental over its amplitude."""
+    phase = 2 * math.pi * np.arange(points) / points
+    output = transfer(amplitude * np.sin(phase), a1, a3, v_lim)
+    return 2 * float(np.mean(output * np.sin(phase))) / amplitude
+
+
+def soft_limit(a1, a3, amplitude_1db, drop_db=1.0):
+    """The limit v_lim whose transfer loses drop_db of gain at amplitude_1db, by bisection in log scale.
+
+    Returns None where the cubic alone loses that much already, so that no limit is needed.
+    """
+    target = a1 * 10 ** (-drop_db / 20)
+    low, high = 0.01 * a1 * amplitude_1db, 100 * a1 * amplitude_1db
+    if tone_gain(amplitude_1db, a1, a3, high) <= target:
+        return None
+    if tone_gain(amplitude_1db, a1, a3, low) >= target:
+        raise ModelError("no soft limit compresses the gain by 1 dB at the transistors' P1dB")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if tone_gain(amplitude_1db, a1, a3, middle) > target:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
 
 
 def amplitude_at(levels, amplitudes, level):
@@ -371,6 +414,7 @@ def transistor_runs(root, folder, header, netlist, vdd, jobs):
         (folder / "noise", make_deck("bench/noise.sp", root, header, netlist)),
         (folder / "supply", make_deck("bench/supply.sp", root, header, netlist)),
         (folder / "compression", make_deck("bench/compression.sp", root, header, netlist)),
+        (folder / "twotone", make_deck("bench/twotone.sp", root, header, netlist)),
     ]
     for name, bench, library, count, stop in WAKE_RUNS:
         runs.insert(0, (folder / name, make_deck(bench, root, header, netlist, wake_edits(root, library, count, stop))))
@@ -383,10 +427,15 @@ def transistor_runs(root, folder, header, netlist, vdd, jobs):
     onoise, inoise = noise_at(raw, TONE_HZ)
     vn_in, port_at_in, total_out = noise_reference(onoise, inoise, a1)
 
+    a3_per_v2, twotone = a3_from_twotone(folder / "twotone")
+    a3 = a1 * a3_per_v2
     levels, amplitudes, gains = compression_figures.sweep(folder / "compression", TONE_HZ, 10)
     p1db, _ = compression_figures.p1db(levels, gains)
     amplitude_1db = amplitude_at(levels, amplitudes, p1db)
-    a3 = a3_from_p1db(a1, amplitude_1db)
+    v_lim = soft_limit(a1, a3, amplitude_1db)
+    if v_lim is None:
+        log("the cubic alone compresses 1 dB before the transistors' P1dB: no soft limit")
+        v_lim = 1e3
 
     supply = printed((folder / "supply" / "run.log").read_text())
     i_on = figure(supply, "active_ma", "supply") * 1e-3
@@ -404,12 +453,14 @@ def transistor_runs(root, folder, header, netlist, vdd, jobs):
     t_settle, t_release, t_early, _ = wake_timing(holds)
 
     params = {
-        "a1": a1, "a3": a3, "vn_in_v_rthz": vn_in, "i_on_a": i_on, "i_off_a": i_off,
+        "a1": a1, "a3": a3, "v_lim_v": v_lim, "vn_in_v_rthz": vn_in, "i_on_a": i_on, "i_off_a": i_off,
         "t_settle_ns": t_settle * 1e9, "t_release_ns": t_release * 1e9, "t_early_ns": t_early * 1e9,
     }
     sources = {
         "a1": "ac, gain from the IN pin to OUT at 500 MHz",
-        "a3": f"compression, the cubic with the transistors' input P1dB ({p1db:.2f} dBm, {amplitude_1db * 1e3:.2f} mV at IN)",
+        "a3": "twotone, IM3 below the tones at the two lowest levels that rise 3:1, with its sign",
+        "v_lim_v": f"compression, the tanh limit that gives the transistors' settled input P1dB ({p1db:.2f} dBm, "
+                   f"{amplitude_1db * 1e3:.2f} mV at IN)",
         "vn_in_v_rthz": "noise at 500 MHz, output noise without the port's share over the IN-to-OUT gain",
         "i_on_a": "supply, active", "i_off_a": "supply, BIAS_EN low",
         "t_settle_ns": "wake runs, shortest BIAS_EN-to-CLAMP hold that gives settled gain",
@@ -417,6 +468,7 @@ def transistor_runs(root, folder, header, netlist, vdd, jobs):
         "t_early_ns": "wake runs released early, BIAS_EN to the tone within 1 dB",
     }
     bench = {"port_to_in": port_to_in, "port_at_in": port_at_in, "total_out": total_out,
+             "levels": levels, "amplitudes": amplitudes, "p1db": p1db, "twotone": twotone,
              "tran_gain_db": reference["gain_db"], "wakes": wakes}
     return params, sources, bench
 
@@ -436,12 +488,27 @@ def model_figures(root, folder, params, bench):
     print(f"tran_gain_db = {bench['tran_gain_db']:.4f}")
     print(f"gain_error_db = {abs(model_gain - bench['tran_gain_db']):.4f}")
 
-    # IIP3 from two tones of -30 dBm each, noise off
-    amplitude = available_to_in(-30, bench["port_to_in"])
+    # IIP3 from two tones at the transistors' highest level, noise off
+    reading = max(bench["twotone"], key=lambda item: item["level"])
+    amplitude = available_to_in(reading["level"], bench["port_to_in"])
     tones = run_model(folder, quiet, mode="twotone", amp_v=f"{amplitude:.6e}", clamp_ns=clamp_ns, start_ns=start_ns)
     tone_v = (figure(tones, "out_500m_v", "two-tone run") + figure(tones, "out_510m_v", "two-tone run")) / 2
     im3_v = (figure(tones, "out_490m_v", "two-tone run") + figure(tones, "out_520m_v", "two-tone run")) / 2
-    print(f"iip3_dbm = {iip3_dbm(tone_v, im3_v, amplitude, bench['port_to_in']):.4f}")
+    model_iip3 = iip3_dbm(tone_v, im3_v, amplitude, bench["port_to_in"])
+    tran_iip3 = twotone_figures.intercept(reading)
+    print(f"iip3_dbm = {model_iip3:.4f}")
+    print(f"tran_iip3_dbm = {tran_iip3:.4f}")
+    print(f"iip3_error_db = {abs(model_iip3 - tran_iip3):.4f}")
+
+    # Input P1dB of one tone, at the IN amplitudes of the transistors' compression sweep
+    gains = []
+    for level, at_in in zip(bench["levels"], bench["amplitudes"]):
+        tone = run_model(folder, quiet, mode="gain", amp_v=f"{at_in:.6e}", clamp_ns=clamp_ns, start_ns=start_ns)
+        gains.append(20 * math.log10(figure(tone, "out_500m_v", "gain run") / figure(tone, "in_amplitude_v", "gain run")))
+    model_p1db, _ = compression_figures.p1db(bench["levels"], gains)
+    print(f"model_p1db_dbm = {model_p1db:.4f}")
+    print(f"tran_p1db_dbm = {bench['p1db']:.4f}")
+    print(f"p1db_error_db = {abs(model_p1db - bench['p1db']):.4f}")
 
     # Output noise at 500 MHz with the port's noise at the IN pin, against .noise
     step_s = STEP_NS * 1e-9
@@ -544,6 +611,7 @@ def main(argv=None):
             return 0
         print(f"a1_db = {20 * math.log10(params['a1']):.4f}")
         print(f"a3_per_v2 = {params['a3'] / params['a1']:.4f}")
+        print(f"v_lim_v = {params['v_lim_v']:.5f}")
         print(f"vn_in_nv_rthz = {params['vn_in_v_rthz'] * 1e9:.4f}")
         print(f"i_on_ma = {params['i_on_a'] * 1e3:.4f}")
         print(f"i_off_ua = {params['i_off_a'] * 1e6:.4f}")
@@ -552,7 +620,7 @@ def main(argv=None):
         print(f"early_ns = {params['t_early_ns']:.4f}")
         model_figures(root, folder, params, bench)
     except (ModelError, OSError, noise_figures.NoiseError, compression_figures.CompressionError,
-            wake_figures.WakeError) as error:
+            twotone_figures.TwoToneError, wake_figures.WakeError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
     return 0

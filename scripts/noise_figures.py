@@ -75,6 +75,30 @@ def noise_figure_db(raw, port_ohms):
     return [10 * math.log10(1 + density**2 / reference) for density in raw["inoise_spectrum"]]
 
 
+def noise_parts(raw):
+    """Output noise density squared at each frequency: total, 1/f part and white part.
+
+    The 1/f part is the sum of every device's flicker term (MOS '.1overf', resistor '_1overf').
+    """
+    names = [name for name in raw if name.endswith((".1overf", "_1overf"))]
+    if not names:
+        raise NoiseError("the run kept no device noise: give noise a points-per-summary value")
+    total = [density ** 2 for density in raw["onoise_spectrum"]]
+    flicker = [sum(raw[name][i] ** 2 for name in names) for i in range(len(total))]
+    if any(part > whole * (1 + 1e-6) for part, whole in zip(flicker, total)):
+        raise NoiseError("the flicker terms add up to more than the total output noise")
+    white = [whole - part for whole, part in zip(total, flicker)]
+    return total, flicker, white
+
+
+def white_noise_figure_db(raw, port_ohms):
+    """Spot noise figure with every device's 1/f part taken out."""
+    total, _, white = noise_parts(raw)
+    only_white = {"inoise_spectrum": [density * math.sqrt(w / t) for density, w, t
+                                      in zip(raw["inoise_spectrum"], white, total)]}
+    return noise_figure_db(only_white, port_ohms)
+
+
 def integrate(frequency, density_squared):
     return sum((frequency[i + 1] - frequency[i]) * (density_squared[i + 1] + density_squared[i]) / 2
                for i in range(len(frequency) - 1))
@@ -153,6 +177,8 @@ def main(argv=None):
     parser.add_argument("--core", default="xdut.xcore", help="the core's instance path in the deck")
     parser.add_argument("--m1-width", type=float, help="M1's total gate width in um")
     parser.add_argument("--m2-width", type=float, help="M2's total gate width in um")
+    parser.add_argument("--flicker", action="store_true",
+                        help="also the noise figure at 100 MHz with every device's 1/f part left out")
     parser.add_argument("--nf-only", action="store_true", help="only the noise figure of noise_out.raw")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
@@ -167,6 +193,8 @@ def main(argv=None):
         print(f"nf_max_db = {figure[worst]:.4f}")
         print(f"nf_worst_mhz = {out['frequency'][worst] / 1e6:.1f}")
         print(f"nf_100m_db = {figure[inside[0]]:.4f}")
+        if args.flicker:
+            print(f"nf_100m_white_db = {white_noise_figure_db(out, args.port_ohms)[inside[0]]:.4f}")
         middle = min(inside, key=lambda i: abs(out["frequency"][i] - 500e6))
         print(f"nf_500m_db = {figure[middle]:.4f}")
         if args.nf_only:

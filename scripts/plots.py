@@ -54,22 +54,6 @@ def read_ac(path):
     return read_columns(path, ("frequency", "gain", "s11"))
 
 
-def noise_parts(raw):
-    """Output noise density squared at each frequency: total, 1/f part and white part.
-
-    The 1/f part is the sum of every device's flicker term (MOS '.1overf', resistor '_1overf').
-    """
-    names = [name for name in raw if name.endswith((".1overf", "_1overf"))]
-    if not names:
-        raise PlotError("the run kept no device noise: give noise a points-per-summary value")
-    total = [density ** 2 for density in raw["onoise_spectrum"]]
-    flicker = [sum(raw[name][i] ** 2 for name in names) for i in range(len(total))]
-    if any(part > whole * (1 + 1e-6) for part, whole in zip(flicker, total)):
-        raise PlotError("the flicker terms add up to more than the total output noise")
-    white = [whole - part for whole, part in zip(total, flicker)]
-    return total, flicker, white
-
-
 def flicker_corner(frequency, flicker, white):
     """Highest frequency at which the 1/f part equals the white part, interpolated on log axes.
 
@@ -92,15 +76,12 @@ def flicker_corner(frequency, flicker, white):
 
 def noise_figures_db(raw, port_ohms=PORT_OHMS):
     """Spot noise figure, and the same with the 1/f part taken out, as the sign-off script defines it."""
-    total, flicker, white = noise_parts(raw)
-    only_white = {"inoise_spectrum": [density * math.sqrt(w / t) for density, w, t
-                                      in zip(raw["inoise_spectrum"], white, total)]}
-    return noise_figures.noise_figure_db(raw, port_ohms), noise_figures.noise_figure_db(only_white, port_ohms)
+    return noise_figures.noise_figure_db(raw, port_ohms), noise_figures.white_noise_figure_db(raw, port_ohms)
 
 
 def read_noise(folder, raw_name="plot_noise.raw"):
     raw = noise_figures.read_raw(Path(folder) / raw_name)
-    total, flicker, white = noise_parts(raw)
+    total, flicker, white = noise_figures.noise_parts(raw)
     whole, only_white = noise_figures_db(raw)
     gain = read_columns(Path(folder) / "plot_noise_gain.txt", ("frequency", "gain", "port"), least=2)
     if len(gain["frequency"]) != len(raw["frequency"]) or any(

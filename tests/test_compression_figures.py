@@ -92,7 +92,7 @@ def test_missing_level_fails(tmp_path):
 def test_garbled_file_fails(tmp_path):
     print("compression: a garbled line")
     sweep(tmp_path)
-    path = tmp_path / "compression_-31.txt"
+    path = tmp_path / "compression_-30.txt"
     path.write_text(path.read_text().replace("e-", "x-", 1))
     assert compression_figures.main(["--dir", str(tmp_path)]) == 1
 

@@ -10,32 +10,53 @@ import pytest
 import model_bench
 
 ROOT = Path(__file__).resolve().parent.parent
-P1DB_TO_IIP3_DB = 10 * math.log10(1 / (1 - 10 ** (-1 / 20)))   # 9.64 dB for a pure cubic
 
 
 # ---- parameters from the transistor runs -----------------------------------------------
 
-def test_a3_gives_the_compression_point():
-    print("model: a3 compresses the gain by 1 dB at the given amplitude")
+def test_soft_limit_gives_the_compression_point():
+    print("model: the fitted limit compresses the gain by 1 dB at the given amplitude, either sign of a3")
     a1, amplitude = 10.0, 0.02
-    a3 = model_bench.a3_from_p1db(a1, amplitude)
-    gain = a1 + 0.75 * a3 * amplitude ** 2
-    assert a3 < 0
-    assert 20 * math.log10(gain / a1) == pytest.approx(-1.0, abs=1e-9)
-    # Twice the amplitude gives a quarter of a3, not a half
-    assert model_bench.a3_from_p1db(a1, 2 * amplitude) == pytest.approx(a3 / 4, rel=1e-9)
+    for a3 in (500.0, 0.0, -200.0):
+        v_lim = model_bench.soft_limit(a1, a3, amplitude)
+        gain = model_bench.tone_gain(amplitude, a1, a3, v_lim)
+        assert 20 * math.log10(gain / a1) == pytest.approx(-1.0, abs=1e-3)
+    # An expansive cubic needs a lower limit than a compressive one
+    assert model_bench.soft_limit(a1, 500.0, amplitude) < model_bench.soft_limit(a1, -200.0, amplitude)
 
 
-def test_iip3_of_a_pure_cubic_lies_9_6_db_above_p1db():
-    print("model: IIP3 of a cubic from one two-tone run")
-    a1, port_to_in, p1db = 10.0, 0.5, -24.0
-    amplitude_1db = model_bench.available_to_in(p1db, port_to_in)
-    a3 = model_bench.a3_from_p1db(a1, amplitude_1db)
+def test_soft_limit_keeps_the_small_signal_cubic():
+    print("model: the limit leaves a3 as the small-signal cubic, so IM3 at low levels is a3's")
+    a1, a3 = 10.0, 400.0
+    v_lim = model_bench.soft_limit(a1, a3, 0.02)
+    amplitude = 3e-4
+    # The gain of a small tone is a1 + 3/4 a3 A^2 to first order
+    gain = model_bench.tone_gain(amplitude, a1, a3, v_lim)
+    assert (gain - a1) / (0.75 * a3 * amplitude ** 2) == pytest.approx(1.0, abs=0.02)
+
+
+def test_soft_limit_is_monotonic():
+    print("model: the transfer never folds back, whatever the sign of a3")
+    x = np.linspace(0, 1.0, 20001)
+    for a3 in (400.0, -2000.0):
+        v_lim = model_bench.soft_limit(10.0, a3, 0.02)
+        assert np.all(np.diff(model_bench.transfer(x, 10.0, a3, v_lim)) >= 0)
+
+
+def test_no_limit_where_the_cubic_compresses_enough():
+    print("model: a cubic that already loses 1 dB needs no limit")
+    assert model_bench.soft_limit(10.0, -20000.0, 0.02) is None
+
+
+def test_iip3_of_a_pure_cubic():
+    print("model: IIP3 of a known cubic from one two-tone run")
+    a1, a3, port_to_in = 10.0, -2000.0, 0.5
     amplitude = model_bench.available_to_in(-50, port_to_in)
     tone = a1 * amplitude + 2.25 * a3 * amplitude ** 3
     im3 = 0.75 * abs(a3) * amplitude ** 3
+    intercept = math.sqrt(4 / 3 * a1 / abs(a3)) / port_to_in
     iip3 = model_bench.iip3_dbm(abs(tone), im3, amplitude, port_to_in)
-    assert iip3 == pytest.approx(p1db + P1DB_TO_IIP3_DB, abs=0.02)
+    assert iip3 == pytest.approx(10 * math.log10(intercept ** 2 / 400 / 1e-3), abs=0.02)
 
 
 def test_iip3_needs_both_products():
@@ -224,7 +245,7 @@ def test_printed_figures():
 
 # ---- the model in Icarus ---------------------------------------------------------------
 
-PARAMS = {"a1": 10.0, "a3": -2000.0, "vn_in_v_rthz": 1e-9, "i_on_a": 12e-3, "i_off_a": 2e-9,
+PARAMS = {"a1": 10.0, "a3": -2000.0, "v_lim_v": 1e3, "vn_in_v_rthz": 1e-9, "i_on_a": 12e-3, "i_off_a": 2e-9,
           "t_settle_ns": 62.5, "t_release_ns": 2.0, "t_early_ns": 400.0}
 
 
@@ -293,6 +314,15 @@ def test_model_output_saturates(programs):
     assert 0.7 * 10 * peak < large["out_500m_v"] < 10 * peak
 
 
+def test_model_limit_matches_its_equation(programs):
+    print("model: the Icarus model loses 1 dB at the amplitude its limit was fitted to")
+    folder, _, quiet = programs
+    a1, a3, amplitude = 10.0, 400.0, 0.02
+    write(folder, dict(PARAMS, a3=a3, v_lim_v=model_bench.soft_limit(a1, a3, amplitude)))
+    tone = model_bench.run_model(folder, quiet, mode="gain", amp_v=amplitude, clamp_ns=80, start_ns=120)
+    assert 20 * math.log10(tone["out_500m_v"] / tone["in_amplitude_v"] / a1) == pytest.approx(-1.0, abs=0.05)
+
+
 def test_early_disagreements():
     print("model: disagreements on an early release, each way")
     settled = {"ready": 300e-9, "settled": 302e-9}
@@ -311,6 +341,9 @@ def test_model_refuses_a_bad_parameter_file(programs):
     short = dict(PARAMS)
     del short["a3"]
     write(folder, short)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.run_model(folder, quiet, mode="gain", amp_v=1e-3, clamp_ns=80, start_ns=120)
+    write(folder, {name: value for name, value in PARAMS.items() if name != "v_lim_v"})
     with pytest.raises(model_bench.ModelError):
         model_bench.run_model(folder, quiet, mode="gain", amp_v=1e-3, clamp_ns=80, start_ns=120)
     write(folder, dict(PARAMS, nf_db=3.0))

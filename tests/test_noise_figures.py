@@ -99,6 +99,32 @@ def test_shares_and_drops(tmp_path, capsys):
     assert values["m2_drop_db"] == pytest.approx(10 * math.log10(0.4 / 0.2), abs=0.01)
 
 
+def test_noise_figure_without_flicker(tmp_path, capsys):
+    print("noise: half of the added noise at 100 MHz is 1/f, so its white noise figure is known")
+    frequency = sweep()
+    added = 4 * noise_figures.BOLTZMANN * 290 * 50
+    gain = 3.0
+    # Added noise equal to the source's: NF 3.01 dB; without its 1/f half, 10 log10(1.5)
+    flicker = [gain * math.sqrt(added / 2) * (1e8 / f) ** 0.5 for f in frequency]
+    vectors = {
+        "inoise_spectrum": [math.sqrt(added)] * len(frequency),
+        "onoise_spectrum": [gain * math.sqrt(added)] * len(frequency),
+        device("x7") + ".1overf": flicker,
+    }
+    write_raw(tmp_path / "noise_out.raw", frequency, vectors)
+    code, values = figures(capsys, "--dir", tmp_path, "--netlist", "none", "--temp", 27, "--nf-only", "--flicker")
+    assert code == 0
+    assert values["nf_100m_db"] == pytest.approx(10 * math.log10(2), abs=1e-3)
+    assert values["nf_100m_white_db"] == pytest.approx(10 * math.log10(1.5), abs=1e-3)
+
+
+def test_flicker_needs_device_terms(tmp_path, capsys):
+    print("noise: --flicker on a run without device terms fails")
+    folder = bench_folder(tmp_path)
+    code, _ = figures(capsys, "--dir", folder, "--netlist", "none", "--temp", 27, "--nf-only", "--flicker")
+    assert code == 1
+
+
 def test_drop_keeps_its_sign(tmp_path, capsys):
     folder = bench_folder(tmp_path, m1_p=0.05, m1_out=0.5, m2_q=0.2, m2_out=0.4)
     code, values = figures(capsys, "--dir", folder, "--netlist", folder / "cells.spice", "--temp", 27, "--m1-width", 55, "--m2-width", 10)

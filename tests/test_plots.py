@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+import noise_figures
 import plots
 
 CASES = Path(__file__).resolve().parent / "cases" / "plots"
@@ -93,7 +94,7 @@ def test_noise_without_device_terms(tmp_path):
     print("plots: a noise run without device terms fails")
     text = (CASES / NOISE_CASE).read_text().replace("1overf", "2overf")
     (tmp_path / "plot_noise.raw").write_text(text)
-    with pytest.raises(plots.PlotError, match="no device noise"):
+    with pytest.raises(noise_figures.NoiseError, match="no device noise"):
         plots.read_noise(tmp_path)
 
 
@@ -114,7 +115,7 @@ def test_flicker_above_total(tmp_path):
     first = lines.index("Values:") + 9
     lines[first] = "\t1.0e-10"
     (tmp_path / "plot_noise.raw").write_text("\n".join(lines))
-    with pytest.raises(plots.PlotError, match="more than the total"):
+    with pytest.raises(noise_figures.NoiseError, match="more than the total"):
         plots.read_noise(tmp_path)
 
 
@@ -184,7 +185,7 @@ def test_compression_curve(tmp_path):
 def test_compression_missing_level(tmp_path):
     print("plots: a compression run without one level fails")
     write_compression(tmp_path)
-    (tmp_path / "compression_-20.txt").unlink()
+    (tmp_path / "compression_-21.txt").unlink()
     with pytest.raises(plots.compression_figures.CompressionError, match="no such file"):
         plots.compression_curve(tmp_path)
 
