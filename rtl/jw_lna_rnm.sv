@@ -27,8 +27,7 @@ module jw_lna_rnm #(
   real t_settle;           // shortest BIAS_EN to CLAMP fall that gives settled gain, ns
   real t_release;          // from CLAMP fall until the gain is within 1 dB, ns
   real t_early;            // from BIAS_EN to settled gain after an early release, ns
-  real a3_core;            // cubic ahead of the limit, so that the whole small-signal cubic is a3
-  real v_peak;             // IN amplitude where a compressive a3_core peaks; beyond it the input holds, V
+  real v_peak;             // IN amplitude where a compressive cubic peaks; beyond it the input holds, V
 
   // Read the parameter file: one "name value" a line, # starts a comment
   task automatic read_params();
@@ -64,9 +63,7 @@ module jw_lna_rnm #(
     if (a1 <= 0.0 || v_lim <= 0.0 || vn_in < 0.0 || t_settle < 0.0 || t_release < 0.0 || t_early < t_settle + t_release)
       $fatal(1, "jw_lna_rnm: %0s: a1 and the limit must be positive, the noise and the times not negative, and t_early no shorter than t_settle + t_release",
              PARAMS);
-    // tanh(u / v_lim) takes u^3 / (3 v_lim^2) off the cubic, so the core's cubic puts it back
-    a3_core = a3 + a1 ** 3 / (3.0 * v_lim ** 2);
-    v_peak = (a3_core < 0.0) ? $sqrt(a1 / (-3.0 * a3_core)) : 1.0e9;
+    v_peak = (a3 < 0.0) ? $sqrt(a1 / (-3.0 * a3)) : 1.0e9;
   endtask
 
   initial read_params();
@@ -118,11 +115,13 @@ module jw_lna_rnm #(
   always #(STEP_NS) gain_ok = bias_en === 1'b1 && clamp === 1'b0 && $realtime >= t_ok;
   initial gain_ok = 1'b0;
 
-  // Cubic, then a tanh limit: monotonic, so the output saturates and never folds back
+  // Cubic, then a soft limit u / (1 + (|u| / v_lim)^6)^(1/6), which is monotonic and adds no cubic
+  // term of its own, so the output saturates, never folds back, and keeps a3 at low levels
   function automatic real transfer(input real v);
-    real x;
+    real x, u;
     x = (v > v_peak) ? v_peak : ((v < -v_peak) ? -v_peak : v);
-    return v_lim * $tanh((a1 * x + a3_core * x ** 3) / v_lim);
+    u = a1 * x + a3 * x ** 3;
+    return u / (1.0 + (((u < 0.0) ? -u : u) / v_lim) ** 6) ** (1.0 / 6.0);
   endfunction
 
   // Output and supply

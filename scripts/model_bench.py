@@ -25,6 +25,10 @@ STEP_NS = 0.05
 NOISE_SAMPLES = 1 << 20
 NOISE_SEED = 20261223
 
+# Sharpness of the model's soft limit. From 2 up it adds no cubic term; on the drawn core at tt, 2 put
+# the model's IIP3 at -40 dBm 0.36 dB above the transistors' and 3 put it 0.04 dB above.
+LIMIT_SHARPNESS = 3
+
 # ngspice settings of signoff's own runs
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -188,13 +192,13 @@ def a3_from_twotone(folder, levels=twotone_figures.LEVELS):
     return sum(twotone_figures.a3_over_a1(reading) for reading in pair) / 2, readings
 
 
-def transfer(x, a1, a3, v_lim):
+def transfer(x, a1, a3, v_lim, sharpness=LIMIT_SHARPNESS):
     """The model's transfer from the IN pin to OUT, as rtl/jw_lna_rnm.sv computes it."""
-    a3_core = a3 + a1 ** 3 / (3 * v_lim ** 2)
-    if a3_core < 0:
-        peak = math.sqrt(a1 / (-3 * a3_core))
+    if a3 < 0:
+        peak = math.sqrt(a1 / (-3 * a3))
         x = np.clip(x, -peak, peak)
-    return v_lim * np.tanh((a1 * x + a3_core * x ** 3) / v_lim)
+    u = a1 * x + a3 * x ** 3
+    return u / (1 + (np.abs(u) / v_lim) ** (2 * sharpness)) ** (1 / (2 * sharpness))
 
 
 def tone_gain(amplitude, a1, a3, v_lim, points=1024):
@@ -459,7 +463,7 @@ def transistor_runs(root, folder, header, netlist, vdd, jobs):
     sources = {
         "a1": "ac, gain from the IN pin to OUT at 500 MHz",
         "a3": "twotone, IM3 below the tones at the two lowest levels that rise 3:1, with its sign",
-        "v_lim_v": f"compression, the tanh limit that gives the transistors' settled input P1dB ({p1db:.2f} dBm, "
+        "v_lim_v": f"compression, the soft limit that gives the transistors' settled input P1dB ({p1db:.2f} dBm, "
                    f"{amplitude_1db * 1e3:.2f} mV at IN)",
         "vn_in_v_rthz": "noise at 500 MHz, output noise without the port's share over the IN-to-OUT gain",
         "i_on_a": "supply, active", "i_off_a": "supply, BIAS_EN low",

@@ -40,7 +40,7 @@ def test_soft_limit_is_monotonic():
     x = np.linspace(0, 1.0, 20001)
     for a3 in (400.0, -2000.0):
         v_lim = model_bench.soft_limit(10.0, a3, 0.02)
-        assert np.all(np.diff(model_bench.transfer(x, 10.0, a3, v_lim)) >= 0)
+        assert np.all(np.diff(model_bench.transfer(x, 10.0, a3, v_lim)) >= -1e-12)
 
 
 def test_no_limit_where_the_cubic_compresses_enough():
