@@ -73,3 +73,26 @@ noise figure but lowers M2's fall with it, so the M5 reference (7 units) is the 
   on 61c3c55), so there is little room for more current in the core.
 - S11 is closest to its limit at the fast, hot corners (-8.40 dB at ff_hot in the sign-off run on
   61c3c55, -8.49 dB at the ff crossing at 1.71 V).
+
+## Linearity of the drawn core
+
+The two-tone bench (equal tones at 500 and 510 MHz, -50, -45 and -40 dBm a tone, read over the last
+whole 100 ns beat period of a 300 ns run) and the compression bench (one 500 MHz tone, each level
+read over ten periods after 180 ns) gave the figures below for the core described above, extracted.
+They come from `signoff sim signoff/jacana_wake.toml twotone --corner C` and `... compression
+--corner C` on commit 91bc1a7, before the core was changed. IM3 rose 1.97 to 2.01 dB per dB against
+the tones between -50 and -45 dBm at every corner, and it rises from the tones' own sign (the gain
+expands before it compresses).
+
+| corner | IIP3 (dBm) | IIP3 read at -40 dBm (dBm) | input P1dB, settled (dBm) | P1dB read at 20 ns (dBm) |
+|---|---|---|---|---|
+| tt | -21.82 | -21.55 | -23.63 | -24.08 |
+| ss_cold | -25.49 | -24.58 | -27.76 | -28.45 |
+| ss_hot | -21.98 | -21.46 | -24.88 | |
+| ff_cold | -21.84 | -21.47 | -23.54 | |
+| ff_hot | -15.89 | -15.47 | -21.16 | -21.08 |
+
+The last column is the compression bench as it was before, from the sign-off run in the README's
+earlier results. At ss_cold the levels above -18 dBm still moved by up to 0.2 dB between 180 and
+200 ns, so the deep compression there is read a little early; the levels near P1dB had settled to
+0.01 dB.
