@@ -81,7 +81,7 @@ whole 100 ns beat period of a 300 ns run) and the compression bench (one 500 MHz
 read over ten periods after 180 ns) gave the figures below for the core described above, extracted.
 They come from `signoff sim signoff/jacana_wake.toml twotone --corner C` and `... compression
 --corner C` on commit 91bc1a7, before the core was changed. IM3 rose 1.97 to 2.01 dB per dB against
-the tones between -50 and -45 dBm at every corner, and it rises from the tones' own sign (the gain
+the tones between -50 and -45 dBm at every corner, and a3 has a1's sign at every corner (the gain
 expands before it compresses).
 
 | corner | IIP3 (dBm) | IIP3 read at -40 dBm (dBm) | input P1dB, settled (dBm) | P1dB read at 20 ns (dBm) |
