@@ -90,3 +90,59 @@ C {lab_pin.sym} 820 630 0 1 {name=l41 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 820 600 0 1 {name=l42 sig_type=std_logic lab=VSS}
 T {R_T bypass while clamped: S3 follows S2. An nfet alone: at S2 level a pMOS barely conducts at ss_cold; 4 um keeps the S3 load near 3 fF} 840 640 0 0 0.2 0.2 {}
 T {jw_couple: coupling network} -300 -80 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CQ model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {lab_pin.sym} 0 870 0 1 {name=l100 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 0 930 0 0 {name=l101 sig_type=std_logic lab=GQ}
+T {C_Q 5.4 pF: 16x MQ's gate load, so MQ keeps 94 % of the S2 swing; bottom plate on GQ} 40 940 0 0 0.2 0.2 {}
+C {capa.sym} 260 900 0 0 {name=CBQ value=47f}
+C {lab_pin.sym} 260 870 0 1 {name=l102 sig_type=std_logic lab=GQ}
+C {lab_pin.sym} 260 930 0 0 {name=l103 sig_type=std_logic lab=VSS}
+T {estimate: C_Q bottom plate} 300 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 900 0 0 {name=RQ L=18.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 520 870 0 1 {name=l104 sig_type=std_logic lab=VBQ}
+C {lab_pin.sym} 520 930 0 0 {name=l105 sig_type=std_logic lab=GQ}
+C {lab_pin.sym} 500 900 0 0 {name=l106 sig_type=std_logic lab=VSS}
+T {R_Q 20 kohm: GQ takes VBQ; corner with C_Q 1.5 MHz} 560 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MTQN W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 870 0 1 {name=l107 sig_type=std_logic lab=VBQ}
+C {lab_pin.sym} 820 930 0 1 {name=l108 sig_type=std_logic lab=GQ}
+C {lab_pin.sym} 780 900 0 0 {name=l109 sig_type=std_logic lab=CLP}
+C {lab_pin.sym} 820 900 0 1 {name=l110 sig_type=std_logic lab=VSS}
+T {R_Q bypass, n side: GQ follows VBQ while clamped} 910 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 900 0 0 {name=MTQP W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 930 0 1 {name=l111 sig_type=std_logic lab=GQ}
+C {lab_pin.sym} 1120 870 0 1 {name=l112 sig_type=std_logic lab=VBQ}
+C {lab_pin.sym} 1080 900 0 0 {name=l113 sig_type=std_logic lab=CLPB}
+C {lab_pin.sym} 1120 900 0 1 {name=l114 sig_type=std_logic lab=VDD}
+T {p side: GQ sits near 0.8 V} 1210 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CQ1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 1 {name=l115 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 0 1230 0 0 {name=l116 sig_type=std_logic lab=QG}
+T {C_Q1 0.13 pF and C_Q2 with MQD's gate: QG carries a third of the swing at Q; bottom plate on QG} 40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1200 0 0 {name=CQ2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 520 1170 0 1 {name=l117 sig_type=std_logic lab=QG}
+C {lab_pin.sym} 520 1230 0 0 {name=l118 sig_type=std_logic lab=VSS}
+T {C_Q2 0.2 pF; bottom plate on VSS} 560 1240 0 0 0.2 0.2 {}
+C {capa.sym} 260 1200 0 0 {name=CBQ1 value=3f}
+C {lab_pin.sym} 260 1170 0 1 {name=l119 sig_type=std_logic lab=QG}
+C {lab_pin.sym} 260 1230 0 0 {name=l120 sig_type=std_logic lab=VSS}
+T {estimate: C_Q1 bottom plate} 300 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1200 0 0 {name=RQG L=183 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1170 0 1 {name=l121 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 800 1230 0 0 {name=l122 sig_type=std_logic lab=QG}
+C {lab_pin.sym} 780 1200 0 0 {name=l123 sig_type=std_logic lab=VSS}
+T {R_QG 200 kohm: QG takes Q's DC, so MQD stays a diode at DC; its noise at 100 MHz is shunted by the divider} 840 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=MTGN W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 1170 0 1 {name=l124 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1120 1230 0 1 {name=l125 sig_type=std_logic lab=QG}
+C {lab_pin.sym} 1080 1200 0 0 {name=l126 sig_type=std_logic lab=CLP}
+C {lab_pin.sym} 1120 1200 0 1 {name=l127 sig_type=std_logic lab=VSS}
+T {R_QG bypass while clamped: QG settles with Q; 2 um keeps Q's load small} 1210 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1200 0 0 {name=MTGP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1230 0 1 {name=l128 sig_type=std_logic lab=QG}
+C {lab_pin.sym} 1420 1170 0 1 {name=l129 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1380 1200 0 0 {name=l130 sig_type=std_logic lab=CLPB}
+C {lab_pin.sym} 1420 1200 0 1 {name=l131 sig_type=std_logic lab=VDD}
+C {iopin.sym} -300 390 0 0 {name=p14 lab=GQ}
+C {iopin.sym} -300 420 0 0 {name=p15 lab=QG}
+C {ipin.sym} -300 450 0 0 {name=p16 lab=VBQ}
