@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_BUILD := build/layout
 PYTHON_EXE ?= python3
 
-.PHONY: layout layout-png layout-caps
+.PHONY: layout layout-png layout-caps antenna
 
 all: layout
 
@@ -24,7 +24,17 @@ layout-png: layout
 	$(PYTHON_EXE) layout/render.py $(LAYOUT_BUILD)/jw_core.gds doc/jw_core_layout.png
 
 # Wiring capacitance of the core's signal nets, from signoff's extraction
-CAP_NETS := P G3 S2 Q X G5 OUTI G4 IN G2
+CAP_NETS := P G3 S2 Q X G5 OUTI G4 IN G2 GQ QG Y VBP
 layout-caps: layout
 	@signoff extract signoff/jw_core.toml jw_core
 	@python3 layout/net_caps.py build/extracted/jw_core.spice $(CAP_NETS)
+
+# Magic's antenna check of the drawn core, which signoff does not run
+# Magic lists the errors only as feedback, so layout/antenna.tcl prints them and their count.
+antenna: layout
+	@echo "antenna: checking jw_core"
+	@cd $(LAYOUT_BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/antenna.tcl \
+	  < /dev/null > antenna.log 2>&1 || true
+	@grep '^antenna: ' $(LAYOUT_BUILD)/antenna.log \
+	  || { tail -n 30 $(LAYOUT_BUILD)/antenna.log; echo "antenna: Magic did not finish the check"; exit 1; }
+	@grep -q '^antenna: 0 errors' $(LAYOUT_BUILD)/antenna.log
