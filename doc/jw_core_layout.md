@@ -156,7 +156,7 @@ strip lies between a Q strip and a VDD strip. Most of X and OUTI is the same cou
 M3 row and in M4.
 
 Note that GQ's capacitance reaches S2 through C_Q (5.4 pF), so for the input it counts almost
-wholly as S2's. It comes from the fringe of the GQ tracks and gate heads to the n-well and from the
-VBP pads that alternate with GQ's, and it cannot be halved without giving up the interleaved row.
-Of GQ's 3.4 fF to Q, the columns add about 1 fF, and the rest lies inside the row. Because Q swings
-against S2 with the core's gain, that part is Miller-multiplied at the input.
+wholly as S2's. Most of it is the fringe of the GQ tracks and gate heads to the n-well and the VBP
+pads that alternate with GQ's, both set by the interleaved row. Because Q swings against S2 with the
+core's gain, GQ's 3.4 fF to Q is Miller-multiplied at the input. The metal3 Q columns add about 1 fF
+of it, and the rest lies inside the row.
