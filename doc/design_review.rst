@@ -500,3 +500,105 @@ was built to hold, known before the plan was written.
      - The bench also checks READY only with CLAMP low and BIAS_EN high, and CLAMP falling exactly
        max(CNT, 7) cycles after BIAS_EN.
      - seq bench; fault seq_ready_early
+
+The drawn core and the plan after it
+------------------------------------
+
+The drawn core was reviewed on its sign-off figures and own runs (findings F7 to F14), and the plan
+after it (a current-reuse canceller, the linearity fix and the gain-step mode) by a reviewer who had
+no part in it and read the specification, that plan and the as-built core's sizes and levels, and ran
+nothing (findings G1 to G5). F7, F8 and G5 were checked again here with the two-tone bench before the
+core was changed. The current-reuse core's own review follows in the next section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 5 30 32 25
+
+   * - id
+     - sev.
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - F7
+     - A
+     - The model's IIP3 (-14.9 dBm) was 7 dB better than the transistors' (-21.8 dBm at tt), because
+       its a3 was a pure cubic fitted to P1dB while the core's gain first expands.
+     - The model's a3 comes from the transistors' two-tone IM3 at the two lowest levels that rise
+       2 dB per dB against the tones, with its sign from the products' phase, and P1dB from a
+       monotonic soft limit of sharpness 3, which adds no cubic term, fitted to the settled P1dB.
+       On the drawn core at tt the model read IIP3 -21.59 dBm against the transistors' -21.55 dBm
+       at -40 dBm a tone, and P1dB -23.70 against -23.63 dBm (model bench on commit 91bc1a7 with
+       the soft limit of the next commit).
+     - rows model_iip3, model_p1db; ``tests/test_twotone_figures.py``, ``tests/test_model_bench.py``
+   * - F8
+     - B
+     - IIP3 -21.9 dBm at tt; M2 and M3 were thought to run expansive near weak inversion.
+     - The device that sets IM3 was found by two-tone runs with one gate's swing removed and each
+       device's third-order current: every device's own current is compressive, and the expansion
+       comes from the diode load MQD at Q, whose gate swings 16 times IN. The table is in
+       ``doc/jw_core.md``.
+     - twotone bench, every corner; row iip3_transistors
+   * - F9
+     - B
+     - 6.7 mA flowed in MQ with no signal; 0.49 mW of the 22 mW limit was left at tt.
+     - MQ carries S2's signal as the pMOS half of a cascoded canceller (see the next section).
+     - row power; supply bench
+   * - F10
+     - B
+     - Flicker noise cost about 0.8 dB at 100 MHz at tt, not given in the notes.
+     - The noise bench prints nf_100m_db and nf_100m_white_db (every device's 1/f part left out); the
+       datasheet gives both at every corner.
+     - noise bench; ``tests/test_noise_figures.py``
+   * - F11
+     - B
+     - No antenna check had been run on the drawn core, and signoff makes none.
+     - ``make antenna`` runs Magic's antenna check on the drawn core from ``.ci/run`` and fails on
+       a violation, a missing report or an unread line. No violation was found, so no diode was
+       added.
+     - ``make antenna``; ``tests/test_antenna_figures.py``
+   * - F12
+     - B
+     - G7 sat 0.1 V above its mirror's VDSsat at ss_cold with resistors low.
+     - G7 is in the crossings' headroom table of the new core (``doc/crossings.md``).
+     - ``make crossings``
+   * - F13
+     - B
+     - Active power was given at tt only; it follows Iref, about T / R_B, to 34.7 mW at ff_hot.
+     - The datasheet gives active power at every corner and crossing.
+     - supply bench, every corner; ``make crossings``
+   * - F14
+     - B
+     - No bench puts a pad or ESD capacitance at IN.
+     - Not built with this core: it belongs with the gain-step mode, where the capacitance at IN that
+       the match tolerates is given for both modes.
+     - open
+   * - G1
+     - A
+     - MQ's gate on S2 adds 0.44 pF of Cgs and Miller capacitance at the input; S11 at ff_hot had
+       0.40 dB of margin.
+     - MQ is cascoded by MQC and fed from S2 only, through C_Q; M2 lost fingers to pay for its Cgs.
+       S11 at ff_hot and NF at ss_hot were run on the schematic before the sizes were fixed.
+     - rows s11, nf; ``doc/jw_core_plan.md``
+   * - G2
+     - B
+     - A switch on P or S3 for the gain step costs up to 0.37 dB of NF at ss_hot.
+     - Belongs with the gain-step mode, which is not built with this core.
+     - open
+   * - G3
+     - A
+     - A gain step that moves DC takes 200 to 260 ns to settle.
+     - Belongs with the gain-step mode, which is not built with this core.
+     - open
+   * - G4
+     - B
+     - 15 mW at tt leaves 16.1 to 16.8 mW once the linearity fix adds current.
+     - The branch table of ``doc/jw_core_plan.md`` closes the budget before sizing, with the tapped
+       diode's current in it.
+     - row power; supply bench
+   * - G5
+     - A
+     - a3 cannot come from the one-tone sweep, and the compression bench read each level 20 ns after
+       the operating point.
+     - a3 comes from the two-tone bench; the compression bench reads each level over ten periods
+       after the slow DC paths have settled.
+     - compression and twotone benches; rows p1db, model_p1db, model_iip3
