@@ -26,7 +26,11 @@ let q_v = v(xdut.q)
 let outi_v = v(xdut.outi)
 let g7_v = v(xdut.g7)
 let vbc_v = v(xdut.vbc)
-print p_v x_v q_v outi_v g7_v vbc_v
+let y_v = v(xdut.xcore.y)
+let gq_v = v(xdut.gq)
+let qg_v = v(xdut.qg)
+let vbp_v = v(xdut.vbp)
+print p_v x_v q_v outi_v g7_v vbc_v y_v gq_v qg_v vbp_v
 
 * Band figures on a 5 MHz grid
 ac lin 181 100meg 1g
