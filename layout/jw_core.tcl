@@ -5,7 +5,7 @@ set unit_w 5
 set unit_l 0.2
 set n_m2 43
 set n_m3 12
-set n_m4 44
+set n_m4 50
 # Dummies at each end of the matched rows
 set n_dummy 2
 
@@ -13,12 +13,12 @@ set m1_nf 10
 set m1_l 0.15
 set mc_nf 20
 set mc_l 0.15
-set mqd_nf 20
+set mqd_nf 18
 set mqd_l 0.2
 
 # MQ and its cascode MQC share one row: one W, one L and equal, even counts
-set mq_nf 70
-set mqc_nf 70
+set mq_nf 62
+set mqc_nf 62
 set mq_w 5
 set mq_l 0.15
 set mqc_l 0.15
