@@ -30,31 +30,31 @@ C {lab_pin.sym} 900 190 0 1 {name=l13 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 900 250 0 1 {name=l14 sig_type=std_logic lab=X}
 C {lab_pin.sym} 860 220 0 0 {name=l15 sig_type=std_logic lab=VBC}
 T {MC 20 x 5/0.15: cascode at M2's current per finger ratio; keeps the swing of Q off S2} 990 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 880 -420 0 0 {name=MQ W=350 L=0.15 nf=70 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 880 -420 0 0 {name=MQ W=310 L=0.15 nf=62 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -390 0 1 {name=l16 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 900 -450 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 -420 0 0 {name=l18 sig_type=std_logic lab=GQ}
-T {MQ 70 x 5/0.15 on GQ, AC from S2: 4.9 mA reused as about 30 mS of canceller gm; unit of the VBQ replica} 990 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 880 -260 0 0 {name=MQC W=350 L=0.15 nf=70 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MQ 62 x 5/0.15 on GQ, AC from S2: 4.3 mA at 7 Iref/4 a finger, reused as canceller gm; unit of the cascoded VBQ replica} 990 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 880 -260 0 0 {name=MQC W=310 L=0.15 nf=62 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -230 0 1 {name=l19 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 900 -290 0 1 {name=l20 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 860 -260 0 0 {name=l21 sig_type=std_logic lab=VBP}
-T {MQC 70 x 5/0.15: cascode at MQ's density, so Y sits one RP drop below VDD and MQ's Cgd sees no Miller gain} 990 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1180 80 0 0 {name=MQD W=100 L=0.2 nf=20 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MQC 62 x 5/0.15: cascode at MQ's density, gate on VBP like the replica's MRQC, so Y sits one RP drop below VDD and MQ's Cgd sees no Miller gain} 990 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1180 80 0 0 {name=MQD W=90 L=0.2 nf=18 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 50 0 1 {name=l22 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1200 110 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 80 0 0 {name=l24 sig_type=std_logic lab=QG}
-T {MQD 20 unit fingers, gate on a third of the swing at Q: it held A' alone and set IM3 as a plain diode} 1290 50 0 0 0.2 0.2 {}
+T {MQD 18 x 5/0.2, gate on a third of the swing at Q: 2 fewer fingers than the first cut raise A' for gain, and M2's fall holds 2 dB at ss_hot} 1290 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 740 -90 0 0 {name=RF L=27.9 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 740 -120 0 1 {name=l25 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 740 -60 0 0 {name=l26 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 720 -90 0 0 {name=l27 sig_type=std_logic lab=VSS}
 T {RF 7.2 kohm: Q DC = VGS2; Miller part about 350 ohm at the input} 780 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1740 240 0 0 {name=M4 W=220 L=0.2 nf=44 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1740 240 0 0 {name=M4 W=250 L=0.2 nf=50 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 210 0 1 {name=l28 sig_type=std_logic lab=OUTI}
 C {lab_pin.sym} 1760 270 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 240 0 0 {name=l30 sig_type=std_logic lab=G4}
-T {M4 44 x 5/0.2 at M2's density: 2.6 mA; gm4 near a third of gm5 A' keeps M2's fall above 2 dB} 1850 210 0 0 0.2 0.2 {}
+T {M4 50 x 5/0.2 at M2's density: 3.0 mA; gm4 near a third of gm5 A' keeps M2's fall above 2 dB} 1850 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1740 -120 0 0 {name=M5 W=49.5 L=0.45 nf=9 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 -150 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1760 -90 0 1 {name=l32 sig_type=std_logic lab=OUTI}
