@@ -20,13 +20,14 @@ xload out 0 jw_mixer_load
 set num_threads=1
 set wr_singlescale
 
-* One run a level from the operating point. Even-order products move R_T C_T, R5 C5 and the servo,
-* so the last ten tone periods are read after 180 ns, when those paths have settled.
-foreach dbm -46 -40 -34 -30 -27 -24 -21 -18 -15 -12 -10
+* One run a level from the operating point. Even-order products move R_T C_T, R5 C5, GQ and the
+* servo, so the last ten tone periods are read after 380 ns; at ss_cold the gain near P1dB is then
+* within 0.1 dB of its value after 1 us.
+foreach dbm -40 -34 -30 -27 -24 -21 -18 -15 -12
   let peak = sqrt(8 * 50 * 1e-3 * 10^($dbm / 10))
   alterparam amp = $&peak
   reset
-  tran 20p 200n 0 20p
+  tran 20p 400n 0 20p
   linearize v(in) v(out)
   wrdata compression_{$dbm}.txt v(in) v(out)
   destroy all

@@ -7,7 +7,7 @@ import math
 import sys
 from pathlib import Path
 
-LEVELS = (-46, -40, -34, -30, -27, -24, -21, -18, -15, -12, -10)
+LEVELS = (-40, -34, -30, -27, -24, -21, -18, -15, -12)
 
 
 class CompressionError(Exception):

@@ -411,15 +411,22 @@ def available_to_in(dbm, port_to_in, port_ohms=PORT_OHMS):
 
 # ---- the bench ------------------------------------------------------------------------------
 
-def transistor_runs(root, folder, header, netlist, vdd, jobs):
-    """Run the transistor decks and return the model's parameters with what each came from."""
+def transistor_runs(root, folder, header, netlist, vdd, jobs, linearity=True):
+    """Run the transistor decks and return the model's parameters with what each came from.
+
+    Without linearity the model is linear (a3 0, no limit): the sequencer's bench drives it at
+    -40 dBm only, so the two-tone and compression runs are left out there.
+    """
     runs = [
         (folder / "ac", make_deck("bench/ac.sp", root, header, netlist)),
         (folder / "noise", make_deck("bench/noise.sp", root, header, netlist)),
         (folder / "supply", make_deck("bench/supply.sp", root, header, netlist)),
-        (folder / "compression", make_deck("bench/compression.sp", root, header, netlist)),
-        (folder / "twotone", make_deck("bench/twotone.sp", root, header, netlist)),
     ]
+    if linearity:
+        runs += [
+            (folder / "compression", make_deck("bench/compression.sp", root, header, netlist)),
+            (folder / "twotone", make_deck("bench/twotone.sp", root, header, netlist)),
+        ]
     for name, bench, library, count, stop in WAKE_RUNS:
         runs.insert(0, (folder / name, make_deck(bench, root, header, netlist, wake_edits(root, library, count, stop))))
     run_decks(runs, jobs)
@@ -431,15 +438,25 @@ def transistor_runs(root, folder, header, netlist, vdd, jobs):
     onoise, inoise = noise_at(raw, TONE_HZ)
     vn_in, port_at_in, total_out = noise_reference(onoise, inoise, a1)
 
-    a3_per_v2, twotone = a3_from_twotone(folder / "twotone")
-    a3 = a1 * a3_per_v2
-    levels, amplitudes, gains = compression_figures.sweep(folder / "compression", TONE_HZ, 10)
-    p1db, _ = compression_figures.p1db(levels, gains)
-    amplitude_1db = amplitude_at(levels, amplitudes, p1db)
-    v_lim = soft_limit(a1, a3, amplitude_1db)
-    if v_lim is None:
-        log("the cubic alone compresses 1 dB before the transistors' P1dB: no soft limit")
-        v_lim = 1e3
+    if linearity:
+        a3_per_v2, twotone = a3_from_twotone(folder / "twotone")
+        a3 = a1 * a3_per_v2
+        levels, amplitudes, gains = compression_figures.sweep(folder / "compression", TONE_HZ, 10)
+        p1db, _ = compression_figures.p1db(levels, gains)
+        amplitude_1db = amplitude_at(levels, amplitudes, p1db)
+        v_lim = soft_limit(a1, a3, amplitude_1db)
+        if v_lim is None:
+            log("the cubic alone compresses 1 dB before the transistors' P1dB: no soft limit")
+            v_lim = 1e3
+        linear_sources = {
+            "a3": "twotone, IM3 below the tones at the two lowest levels that rise 3:1, with its sign",
+            "v_lim_v": f"compression, the soft limit that gives the transistors' settled input P1dB ({p1db:.2f} dBm, "
+                       f"{amplitude_1db * 1e3:.2f} mV at IN)",
+        }
+    else:
+        a3, v_lim, levels, amplitudes, p1db, twotone = 0.0, 1e3, [], [], None, []
+        linear_sources = {"a3": "none: a linear model for the sequencer's bench",
+                          "v_lim_v": "none: a linear model for the sequencer's bench"}
 
     supply = printed((folder / "supply" / "run.log").read_text())
     i_on = figure(supply, "active_ma", "supply") * 1e-3
@@ -462,9 +479,7 @@ def transistor_runs(root, folder, header, netlist, vdd, jobs):
     }
     sources = {
         "a1": "ac, gain from the IN pin to OUT at 500 MHz",
-        "a3": "twotone, IM3 below the tones at the two lowest levels that rise 3:1, with its sign",
-        "v_lim_v": f"compression, the soft limit that gives the transistors' settled input P1dB ({p1db:.2f} dBm, "
-                   f"{amplitude_1db * 1e3:.2f} mV at IN)",
+        **linear_sources,
         "vn_in_v_rthz": "noise at 500 MHz, output noise without the port's share over the IN-to-OUT gain",
         "i_on_a": "supply, active", "i_off_a": "supply, BIAS_EN low",
         "t_settle_ns": "wake runs, shortest BIAS_EN-to-CLAMP hold that gives settled gain",
@@ -607,7 +622,8 @@ def main(argv=None):
             raise ModelError(f"the sequencer's d_cosim builds failed: {build.stdout[-400:]}{build.stderr[-400:]}")
 
         params, sources, bench = transistor_runs(root, folder, os.environ["SIGNOFF_HEADER"],
-                                                 os.environ["SIGNOFF_NETLIST"], vdd, args.jobs)
+                                                 os.environ["SIGNOFF_NETLIST"], vdd, args.jobs,
+                                                 linearity=not args.seq)
         write_params(folder / "jw_lna_rnm.params", params, sources)
         log(f"wrote {folder / 'jw_lna_rnm.params'}")
         if args.seq:

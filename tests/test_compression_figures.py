@@ -64,7 +64,7 @@ def test_p1db_of_a_soft_limiter(tmp_path, capsys):
     assert compression_figures.main(["--dir", str(tmp_path)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
     assert float(figures["gain_small_db"]) == pytest.approx(20.0, abs=0.05)
-    # 2 dB steps near the knee: linear interpolation is good to about 0.3 dB
+    # 3 dB steps near the knee: linear interpolation is good to about 0.3 dB
     assert float(figures["p1db_in_dbm"]) == pytest.approx(expected_p1db(10.0, 0.3), abs=0.4)
 
 

@@ -173,13 +173,13 @@ def tanh_p1db(knee_mv):
 
 def test_compression_curve(tmp_path):
     print("plots: gain against level and P1dB of a tanh stage")
-    write_compression(tmp_path, small_db=20.0, knee_mv=20.0)
+    write_compression(tmp_path, small_db=20.0, knee_mv=40.0)
     data = plots.compression_curve(tmp_path)
     assert data["small_db"] == pytest.approx(20.0, abs=0.02)
     assert data["gains"][0] == pytest.approx(20.0, abs=0.02)
     assert data["gains"][-1] < 18.0
-    # The sweep's steps are 2 dB near the knee, so the interpolation holds P1dB to a few tenths
-    assert data["p1db_dbm"] == pytest.approx(tanh_p1db(20.0), abs=0.3)
+    # The sweep's steps are 3 dB near the knee, so the interpolation holds P1dB to a few tenths
+    assert data["p1db_dbm"] == pytest.approx(tanh_p1db(40.0), abs=0.3)
 
 
 def test_compression_missing_level(tmp_path):

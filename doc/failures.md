@@ -135,3 +135,22 @@ BIAS_EN-to-settled time among the holds released early (395 ns at tt, CI on ffc9
 the sequencer copy with its floor at 1 compared CNT with 0, Verilator's lint warning was fatal, and
 the sequencer's bench stopped before its first run, so the fault was not caught (CI on b5a8548). The
 sweep copy is now built with lint warnings not fatal; the library as built keeps them fatal.
+
+## Current-reuse core
+
+The current-reuse core (`doc/jw_core_plan.md`) took four recorded attempts on the schematic. It
+beats the drawn core of the specification's sign-off on power and IIP3 with every locked row met,
+so it replaced it. Its own budgets for gain, noise at ss_hot, input P1dB and IIP3 at ss_cold are
+not all met. Figures name their runs in the plan; "scratch" runs were copies of a bench made while
+sizing and not kept.
+
+| attempt | design | figure | cause |
+|---|---|---|---|
+| 1 | first cut: MQ and MQC 70 x 5/0.15 on GQ from S2, MQD 20 fingers on a capacitive tap of Q, M2 43, M4 44 | IIP3 -19.69 dBm at ss_cold, power 30.06 mW at ff_hot, gain least 16.62 dB at ss_cold (schematic) | MQ's replica was a diode at about 1 V of VSD while MQ sat at 0.3 to 0.55 V, so at L = 0.15 um MQ carried 0.44 to 0.78 of the replica's current over the corners; a wake released 180 ns after EN settled late because GQ's DC came through a 117 kohm filter (review H1 to H3) |
+| 2 | replica cascoded by an MQC finger on VBP, VBQ's filter removed, MQ and MQC 66 fingers | wake at CNT = 0 at ss_cold 465 ns with READY 182 ns early (schematic) | VBQ fell from VDD only behind VBP at the release; the servo drove G7 to 1.43 V while OUTI was held, then slewed for 600 ns |
+| 3 | VBQ and G7 to VSS in power-down, MQD 16, M4 46 | sleep current 32 uA at ff_hot (scratch) | M7 held OUTI at VDD, M4 and MQC leaked |
+| 4 | G7 to VDD in power-down, 16 clamp tail units in the servo, MQ and MQC 62, MQD 18, M4 50, wider VBQ speed-up switches | every locked row met at every corner; IIP3 -18.57 dBm at ss_cold, P1dB -24.62 dBm at ss_cold, NF 4.21 dB at ss_hot, gain 0.2 to 0.4 dB under the old core's (schematic) | IIP3 at ss_cold is set by the stack's low current there (5.5 mA supply); more MQD fingers cost the M2 share fall at ss_hot, which sits 0.09 dB above its 2 dB row |
+
+With the core extracted (`signoff sim` on commit d4938cf) IIP3 reads -18.39 dBm at ss_cold, so the
+project row at -18 dBm stays open with that figure. No attempt was made at the input P1dB budget of
+-20 dBm, which every corner misses by 1.8 to 4.6 dB on the schematic.
