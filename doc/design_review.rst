@@ -602,3 +602,76 @@ core was changed. The current-reuse core's own review follows in the next sectio
      - a3 comes from the two-tone bench; the compression bench reads each level over ten periods
        after the slow DC paths have settled.
      - compression and twotone benches; rows p1db, model_p1db, model_iip3
+
+The current-reuse core
+----------------------
+
+The plan of the current-reuse core and its first schematic cut (``doc/jw_core_plan.md``) were
+reviewed by a reviewer who had no part in them and read only the specification, the locked limits,
+the plan and its netlists. The review ran the netlists in ngspice at every corner with the bench's
+port, shunt and load, driving BIAS_EN and CLAMP from the deck in place of the sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 5 30 32 25
+
+   * - id
+     - sev.
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - H1
+     - A
+     - ss_cold, CLAMP released 180 ns after EN: GQ still 0.1 V off, the tone 5.4 dB low at 500 ns,
+       because GQ's DC came through a 117 kohm filter into 7.5 pF (1.6 us).
+     - The VBQ filter is removed, so GQ takes VBQ through R_Q alone, bypassed while clamped; VBQ
+       idles at VSS in power-down, and the servo has 16 tail units while clamped. The wake at CNT = 0
+       reads 283.38 ns with READY's margin 0 at ss_cold, ss_hot and ff_hot.
+     - rows wake, ready_margin_cnt0, model_settle, model_early
+   * - H2
+     - B
+     - The VBQ replica sat 60 mV lower while clamped at ff_hot, so every release stepped GQ and the
+       supply read 33 to 35 mW for 0.6 us.
+     - The clamp-time twin has its own cascode and 10 um switches; the two differ by 1.5 mV at
+       ff_hot.
+     - supply and wake benches
+   * - H3
+     - A
+     - ff_hot 30.05 mW: MQ's replica was a diode at about 1 V while MQ sat at 0.28 to 0.55 V, so at
+       L = 0.15 um MQ carried 0.44 to 0.78 of its replica's current over the corners.
+     - The replica is one MQ finger over one MQC finger on VBP, so it sees MQ's VSD; MQ carries 0.97
+       to 1.04 of it. Power 16.04 mW at tt and 26.33 mW at ff_hot on the schematic.
+     - row power; supply bench, every corner
+   * - H4
+     - A
+     - Gain below the old core's at every corner.
+     - Partly mended (M4 50 fingers, MQD 18); the least gain is still 0.2 to 0.6 dB under the old
+       core's. The locked 14 dB row keeps 3 dB or more. Not mended further: more gm5 A' costs the M2
+       fall, which sits 0.09 dB over its row at ss_hot.
+     - row gain; ``doc/failures.md``
+   * - H5
+     - A
+     - NF 3.35 dB at tt against the 3.3 dB budget; ss_hot near 4.2 dB once extracted.
+     - Not met: 3.30 dB at tt and 4.21 dB at ss_hot on the schematic, more with the core extracted
+       (README). The locked 4.5 dB row and the 3.5 dB stretch hold.
+     - rows nf, nf_typ
+   * - H6
+     - B
+     - Power read at the operating point depends on the input and the read time.
+     - The supply bench reads the active current from a transient with no input after the lines
+       have settled, as before. The review's 16.50 mW against the plan's 16.15 mW came from decks
+       without signoff's ``ngbehavior=hsa``.
+     - row power
+   * - H7
+     - B
+     - S11 at ff_hot had 0.14 dB over -8.40 dB on the plan's figures; the drawn MQ row and C_Q were
+       not yet in.
+     - M4 and MQ were re-sized with the drawn wiring in view; S11 reads -8.47 dB at ff_hot with the
+       core extracted.
+     - row s11
+   * - H8
+     - B
+     - A -21 dBm tone compresses 0.33 dB more after 400 ns than 20 ns after the operating point.
+     - The compression bench reads each level over ten periods after 380 ns; at ss_cold the gain near
+       P1dB is then within 0.1 dB of its value after 1 us.
+     - row p1db; compression bench
