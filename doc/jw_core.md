@@ -1,84 +1,101 @@
 # jw_core: the amplifier
 
-jw_core holds M1, RD1, the M2 and M3 unit fingers, the cascode MC, the Q load (MQ and MQD), RF and
-the second pair (M4, M5, M7). The coupling network is jw_couple, the bias lines come from jw_bias.
-Figures below name the run that gave them.
+jw_core holds M1, RD1, the M2 and M3 unit fingers, the cascode MC, the pMOS canceller MQ with its
+cascode MQC, the Q load MQD, RF and the second pair (M4, M5, M7). The coupling network is jw_couple,
+the bias lines come from jw_bias. The plan behind this core, its review, its branch budget and its
+attempts are in `jw_core_plan.md`; figures below name the run that gave them.
 
 ## Operation
 
-M1 is a plain common gate. Its gm + gmb (about 14 mS at 1.1 mA) and the Miller part of RF (RF over
-1 + A', about 350 ohm) together give the 50 ohm match. RD1 (630 ohm) takes P to about 1.0 V, so the
-gain from IN to P is about 8.
+M1 is a plain common gate. Its gm + gmb and the Miller part of RF together give the 50 ohm match.
+RD1 (630 ohm) takes P to about 1.08 V at tt, so the gain from IN to P is about 8.
 
-M2 (from S2, which follows IN through C_S) and M3 (from S3, which follows P through C_T) sum their
-currents at X. The signal adds and M1's channel noise cancels when gm2/gm3 is about RD1/Rs; the M4
-path moves the null to OUT, and the ratio was set there in `.noise`. M2 and M3 are the same unit
-finger (5/0.2 um), 80 and 12 of them, each its own instance, so gm2/gm3 = 80/12 by construction and
-under mismatch.
+Three transconductors sum their currents at Q. M2 (from S2, which follows IN through C_S) and M3
+(from S3, which follows P through C_T) reach Q through the cascode MC, and the pMOS MQ, whose gate GQ
+takes S2's signal through C_Q, reaches Q through its cascode MQC. The stack MQ, MQC, MC and M2 with
+M3 carries one current, so the pMOS current that the old core spent in a plain source now gives
+about 28 mS of canceller gm. The signal adds and M1's channel noise cancels when (gm2 + gmQ)/gm3 is
+about RD1/Rs; the M4 path moves the null to OUT. M2 and M3 are the same unit finger (5/0.2 um), 43
+and 12 of them, each its own instance, so their ratio holds by construction and under mismatch.
 
-The cascode MC carries the current from X to Q, so the swing at Q never reaches the drains of M2 and
-M3 and their Miller capacitance stays off S2 and the input. Its gate is on its own filtered line VBC,
-from a replica that puts X at 2 Iref R_X (0.36 V at tt, 0.25 to 0.47 V over the corners), so Q can
-swing about 0.3 V down at tt before MC leaves saturation.
+The Q load is MQD, a diode whose gate QG takes a third of Q's swing through a capacitive tap (C_Q1,
+C_Q2 in jw_couple) and Q's DC through R_QG. On the old core the plain diode at Q set IM3: its
+current compresses, and a load that compresses expands the gain. At a third of the swing its cubic
+current falls by about 19 dB for the same load conductance. RF (7.2 kohm) ties S2 to Q, so VQ = VGS2
+in DC and Q cannot drift.
 
-The Q load is the pMOS source MQ (54 x 5/0.3 on VBQ, 6.7 mA) and a small diode MQD (5 unit fingers
-at VGS = VQ). MQD runs at M2's current density, so its share of the Q current is a ratio, and it holds
-A' = vQ/vS2 near 20. RF (7.2 kohm) ties S2 to Q, so VQ = VGS2 in DC and Q cannot drift.
-
-The second pair adds the signal at OUTI. M4 (46 unit fingers of 5/0.2 from S2) carries the signal
-around Q with none of Q's noise; the follower M5 (9 x 5.5/0.45 from G5) carries it from Q. M5's
-current is set by its own reference: a servo in jw_bias holds OUTI at the source of an M5 replica
-finger that carries 7 Iref/4, and drives M7's gate G7, so M7 (18 x 5/0.3) supplies whatever M4 draws
-beyond M5. M5 stays weak (about 0.6 mA at tt), so M2's share falls by more than 2 dB, and a few mV
-between the sources of M4 and M2 no longer move its current.
+The second pair adds the signal at OUTI. M4 (50 unit fingers of 5/0.2 from S2) carries it around Q
+with none of Q's noise; the follower M5 (9 x 5.5/0.45 from G5) carries it from Q. M5's current is set
+by its own reference through the servo in jw_bias, which drives M7's gate G7 so that M7 supplies
+whatever M4 draws beyond M5. M7 carries no signal.
 
 ## Sizes
 
 | device | size | reason |
 |---|---|---|
-| M1 | 10 x 5/0.15 | 1.1 mA from the VB1 replica; gm + gmb 14 mS for the match |
-| RD1 | res_high_po 5.73 um x 9.84 um, 630 ohm | P near 1.0 V; gain to P about 8 |
-| M2 | 80 x 5/0.2 | gm2 about 60 mS near weak inversion |
-| M3 | 12 x 5/0.2 | gm2/gm3 = 6.7, the M1 null at OUT with the M4 path |
-| MC | 34 x 5/0.15 | VDS about 0.45 V at tt; no Miller at S2 |
-| MQ | 54 x 5/0.3 | 6.7 mA on VBQ |
-| MQD | 5 x 5/0.2, diode | A' near 20, Q pole high |
+| M1 | 10 x 5/0.15 | 1.14 mA from the VB1 replica; the match with RF's Miller part |
+| RD1 | res_high_po 5.73 um x 9.84 um, 630 ohm | P near 1.08 V; gain to P about 8 |
+| M2 | 43 x 5/0.2 | the S2 side of the M1 null with MQ; fewer fingers than before free the input capacitance that MQ's gate adds |
+| M3 | 12 x 5/0.2 | (gm2 + gmQ)/gm3 near 6.7, the M1 null at OUT with the M4 path |
+| MC | 20 x 5/0.15 | cascode at M2's current; no Miller at S2 |
+| MQ | 62 x 5/0.15 pfet on GQ | 4.3 mA at its replica's density, 28 mS of canceller gm |
+| MQC | 62 x 5/0.15 pfet on VBP | cascode at MQ's density: MQ's Cgd sees no Miller gain, and the replica copies MQ's VSD |
+| MQD | 18 x 5/0.2 on QG | the Q load at a third of Q's swing; 18 fingers hold M2's share fall over 2 dB at ss_hot |
 | RF | res_high_po 1.41 um x 27.9 um, 7.2 kohm | DC of Q; Miller part at the input |
-| M4 | 46 x 5/0.2 | 3.3 mA at M2's density |
+| M4 | 50 x 5/0.2 | 2.9 mA at M2's density; M2's share fall against the larger A' |
 | M5 | 9 x 5.5/0.45 | weak follower, current from its own reference |
-| M7 | 18 x 5/0.3 | on G7, the servo's line |
+| M7 | 18 x 5/0.3 pfet | on G7, the servo's line |
 
-L of M2, M3, M4 and MQD is 0.2 um. At 0.3 um the noise figure at 1 GHz reached 5.0 to 5.1 dB at
-ss_hot because the larger gate capacitance at S2 loaded the input (see `failures.md`).
+L of M2, M3, M4 and MQD is 0.2 um. MQ and MQC are at 0.15 um, where their off leakage sets the
+sleep current at ff_hot (about 3.9 uA, against 5 uA).
 
-The drawn core is described in `jw_core_layout.md`. Its rails are metal3 and metal4, labelled at both
-ends; the macro carries their resistance as labelled estimates (0.05 ohm on VSS, 0.04 ohm on VDD).
+## What sets IM3
 
-## Noise
+The device that set IM3 on the core before current reuse was found by two-tone runs with one gate's
+swing removed (its gate fed from its node through 1 Mohm with 1 nF to VSS, so the DC stays) and by
+each device's third-order current from a DC sweep about its operating point, combined with its
+swing and transimpedance from `.ac`. The runs were copies of `signoff sim signoff/jacana_wake.toml
+twotone --corner tt` on the extracted core, made while planning and not kept.
 
-The noise figure and the share falls are read by the noise bench on the extracted core, and the
-README gives them at every corner. At ss_hot the worst point is 1 GHz: 4.18 dB with the core
-extracted, 4.05 dB on the schematic with the macro's route estimates. The 100 MHz point carries the
-flicker of M2, M3 and M4. The shares are of the whole output noise integrated over 100 MHz to 1 GHz,
-with the port at 290 K.
+| run (tt, jw_core extracted, -50 and -45 dBm a tone) | gain (dB) | IM3 at -45 dBm (dBc) | IIP3 (dBm) |
+|---|---|---|---|
+| whole core | 20.63 | -46.34 | -21.83 |
+| M3's gate held (no M3 signal) | 16.96 | -58.26 | -15.87 |
+| M5's gate held (only the M4 path reaches OUTI) | 9.87 | -60.64 | -14.68 |
+| M4's gate held | 18.07 | -42.40 | -23.80 |
+| M2's gate held | 16.88 | -52.33 | -18.84 |
+| MQD replaced by a linear 166 ohm (what-if) | 19.78 | -65.11 | -12.44 |
 
-M4's own channel noise is the largest single term after the source: it is not cancelled, and it is
-compared with the signal at S2 rather than with the amplified signal at Q. A stronger M5 lowers the
-noise figure but lowers M2's fall with it, so the M5 reference (7 units) is the balance of the two.
+
+| device | g3 / gm (1/V2) | gate swing / vIN | IM3 / fundamental (1/V2) | at OUT |
+|---|---|---|---|---|
+| MQD (diode at Q) | -22.3 (compressive current) | 16.4 | +419 -115j | expansive |
+| M3 | -24.8 | 5.8 | -41 +10j | compressive |
+| M5 | -13.3 | 4.8 (VGS) | -10 -3j | compressive |
+| M4, drain (OUTI swing 11.7) | | | -17 +5j | compressive |
+| MQ, drain (Q swing 16.4) | | | -8 +2j | compressive |
+| MC | -19.3 | 2.8 | -2 -1j | compressive |
+| M2, M4 gates | -24.8, -22.3 | 0.92 | about -1 each | compressive |
+
+
+Every device's own current is compressive at its operating point (M2 and M3 run at gm/ID 12, past
+the zero of g3). The expansion came from the diode load at Q, whose gate swung 16 times IN; M3 was
+next. The new core puts a third of Q's swing on MQD's gate.
 
 ## Limits
 
+- Gain is 0.2 to 0.9 dB below the old core's over the corners, because the tapped load lowers A';
+  M2's share fall at ss_hot sits about 0.1 dB over its 2 dB row, so A' cannot be raised further by a
+  weaker load.
+- IIP3 misses -18 dBm at ss_cold, where every core current is about half of tt's, and input P1dB
+  misses -20 dBm at every corner. The README and the datasheet give both per corner.
 - The OUTI pole is near 1.1 GHz, so the gain falls by about 2 dB from 500 MHz to 1 GHz.
-- Active power at tt is 21.5 mW against the 22 mW limit (supply bench, jw_core extracted, sign-off run
-  on 61c3c55), so there is little room for more current in the core.
-- S11 is closest to its limit at the fast, hot corners (-8.40 dB at ff_hot in the sign-off run on
-  61c3c55, -8.49 dB at the ff crossing at 1.71 V).
 
-## Linearity of the drawn core
+## Linearity of the core before current reuse
 
 The two-tone bench (equal tones at 500 and 510 MHz, -50, -45 and -40 dBm a tone, read over the last
 whole 100 ns beat period of a 300 ns run) and the compression bench (one 500 MHz tone, each level
-read over ten periods after 180 ns) gave the figures below for the core described above, extracted.
+read over ten periods after 180 ns) gave the figures below for the drawn core of the specification's sign-off (MQ a plain pMOS source of 54 x 5/0.3, MQD 5 diode fingers on Q, M2 80 fingers), extracted.
 They come from `signoff sim signoff/jacana_wake.toml twotone --corner C` and `... compression
 --corner C` on commit 91bc1a7, before the core was changed. IM3 rose 1.97 to 2.01 dB per dB against
 the tones between -50 and -45 dBm at every corner, and a3 has a1's sign at every corner (the gain
