@@ -16,12 +16,19 @@ MB4, which the start-up never feeds. Iref is 39.8 uA at tt and 23.9 to 62.3 uA o
 | line | made by | level at tt | filter |
 |---|---|---|---|
 | VB1 | a replica finger of M1 fed by 10 mirror units (2.5 Iref) | 0.81 V | 107 kohm into 2.1 pF |
-| VBQ | a pMOS replica finger (5/0.5) with an L = 1 um nMOS sink | 0.39 V | 107 kohm into 1.6 pF to VDD |
+| VBQ | one MQ finger (MRQ, 5/0.15) over one MQC finger (MRQC on VBP) at 7 Iref/4, with L = 1 um nMOS sinks | 0.78 V | none: GQ takes it through R_Q into C_Q in jw_couple |
+| VBP | MPD, a 5/0.15 pfet diode, and R_P (res_high_po 0.35 x 4.9 um) at 10 Iref/4 | 0.25 V | 107 kohm into 1.6 pF to VDD |
 | VB5 | eight stacks of an M5 finger over an M4 finger at 5 uA a finger | 1.39 V | 107 kohm into 1.6 pF |
 | VBC | 8 mirror units (2 Iref) into MCR, a 2.5/0.15 nfet diode, over R_X | 1.32 V | 107 kohm into 1.6 pF |
 | G7 | the servo's output | 0.36 V | 6.5 pF to VDD |
 
 The M1 current per finger is (number of VB1 mirror units / 4) x Iref; that ratio is the one to change.
+
+The VBQ replica runs one MQ finger over one MQC finger, so it sees MQ's VSD in the core. With a
+diode replica at about 1 V of VSD, MQ's short channel (L = 0.15 um) carried only 0.44 to 0.78 of the
+replica's current over the corners; with the cascoded replica it carries 0.97 to 1.04 (`doc/jw_core_plan.md`).
+VBQ has no filter of its own: C_Q and R_Q in jw_couple filter GQ, and a second filter in series made
+GQ's DC path 0.9 to 1.6 us long.
 
 MCR runs at MC's current per um of width, so VBC less MC's VGS puts the cascode's source X at the
 drop across R_X (res_high_po 0.35 x 4.2 um). In a constant-gm bias Iref times a res_high_po tracks
@@ -44,26 +51,28 @@ two decades below the band, and the pair's noise at G7 is half what a 3.2 pF cap
 100 MHz, 3.60 dB against 3.75 dB of noise figure at ff_hot, on the schematic in scratch runs made
 while sizing).
 
-While CLAMP is high six more tail units join the pair's two through MSET, so that the amplifier pulls
+While CLAMP is high sixteen more tail units join the pair's two through MSET, so that the amplifier pulls
 G7 down from VDD within the clamp. They leave when CLAMP falls.
 
 ## Bypass while clamped
 
 Each filter resistor is bypassed by a transmission gate (10/0.15 nMOS and pMOS) while CLAMP is high,
-so the lines slew back within the clamp after power-down. While CLAMP is high a second VBQ replica
-and a five-fold VB5 stack are switched in at the same current per finger, which speeds the lines
-without moving their levels by more than about 1.3 mV.
+so the lines slew back within the clamp after power-down. While CLAMP is high a second VBQ replica,
+with its own cascode and 10 um switches, and a five-fold VB5 stack are switched in at the same
+current per finger, which speeds the lines without moving their levels by more than about 1.5 mV.
 
 ## Start-up and power-down
 
 The start-up node is precharged high in power-down; the injector feeds only the mirror's gate line
 and is in series with an nMOS gated by EN, so it draws nothing while off. Once the loop runs, the
 start-up leg draws 0.23 to 0.44 uA over the corners (startup bench, sign-off run on 61c3c55). With EN low VB1, VB5 and VBC are
-pulled to VSS, and VBQ, G7 and VR to VDD. The servo's mirror load has a footer (MELF, 2/0.15) that
+pulled to VSS, VBP, G7 and VR to VDD, and VBQ to VSS (MDQ): MQC, off on VBP, holds MQ off, and at
+wake the replica drives VBQ up from VSS with its full VSG. The servo's mirror load has a footer (MELF, 2/0.15) that
 opens in power-down: with G7 at VDD the drain of MEB forward-biases the pair's well, and without the
 footer 65 uA ran from G7 through the pair to VSS. The footer is 2 um wide, because at 10 um its VDS
-was so small that the model gave a noise density of nan at ff_cold. The whole macro draws 0.18 uA at
-ff_hot in power-down (supply bench, sign-off run on 61c3c55).
+was so small that the model gave a noise density of nan at ff_cold. The whole macro draws about 3.9 uA at
+ff_hot in power-down, most of it the off leakage of MQC and MQ at L = 0.15 um (supply bench; the
+README gives the figure of the last sign-off run).
 
 ## Current
 

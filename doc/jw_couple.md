@@ -13,20 +13,26 @@ bottom-plate estimate (12 aF/um2 plus fringe) on the node that can take it.
 | R5 | 20 kohm | VB5, G5 | G5 takes VB5 |
 | MT5N, MT5P | 10/0.15 each | VB5, G5 | transmission gate across R5, closed while CLAMP is high |
 | MTFN, MTFP | 10/0.15 each | Q, S2 | transmission gate across RF, closed while CLAMP is high |
-| MTTN, MTTP | 2/0.15 each | S2, S3 | transmission gate across R_T, closed while CLAMP is high |
+| MTTN | 4/0.15 | S2, S3 | nMOS switch across R_T, closed while CLAMP is high |
 | C_OUT | 6 units, 10.9 pF | OUTI, OUT | 0.4 dB droop at 100 MHz into 500 ohm |
+| C_Q | 3 units, 5.4 pF | S2, GQ | drives MQ's gate, 16 times its gate load; bottom plate on GQ |
+| R_Q | res_high_po 0.35 um x 18.3 um, 20 kohm | VBQ, GQ | GQ takes VBQ, 108 ns into C_Q |
+| MTQN, MTQP | 10/0.15 each | VBQ, GQ | transmission gate across R_Q, closed while CLAMP is high |
+| C_Q1, C_Q2 | 8 x 8 um (0.13 pF), 10 x 10 um (0.2 pF) | Q, QG, VSS | tap of a third of Q's swing at MQD's gate |
+| R_QG | res_high_po 0.35 um x 183 um, 200 kohm | Q, QG | QG takes Q's DC, 80 ns into the tap |
+| MTGN, MTGP | 2/0.15 each | Q, QG | transmission gate across R_QG, closed while CLAMP is high |
 
-The bottom plates sit on IN (0.17 pF estimate), P, G5 and OUT.
+The bottom plates sit on IN (0.17 pF estimate), P, G5, GQ and OUT.
 
 ## Settling after power-down
 
-Three DC paths of the amplifier are slow RC products: S2 takes Q's level through RF (7.2 kohm, 8.2
+Five DC paths of the amplifier are slow RC products, GQ and QG (above) among them: S2 takes Q's level through RF (7.2 kohm, 8.2
 kohm with resistors high) into C_S, about 150 to 180 ns; S3 takes S2's through R_T into C_T, about
 90 ns; G5 takes VB5's through R5 into C5, about 110 ns. While CLAMP is high a transmission gate closes
 across each resistor, so that S2 and S3 reach their levels in a few ns and G5 follows the bypassed
-VB5 line. RF and R_T carry no DC current, so opening the gates moves no operating point. The gate
-across R_T is 2 um wide, because S3 is the node whose capacitance costs the most noise figure at
-1 GHz (about 0.37 dB for 50 fF at ss_hot); it adds about 3 fF there.
+VB5 line. RF and R_T carry no DC current, so opening the gates moves no operating point. The switch
+across R_T is 4 um wide, because S3 is the node whose capacitance costs the most noise figure at
+1 GHz (about 0.37 dB for 50 fF at ss_hot); it adds a few fF there.
 
 On the first cut, which had no gates across RF and R_T, a -40 dBm tone at CNT 10 was still more than 1 dB low 96 ns
 after READY at ss_cold: the clamp opened while S2 and S3 were still charging, and the operating
