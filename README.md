@@ -7,8 +7,10 @@ holds its output with a clamp while it wakes, and is woken by a small SystemVeri
 500 ns. It drives a passive-mixer input (500 ohm in parallel with 0.5 pF) and needs a 1.3 uH shunt
 inductor at its input on the board.
 
-The amplifier core jw_core is drawn (a Magic script) and signed off on its own; every row of the
-macro simulates its extracted netlist, with the bias, coupling, clamp and control cells as
+The amplifier core jw_core reuses its current: the pMOS source that feeds its cascoded canceller
+stack is itself a canceller, driven from the input, and the diode load at its summing node sees a
+third of that node's swing, which was what set the third-order intermodulation. The core is drawn
+(a Magic script) and signed off on its own; every row of the macro simulates its extracted netlist, with the bias, coupling, clamp and control cells as
 schematics. A real-number SystemVerilog model of the macro (`rtl/jw_lna_rnm.sv`) takes its
 parameters from transistor runs at the same corner, and the sequencer goes through the stock
 OpenROAD flow on sky130_fd_sc_hd. The datasheet, written for the radio designer who uses the macro,
@@ -25,15 +27,18 @@ is [doc/datasheet.md](doc/datasheet.md). Open items are listed in `signoff/pendi
           |        S2 --+-- RF --+                        S3 (DC from S2 through R_T)
           |        |    |        |                         |
           |        |    |        Q <-- MC (cascode, gate VBC) <-- X <-- M2 (gate S2) + M3 (gate S3)
-          |        |    |        |     Q load: MQ (pMOS, VBQ) and MQD (diode)
+          |        |    |        Q <-- MQC (pMOS cascode, gate VBP) <-- Y <-- MQ (pMOS, gate GQ)
+          |        +----|--C_Q-- GQ (DC from VBQ through R_Q)
+          |        |    |        Q load: MQD (diode, gate QG on a third of Q's swing)
           |        |    |        +-- C5 -- G5 (DC from VB5 through R5)
           |        |    |                   |
           |        |    +-- M4 (CS, gate S2) -- OUTI -- M5 (follower, gate G5)
           |        |                            |   + M7 (pMOS source, gate G7 from the servo)
           |        |                          C_OUT -- OUT --+-- clamp nMOS ---- 500 ohm || 0.5 pF
- jw_bias: beta multiplier, start-up, power-down -> VB1, VBQ, VB5, VBC (RC filtered, bypassed while
-          CLAMP); servo holding OUTI at an M5 replica's source -> G7
- jw_couple: RF, R_T and R5 bypassed while CLAMP is high, so the operating point settles in the clamp
+ jw_bias: beta multiplier, start-up, power-down -> VB1, VBQ (cascoded MQ replica), VBP, VB5, VBC
+          (RC filtered, bypassed while CLAMP); servo holding OUTI at an M5 replica's source -> G7
+ jw_couple: RF, R_T, R5, R_Q and R_QG bypassed while CLAMP is high, so the operating point settles
+          in the clamp
  jw_ctl: buffers for BIAS_EN and CLAMP, both polarities
  jw_seq (sky130_fd_sc_hd, SoC supply): CLK 32 MHz, RST_N, EN, CNT[3:0] -> BIAS_EN, CLAMP, READY
 ```
@@ -150,6 +155,7 @@ Design-time targets, outside CI:
 | command | what it does |
 |---|---|
 | `make layout` | draws jw_core with Magic into build/layout |
+| `make antenna` | Magic's antenna check on the drawn jw_core; fails on any violation or an unread report (also run by `.ci/run`) |
 | `make layout-png`, `make layout-caps` | the core's picture in doc/, and its extracted wiring capacitance |
 | `make wake-sweep CORNER=ss_cold COUNTS="4 5 6 7"` | the wake bench for other clamp holds, with the sequencer's floor at one cycle |
 | `make crossings` | each block's shortest bench at the crossings of the corners (`doc/crossings.md`) |
@@ -157,24 +163,24 @@ Design-time targets, outside CI:
 | `make plots` | the datasheet's plots in doc/plots from their own runs at tt and the other corners (about 6 minutes; matplotlib in a venv under build) |
 | `make schematic-png` | the picture of the jw_core schematic in doc/ (xschem under Xvfb) |
 
-`.ci/run` installs pytest and NumPy from PyPI and make, patch and rsync from Debian, runs `make test`,
-then `signoff run` on every configuration in `signoff/`, and prints its time.
+`.ci/run` installs pytest and NumPy from PyPI and make, patch and rsync from Debian, runs `make test`
+and `make antenna`, then `signoff run` on every configuration in `signoff/`, and prints its time.
 
 ## Files
 
 | path | contents |
 |---|---|
 | `xschem/` | leaf cells: jw_core, jw_couple, jw_bias, jw_clamp, jw_ctl |
-| `layout/` | the Magic script that draws jw_core, its picture renderer and capacitance reader |
+| `layout/` | the Magic script that draws jw_core, its antenna check, its picture renderer and capacitance reader |
 | `spice/jacana_wake.spice` | the macro above the leaves, with the labelled estimates |
 | `spice/jw_seq_cosim.inc` | the sequencer in ngspice through d_cosim |
 | `rtl/` | jw_seq and its d_cosim wrapper, and the macro's real-number model jw_lna_rnm |
-| `bench/` | ngspice benches: ac, noise, stab, supply, startup, compression, wake at CNT 10 and at CNT 0; board and mixer models; `benches.toml`, the bench list that the configurations include (with the command benches model, seq and flow); `plots/`, the decks of `make plots` |
+| `bench/` | ngspice benches: ac, noise, stab, supply, startup, compression, twotone, wake at CNT 10 and at CNT 0; board and mixer models; `benches.toml`, the bench list that the configurations include (with the command benches model, seq and flow); `plots/`, the decks of `make plots` |
 | `tb/seq/` | the sequencer's Verilator bench, its Icarus bench around the model and its Icarus reset test |
 | `tb/model/` | the model's runs for the model bench (gain, two tones, noise, wake, given edges) |
 | `flow/` | the sequencer's ORFS configuration, constraints and report scripts |
 | `mk/` | make fragments: layout, sequencer, flow, plots and schematic picture |
-| `scripts/` | measurement scripts for the noise, compression and wake benches, the wake sweep, the model bench, the flow's reports and the plots |
+| `scripts/` | measurement scripts for the noise, compression, two-tone and wake benches, the antenna check, the wake sweep, the model bench, the flow's reports and the plots |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `crossings/` | the configuration for the crossings of the corners |
 | `doc/` | the datasheet with its plots, design notes, layout notes, crossings, design review, failures |

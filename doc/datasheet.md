@@ -2,8 +2,9 @@
 
 jacana-wake is a low-noise amplifier macro for a duty-cycled sub-GHz receiver on sky130A. It covers
 100 MHz to 1 GHz with no inductor on chip and drives a passive-mixer input directly. The input is a
-common-gate device M1 with its load RD1, which sets the 50 ohm match. M2 from the input and M3 from
-M1's drain cancel M1's channel noise, and a second pair (M4 from the input, M5 as a follower from Q)
+common-gate device M1 with its load RD1, which sets the 50 ohm match. M2 and the pMOS MQ from the
+input and M3 from M1's drain cancel M1's channel noise; MQ is the current source of the M2 and M3
+stack, so its current does double duty. A second pair (M4 from the input, M5 as a follower from Q)
 lowers the noise of M2. A constant-gm bias keeps the match over process and temperature, and a clamp
 holds OUT while the amplifier wakes. The small sequencer jw_seq, on the receiver's digital supply,
 turns the bias on, holds the clamp for a counted time and raises READY when the gain has settled.
@@ -19,15 +20,18 @@ run the sequencer from a 32 MHz clock.
           |        S2 --+-- RF --+                        S3 (DC from S2 through R_T)
           |        |    |        |                         |
           |        |    |        Q <-- MC (cascode, gate VBC) <-- X <-- M2 (gate S2) + M3 (gate S3)
-          |        |    |        |     Q load: MQ (pMOS, VBQ) and MQD (diode)
+          |        |    |        Q <-- MQC (pMOS cascode, gate VBP) <-- Y <-- MQ (pMOS, gate GQ)
+          |        +----|--C_Q-- GQ (DC from VBQ through R_Q)
+          |        |    |        Q load: MQD (diode, gate QG on a third of Q's swing)
           |        |    |        +-- C5 -- G5 (DC from VB5 through R5)
           |        |    |                   |
           |        |    +-- M4 (CS, gate S2) -- OUTI -- M5 (follower, gate G5)
           |        |                            |   + M7 (pMOS source, gate G7 from the servo)
           |        |                          C_OUT -- OUT --+-- clamp nMOS ---- 500 ohm || 0.5 pF
- jw_bias: beta multiplier, start-up, power-down -> VB1, VBQ, VB5, VBC (RC filtered, bypassed while
-          CLAMP); servo holding OUTI at an M5 replica's source -> G7
- jw_couple: RF, R_T and R5 bypassed while CLAMP is high, so the operating point settles in the clamp
+ jw_bias: beta multiplier, start-up, power-down -> VB1, VBQ (cascoded MQ replica), VBP, VB5, VBC
+          (RC filtered, bypassed while CLAMP); servo holding OUTI at an M5 replica's source -> G7
+ jw_couple: RF, R_T, R5, R_Q and R_QG bypassed while CLAMP is high, so the operating point settles
+          in the clamp
  jw_ctl: buffers for BIAS_EN and CLAMP, both polarities
  jw_seq (sky130_fd_sc_hd, SoC supply): CLK 32 MHz, RST_N, EN, CNT[3:0] -> BIAS_EN, CLAMP, READY
 ```
@@ -252,10 +256,12 @@ The sequencer's die from the flow is 70 x 70 um, at 17 % utilisation of its core
 chip-level simulation. It takes the voltage at the IN pin (`vin`) and the BIAS_EN and CLAMP levels, and
 gives the voltage at OUT into the mixer load (`vout`), the supply current (`idd`), `gain_ok` (on,
 released and settled) and `early` (CLAMP fell before the bias had settled). Once settled,
-vout = a1 vin + a3 vin^3 + noise, and vout is 0 while BIAS_EN is low, while CLAMP is high and for the
-release time after CLAMP falls. The gain is flat with frequency at its 500 MHz value, and the noise
-is white. Beyond the amplitude where the cubic peaks (about 34 mV at IN at tt) the input is held at
-that amplitude, so a large signal saturates the output and never reverses it. A CLAMP fall less
+vout = u / (1 + (|u| / v_lim)^6)^(1/6) + noise, with u = a1 vin + a3 vin^3, and vout is 0 while
+BIAS_EN is low, while CLAMP is high and for the release time after CLAMP falls. The soft limit adds
+no cubic term, so a3 is the small-signal cubic of the transistors' two-tone IM3, sign included, and
+v_lim sets the input P1dB of the transistors' settled one-tone sweep. Where a3 is compressive the
+input is held at the amplitude where the cubic peaks, so the output never folds back. The gain is
+flat with frequency at its 500 MHz value, and the noise is white. A CLAMP fall less
 than the settle time after BIAS_EN sets `early`, prints a message and holds vout at 0 until the
 early-release time after BIAS_EN, which the transistors show to be much longer than the settle time,
 because the bias then settles through its filters. READY from jw_seq never rises while `early` is
@@ -268,7 +274,8 @@ Verilog parameters are STEP_NS (sample step, 0.05 ns), NOISE (noise on or off) a
 | parameter | meaning | taken from | value at tt |
 |---|---|---|---|
 | a1 | gain from IN to OUT at 500 MHz | ac bench | 10.675 V/V (20.567 dB) |
-| a3 | third-order coefficient | compression bench, the cubic with the transistors' input P1dB (-24.08 dBm, 22.63 mV at IN) | -3021.6 V/V^3 |
+| a3 | small-signal third-order coefficient | twotone bench, IM3 below the tones at the two lowest levels that rise 2 dB per dB, with the sign from the products' phase | A3_VALUE |
+| v_lim_v | output level of the soft limit | compression bench, the limit whose model loses 1 dB at the transistors' settled input P1dB | VLIM_VALUE |
 | vn_in_v_rthz | added noise density referred to the IN pin, port excluded | noise bench (.noise) at 500 MHz | 0.4814 nV/rtHz |
 | i_on_a | supply current, on | supply bench | 11.95 mA |
 | i_off_a | supply current, BIAS_EN low | supply bench | 0.0015 uA |
