@@ -22,7 +22,42 @@ command on commit 501b2fd. The ac bench prints the DC levels too.
 The kit moves res and cap together, so the tt crossing with resistors low has its capacitors low as
 well.
 
-## Amplifier
+## Current-reuse core
+
+The current-reuse core was run at every crossing on the ac and supply benches only, with jw_core
+extracted from its layout and the other leaves as schematics (`signoff sim crossings/crossings.toml
+ac --samples 0` and the same for supply, on commit 69f4324). The noise, startup and wake benches
+were not run at the crossings on this core, so the tables further below, for the core before
+current reuse, are the last full set.
+
+| crossing | gain min (dB) | S11 max (dB) | active (mW) | sleep (uA) | speed-up switches (uA) |
+|---|---|---|---|---|---|
+| ss_cold_rlow | 18.11 | -10.86 | 12.79 | 0.0003 | 0.000 |
+| ss_hot_rlow | 17.70 | -10.79 | 19.73 | 0.047 | 0.001 |
+| ff_hot_lowv | 17.04 | -8.54 | 20.34 | 2.80 | 0.100 |
+| tt_hot_lowv | 17.53 | -9.94 | 20.01 | 0.40 | 0.014 |
+| ff_cold_rhigh | 18.63 | -9.71 | 13.08 | 0.0023 | 0.000 |
+
+DC levels of the core's inner nodes and new lines (V):
+
+| crossing | P | X | Q | Y | GQ | VBP | OUTI | G7 | VBC |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_rlow | 1.203 | 0.271 | 0.841 | 1.410 | 0.525 | 0.207 | 0.527 | 0.253 | 1.217 |
+| ss_hot_rlow | 0.953 | 0.420 | 0.828 | 1.268 | 0.667 | 0.147 | 0.383 | 0.315 | 1.425 |
+| ff_hot_lowv | 0.897 | 0.419 | 0.787 | 1.187 | 0.823 | 0.203 | 0.360 | 0.379 | 1.371 |
+| tt_hot_lowv | 0.932 | 0.428 | 0.806 | 1.225 | 0.738 | 0.167 | 0.372 | 0.349 | 1.402 |
+| ff_cold_rhigh | 1.161 | 0.330 | 0.788 | 1.496 | 0.844 | 0.459 | 0.513 | 0.512 | 1.180 |
+
+QG sits at Q's level. G7 is lowest at ss_cold_rlow (0.25 V), 0.05 V higher than on the core before
+current reuse, so the servo's mirror output keeps its margin there. S11 is closest to its limit at
+ff_hot_lowv, 0.54 dB inside -8 dB. Y, MQ's drain, is lowest at ff_hot_lowv (1.19 V), where MQ has
+0.70 V of VSD. The sleep current is highest at ff_hot_lowv (2.8 uA), the off leakage of MQ and MQC,
+and the active power at the crossings stays between 12.8 and 20.3 mW, under the 26.3 to 27.4 mW of
+ff_hot at 1.89 V.
+
+## Core before current reuse
+
+### Amplifier
 
 | crossing | NF worst (dB) | at (MHz) | gain min (dB) | S11 max (dB) | M1 fall (dB) | M2 fall (dB) |
 |---|---|---|---|---|---|---|
@@ -35,7 +70,7 @@ well.
 Every row of the specification holds at every crossing. The smallest margin is S11 at ff_hot_lowv,
 0.49 dB inside -8 dB, close to the fast hot corner at 1.89 V.
 
-## Headroom
+### Headroom
 
 DC levels of the core's inner nodes (V):
 
@@ -52,7 +87,7 @@ its VDS of 0.9 V there. X stays between 0.26 and 0.41 V, so the cascode keeps at
 G7 is lowest at ss_cold_rlow (0.20 V), where the servo's mirror output still sits about 0.1 V above
 its VDSsat.
 
-## Bias, power-down and wake
+### Bias, power-down and wake
 
 | crossing | Iref after the ramp (uA) | Iref after enable (uA) | start-up leg (uA) | sleep (uA) | active (mW) | wake, CNT 0 (ns) | READY margin (ns) | tone gain (dB) |
 |---|---|---|---|---|---|---|---|---|
