@@ -51,7 +51,7 @@ DC levels of the core's inner nodes and new lines (V):
 QG sits at Q's level. G7 is lowest at ss_cold_rlow (0.25 V), 0.05 V higher than on the core before
 current reuse, so the servo's mirror output keeps its margin there. S11 is closest to its limit at
 ff_hot_lowv, 0.54 dB inside -8 dB. Y, MQ's drain, is lowest at ff_hot_lowv (1.19 V), where MQ has
-0.70 V of VSD. The sleep current is highest at ff_hot_lowv (2.8 uA), the off leakage of MQ and MQC,
+0.52 V of VSD at 1.71 V. The sleep current is highest at ff_hot_lowv (2.8 uA), the off leakage of MQ and MQC,
 and the active power at the crossings stays between 12.8 and 20.3 mW, under the 26.3 to 27.4 mW of
 ff_hot at 1.89 V.
 
