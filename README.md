@@ -45,73 +45,52 @@ is [doc/datasheet.md](doc/datasheet.md). Open items are listed in `signoff/pendi
 ## Results
 
 The table is `build/signoff/jacana_wake/spec/table.md` of the whole `signoff run
-signoff/jacana_wake.toml` that `.ci/run` made on a fresh clone of commit ffc9d86 (2026-12-23, 1045 s
-for the whole of CI, `SIGNOFF PASS` for both configurations), copied here with a column that names
-the netlist. Every analog row simulates jw_core extracted from its layout (capacitance only, with the
-labelled gate-resistance and rail estimates) and the other leaves as schematics with their labelled
-estimates; signoff's status column says "on the schematic" because those leaves are schematics. The
-model's rows run the real-number model with parameters taken in the same bench from transistor runs
-at tt. The noise figure, the M1 and M2 share falls and the model's noise reference come from
-`.noise`. The same CI run gave `SIGNOFF PASS` for `signoff/jw_core.toml` (DRC, LVS, the extracted
-core's M1 fall, the layout fault; jw_core measures 95.8 x 30.3 um, 2903 um2). The stretch IIP3 row is
-unmet (-14.86 dBm against -10 dBm); the datasheet gives the reason. `signoff/pending` is empty.
+signoff/jacana_wake.toml` that `.ci/run` made on a fresh clone of commit 69f4324 (2026-12-23,
+CI_TIME s for the whole of CI, `VERDICT_MACRO` for the macro and `VERDICT_CORE` for the core),
+copied here with a column that names the netlist. Every analog row simulates jw_core extracted from
+its layout (capacitance only, with the labelled gate-resistance and rail estimates) and the other
+leaves as schematics with their labelled estimates; signoff's status column says "on the schematic"
+because those leaves are schematics. The model's rows run the real-number model with parameters
+taken in the same bench from transistor runs at tt. The noise figure, the M1 and M2 share falls and
+the model's noise reference come from `.noise`. jw_core measures 91.85 x 30.3 um (2783 um2).
+`signoff/pending` holds one row: the transistors' IIP3 misses the project's -18 dBm at ss_cold
+(-18.39 dBm), after four recorded attempts (`doc/failures.md`). The specification's stretch IIP3
+(-10 dBm, on the model) is unmet at -13.8 dBm.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
-|---|---|---|---|---|---|---|---|---|
-| noise figure at OUT, worst from 100 MHz to 1 GHz, source at 290 K, from .noise | at most 4.5 | 4.1797 | dB | ss_hot | 2.9836 | 4.1797 | met on the schematic | jw_core extracted, other leaves schematic |
-| noise figure under mismatch (cancellation ratio of the M2 and M3 fingers), from .noise | at most 4.5 | 3.5715 | dB | tt sample 10 | 3.1053 | 3.5715 | met on the schematic | jw_core extracted, other leaves schematic |
-| voltage gain from the IN pin to the 500 ohm \|\| 0.5 pF mixer load, least from 100 MHz to 1 GHz | at least 14 | 17.787 | dB | ss_hot | 17.787 | 19.868 | met on the schematic | jw_core extracted, other leaves schematic |
-| input reflection at IN (50 ohm, external 1.3 uH shunt in place), worst from 100 MHz to 1 GHz | at most -8 | -8.3983 | dB | ff_hot | -10.149 | -8.3983 | met on the schematic | jw_core extracted, other leaves schematic |
-| supply power with the amplifier on and settled, from a transient | at most 22 | 21.511 | mW | tt | 21.511 | 21.511 | met on the schematic | jw_core extracted, other leaves schematic |
-| M1's share of the noise integrated over 100 MHz to 1 GHz, at P (no cancellation) over its share at OUT, from .noise: a null | at least 6 | 14.425 | dB | ss_hot | 14.425 | 17.937 | met on the schematic | jw_core extracted, other leaves schematic |
-| the same drop of M1's share under mismatch of the M2 and M3 fingers | at least 6 | 17.458 | dB | tt sample 10 | 17.458 | 17.86 | met on the schematic | jw_core extracted, other leaves schematic |
-| M2's share of the noise integrated over 100 MHz to 1 GHz, at Q (before the second pair) over its share at OUT, from .noise: the second pair's fall | at least 2 | 2.4666 | dB | ss_hot | 2.4666 | 3.676 | met on the schematic | jw_core extracted, other leaves schematic |
-| supply current with BIAS_EN low, from a transient | at most 5 | 0.17529 | uA | ff_hot | 0.17529 | 0.17529 | met on the schematic | jw_core extracted, other leaves schematic |
-| bias reference current 10 us after a 100 us supply ramp with BIAS_EN following the supply (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic | jw_core extracted, other leaves schematic |
-| bias reference current 1 us after BIAS_EN rises on a steady supply, after 20 us of power-down (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic | jw_core extracted, other leaves schematic |
-| start-up branch current once the bias runs, worst of the ramp and the enable case: the start-up turns itself off | at least 0, at most 1 | 0.22947 | uA | ss_cold | 0.22947 | 0.44108 | met on the schematic | jw_core extracted, other leaves schematic |
-| from EN rising at the sequencer until READY is high and a 500 MHz tone at OUT stays within 1 dB of its final amplitude, whole circuit with the sequencer | at most 500 | 377.13 | ns | tt | 375.13 | 377.13 | met on the schematic | jw_core extracted, other leaves schematic |
-| failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | logic (Verilator, Icarus); the model's parameters from jw_core extracted, other leaves schematic |
-| sequencer outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | logic (Icarus) |
-| worst setup slack of the routed sequencer, sky130_fd_sc_hd, slow and fast corners, 5% derate | at least 0 | 28.154 | ns | tt | 28.154 | 28.154 | met | routed jw_seq, sky130_fd_sc_hd |
-| worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.2152 | ns | tt | 0.2152 | 0.2152 | met | routed jw_seq, sky130_fd_sc_hd |
-| routing DRC and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed jw_seq, sky130_fd_sc_hd |
-| real-number model's gain at 500 MHz against the transistors, parameters from the same run | at most 1 | 0.0289 | dB | tt | 0.0289 | 0.0289 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| whole circuit with the sequencer: transient gain of a 500 MHz tone from IN to OUT after wake | at least 14 | 20.63 | dB | tt | 20.63 | 20.63 | met on the schematic | jw_core extracted, other leaves schematic |
-| the same at every corner | at least 14 | 19.233 | dB | ff_hot | 19.233 | 21.258 | met on the schematic | jw_core extracted, other leaves schematic |
-| Edwards-Sinsky mu, least from 10 MHz to 10 GHz, IN (with the 1.3 uH shunt) and OUT as 50 ohm ports: unconditionally stable | at least 1 | 1.0029 |  | ff_hot | 1.0029 | 1.0075 | met on the schematic | jw_core extracted, other leaves schematic |
-| peak-to-peak at OUTI, Q and G5 over 1.8 to 2 us after a current kick into Q and into G5 with no input, worst of the clamped and the on state: no sustained ringing | at most 1 | 0.51524 | mV | ss_hot | 0.36962 | 0.51524 | met on the schematic | jw_core extracted, other leaves schematic |
-| IIP3 on the model, tones at 500 and 510 MHz | at least -10 | -14.864 | dBm | tt | -14.864 | -14.864 | missed on the schematic (stretch) | model, parameters from jw_core extracted, other leaves schematic |
-| noise figure at typical, worst from 100 MHz to 1 GHz, from .noise | at most 3.5 | 3.2648 | dB | tt | 3.2648 | 3.2648 | met on the schematic (stretch) | jw_core extracted, other leaves schematic |
-| READY against the settling of the 500 MHz tone at OUT, CNT = 10, on whole tone periods: 0 or more when the tone is within 1 dB of its final amplitude from the second period after READY, so READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 2 | met on the schematic | jw_core extracted, other leaves schematic |
-| READY against the settling of the 500 MHz tone at OUT at the shortest count, CNT = 0, where the sequencer's floor sets the clamp hold, on whole tone periods: 0 or more when READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 0 | met on the schematic | jw_core extracted, other leaves schematic |
-| current through the bias's clamp speed-up switches with the amplifier on and the clamp released: the speed-up branches of VBQ, VB5 and the servo's tail are off in operation | at least 0, at most 1 | 7.2805e-10 | uA | ss_cold | 7.2805e-10 | 0.1255 | met on the schematic | jw_core extracted, other leaves schematic |
-| input P1dB of a 500 MHz tone available from the 50 ohm port: at least 6 dB above the -40 dBm tone of the wake and function rows, so that their gain is small-signal | at least -34 | -28.447 | dBm | ss_cold | -28.447 | -21.076 | met on the schematic | jw_core extracted, other leaves schematic |
-| the model's settle time, the shortest hold from BIAS_EN to the fall of CLAMP that gives settled gain, from a CNT sweep on the transistors: within the sequencer's floor of 7 cycles | at most 218.75 | 62.5 | ns | tt | 62.5 | 62.5 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| the model's output noise at 500 MHz, its input noise defined at the IN pin and the port at 290 K, against .noise's, either way round | at most 0.5 | 0.0117 | dB | tt | 0.0117 | 0.0117 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| the model's wake at CNT = 0 through the sequencer against the transistors' (READY or the settled tone, the later), either way round: within one period of the 500 MHz tone | at most 2 | 0.435 | ns | tt | 0.435 | 0.435 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| transistor wake runs of the CNT sweep where the model, given the same BIAS_EN and CLAMP edges, disagrees: an unsettled tone at READY not flagged as an early release, a settled one flagged, or the model's gain more than one tone period before the transistors' settled tone | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+TABLE_HERE
 
-Per corner, from `build/signoff/jacana_wake/spec/values.csv` of the same run:
+Per corner, from the same run (the benches' own logs under `build/signoff/jacana_wake/spec/`):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| noise figure, worst 100 MHz to 1 GHz (dB) | 3.26 | 3.05 | 4.18 | 2.98 | 3.67 |
-| gain, least (dB) | 18.74 | 17.98 | 17.79 | 19.87 | 17.97 |
-| S11, worst (dB) | -9.96 | -10.15 | -10.13 | -9.81 | -8.40 |
-| M1's share fall (dB) | 17.74 | 15.76 | 14.42 | 16.42 | 17.94 |
-| M2's share fall (dB) | 2.84 | 2.51 | 2.47 | 3.11 | 3.68 |
-| input P1dB at 500 MHz (dBm) | -24.1 | -28.4 | -25.0 | -24.4 | -21.1 |
-| tone gain after wake (dB) | 20.63 | 20.50 | 20.37 | 21.26 | 19.23 |
-| mu, least | 1.0049 | 1.0075 | 1.0075 | 1.0031 | 1.0029 |
+| noise figure, worst 100 MHz to 1 GHz (dB) | 3.41 | 3.28 | 4.40 | 3.09 | 3.77 |
+| noise figure at 100 MHz (dB) | 3.26 | 2.87 | 3.57 | 3.09 | 3.77 |
+| the same with every device's 1/f part left out (dB) | 2.55 | 2.13 | 2.95 | 2.18 | 3.05 |
+| gain, least (dB) | 18.15 | 17.07 | 17.11 | 19.17 | 17.55 |
+| S11, worst (dB) | -9.90 | -9.92 | -10.01 | -9.92 | -8.47 |
+| M1's share fall (dB) | 16.59 | 14.53 | 12.79 | 19.20 | 19.75 |
+| M2's share fall (dB) | 2.42 | 2.15 | 2.10 | 2.63 | 3.22 |
+| active power (mW) | 16.46 | 9.41 | 14.67 | 17.32 | 27.42 |
+| sleep current (uA) | 0.015 | 0.0003 | 0.047 | 0.0023 | 3.93 |
+| IIP3 of the transistors, tones at 500 and 510 MHz (dBm) | -13.90 | -18.39 | -14.04 | -14.12 | -10.40 |
+| IM3 slope against the tones (dB/dB) | 2.01 | 2.00 | 2.07 | 2.01 | 2.26 |
+| input P1dB at 500 MHz, settled (dBm) | -22.44 | -25.41 | -23.78 | -22.01 | -21.58 |
+| tone gain after wake (dB) | 20.26 | 19.94 | 20.14 | 20.61 | 18.96 |
+| mu, least | 1.0048 | 1.0070 | 1.0071 | 1.0031 | 1.0029 |
 | kick, peak-to-peak (mV) | 0.473 | 0.497 | 0.515 | 0.370 | 0.405 |
 | READY margin at CNT = 0 (ns) | 0 | 0 | 0 | 0 | 0 |
 | Iref after the supply ramp (uA) | 39.8 | 23.9 | 38.5 | 37.5 | 62.3 |
 
-On the schematic core (`signoff sim signoff/jacana_wake.toml noise --schematic`, same circuit as 61c3c55)
-the noise figure is 3.18 dB at tt and 4.05 dB at ss_hot. The crossings of the corners are in
-`doc/crossings.md`; every row holds there too. Note the small margins of S11 at ff_hot (0.40 dB), of
-the active power at tt (0.49 mW) and of mu near 10 MHz.
+IM3 expands at every corner but ff_hot, where it compresses and rises 2.26 dB per dB between -50
+and -45 dBm. The model bench at tt gave the model's IIP3 -13.82 dBm against the transistors' -13.93
+dBm at -40 dBm a tone, and its input P1dB -22.72 against -22.44 dBm. Against the core of the
+specification's first sign-off (README of ffc9d86; its IIP3 and settled P1dB in `doc/jw_core.md`),
+the current-reuse core draws 16.5 mW at tt instead of 21.5 and 27.4 mW at ff_hot instead of about
+34.7, and gains 7.9 dB of IIP3 at tt and 7.1 dB at ss_cold. It gives up 0.6 dB of least gain at
+tt and 0.7 to 0.9 dB at the slow corners, 0.22 dB of noise figure at ss_hot (4.40 against
+4.18 dB), 0.15 dB at tt, and 0.37 dB of M2's share fall at ss_hot (2.10 against 2.47 dB); its sleep
+current at ff_hot is 3.9 uA, against 0.18 uA, because MQ and MQC at L = 0.15 um leak. The crossings
+of the corners are in `doc/crossings.md`.
 
 ## Pins
 

@@ -124,97 +124,74 @@ current until the next wake, and the next wake follows the same sequence from st
 Every analog row simulates jw_core extracted from its layout (capacitance only, with the labelled
 gate-resistance and rail estimates), with the other leaves (jw_bias, jw_couple, jw_clamp, jw_ctl) as
 schematics with their labelled wire and bottom-plate estimates. signoff prints such rows as "met on
-the schematic" because those leaves are schematics. The Source column names this as "jw_core
-extracted, other leaves schematic". Rows marked yes in the .noise column come from ngspice's .noise
-analysis. The runs are the following:
+the schematic" because those leaves are schematics; the Netlist column says what was simulated. The
+noise figure, the share falls and the model's noise reference come from ngspice's .noise analysis.
+The table is signoff's own (`build/signoff/jacana_wake/spec/table.md`) from `.ci/run` on a clean
+clone of 69f4324, 2026-12-23 (CI_TIME s for the whole of CI, `VERDICT_MACRO`); the rows whose limit
+names no specification figure are the project's own.
 
-| run | what was run |
-|---|---|
-| CI | `.ci/run` on a clean clone of ffc9d86, 2026-12-23 (1045 s): `signoff run signoff/jacana_wake.toml`, whole, with its model, seq and flow benches; `SIGNOFF PASS` |
+TABLE_HERE
 
-Rows of the specification:
+### Every corner
 
-| row | figure | limit | worst | corner | source | .noise | run | status |
-|---|---|---|---|---|---|---|---|---|
-| nf | noise figure at OUT, worst from 100 MHz to 1 GHz, source at 290 K | at most 4.5 dB | 4.1797 dB | ss_hot | jw_core extracted, other leaves schematic | yes | CI | met |
-| nf_mismatch | the same under mismatch of the M2 and M3 fingers, 20 seeds | at most 4.5 dB | 3.5715 dB | tt, sample 10 | jw_core extracted, other leaves schematic | yes | CI | met |
-| gain | voltage gain from IN to the mixer load, least from 100 MHz to 1 GHz | at least 14 dB | 17.787 dB | ss_hot | jw_core extracted, other leaves schematic | | CI | met |
-| s11 | input reflection at IN with the shunt in place, worst from 100 MHz to 1 GHz | at most -8 dB | -8.3983 dB | ff_hot | jw_core extracted, other leaves schematic | | CI | met |
-| power | supply power, amplifier on and settled | at most 22 mW | 21.511 mW | tt | jw_core extracted, other leaves schematic | | CI | met |
-| m1_cancel | fall of M1's noise share from P to OUT, 100 MHz to 1 GHz | at least 6 dB | 14.425 dB | ss_hot | jw_core extracted, other leaves schematic | yes | CI | met |
-| m1_cancel_mismatch | the same under mismatch, 20 seeds | at least 6 dB | 17.458 dB | tt, sample 10 | jw_core extracted, other leaves schematic | yes | CI | met |
-| m2_cancel | fall of M2's noise share from Q to OUT, 100 MHz to 1 GHz | at least 2 dB | 2.4666 dB | ss_hot | jw_core extracted, other leaves schematic | yes | CI | met |
-| sleep | supply current with BIAS_EN low | at most 5 uA | 0.17529 uA | ff_hot | jw_core extracted, other leaves schematic | | CI | met |
-| start_ramp | bias reference current 10 us after a 100 us supply ramp | at least 10 uA | 23.942 uA | ss_cold | jw_core extracted, other leaves schematic | | CI | met |
-| start_enable | bias reference current 1 us after BIAS_EN rises | at least 10 uA | 23.942 uA | ss_cold | jw_core extracted, other leaves schematic | | CI | met |
-| start_off | start-up branch current once the bias runs | 0 to 1 uA | 0.22947 to 0.44108 uA | ss_cold (least) | jw_core extracted, other leaves schematic | | CI | met |
-| wake | EN rising to READY high and the 500 MHz tone within 1 dB, CNT = 10, with the sequencer | at most 500 ns | 377.13 ns | tt | jw_core extracted, other leaves schematic | | CI | met |
-| seq_bench | failed checks of the sequencer's own testbench (Verilator) and of its testbench around the model (Icarus) | at most 0 | 0 | tt | logic, with the model's parameters from jw_core extracted, other leaves schematic | | CI | met |
-| seq_reset | sequencer outputs unknown after reset, Icarus | at most 0 | 0 | tt | logic (Icarus) | | CI | met |
-| flow_setup | worst setup slack of the routed sequencer, slow and fast corners, 5 % derate | at least 0 ns | 28.15 ns | worst of slow and fast | routed netlist, OpenROAD | | CI | met |
-| flow_hold | worst hold slack of the routed sequencer, slow and fast corners, 5 % derate | at least 0 ns | 0.215 ns | worst of slow and fast | routed netlist, OpenROAD | | CI | met |
-| flow_violations | routing DRC and antenna violations of the routed sequencer | at most 0 | 0 | one routed result | routed netlist, OpenROAD | | CI | met |
-| model_gain | model's gain at 500 MHz against the transistors' transient gain | at most 1 dB | 0.0289 dB | tt | model, parameters from jw_core extracted, other leaves schematic | | CI | met |
-| function_tt | transient gain of a 500 MHz tone after wake, whole circuit with the sequencer | at least 14 dB | 20.63 dB | tt | jw_core extracted, other leaves schematic | | CI | met |
-| function | the same at every corner | at least 14 dB | 19.233 dB | ff_hot | jw_core extracted, other leaves schematic | | CI | met |
-| stability | Edwards-Sinsky mu, least from 10 MHz to 10 GHz | at least 1 | 1.0029 | ff_hot | jw_core extracted, other leaves schematic | | CI | met |
-| stability_kick | peak-to-peak at OUTI, Q and G5 1.8 to 2 us after a current kick, clamped and on | at most 1 mV | 0.51524 mV | ss_hot | jw_core extracted, other leaves schematic | | CI | met |
-| iip3 (stretch) | IIP3 on the model, tones at 500 and 510 MHz | at least -10 dBm | -14.864 dBm | tt | model, parameters from jw_core extracted, other leaves schematic | | CI | unmet |
-| nf_typ (stretch) | noise figure at tt, worst from 100 MHz to 1 GHz | at most 3.5 dB | 3.2648 dB | tt | jw_core extracted, other leaves schematic | yes | CI | met |
-
-Rows of the project:
-
-| row | figure | limit | worst | corner | source | .noise | run | status |
-|---|---|---|---|---|---|---|---|---|
-| ready_margin | READY against the settling of the tone at OUT, CNT = 10, on whole tone periods | at least 0 ns | 0 ns | tt | jw_core extracted, other leaves schematic | | CI | met |
-| ready_margin_cnt0 | the same at CNT = 0, where the floor of 7 cycles sets the hold | at least 0 ns | 0 ns | tt | jw_core extracted, other leaves schematic | | CI | met |
-| speedup_off | current through the bias's clamp speed-up switches, amplifier on | 0 to 1 uA | 7.2805e-10 to 0.1255 uA | ss_cold (least) | jw_core extracted, other leaves schematic | | CI | met |
-| p1db | input P1dB of a 500 MHz tone available from the port | at least -34 dBm | -28.447 dBm | ss_cold | jw_core extracted, other leaves schematic | | CI | met |
-| model_settle | model's settle time, shortest BIAS_EN to CLAMP hold that gives settled gain | at most 218.75 ns | 62.5 ns | tt | transistor wake runs, jw_core extracted, other leaves schematic | | CI | met |
-| model_noise_reference | model's output noise at 500 MHz against .noise's | at most 0.5 dB | 0.0117 dB | tt | model against jw_core extracted, other leaves schematic | yes | CI | met |
-| model_wake_timing | model's wake at CNT = 0 against the transistors' | at most 2 ns | 0.435 ns | tt | model against jw_core extracted, other leaves schematic | | CI | met |
-| model_early | wake runs of the sweep where the model, given the same edges, disagrees on an early release or gives its gain more than one tone period before the transistors | at most 0 | 0 | tt | model against jw_core extracted, other leaves schematic | | CI | met |
-
-The two rows with a range list the least and the greatest value, because signoff names the corner of
-the least only. The per-corner figures of CI are these:
+The same run, from each bench's log:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| noise figure, worst 100 MHz to 1 GHz (dB) | 3.26 | 3.05 | 4.18 | 2.98 | 3.67 |
-| gain, least (dB) | 18.74 | 17.98 | 17.79 | 19.87 | 17.97 |
-| S11, worst (dB) | -9.96 | -10.15 | -10.13 | -9.81 | -8.40 |
-| M1's share fall (dB) | 17.74 | 15.76 | 14.42 | 16.42 | 17.94 |
-| M2's share fall (dB) | 2.84 | 2.51 | 2.47 | 3.11 | 3.68 |
-| tone gain after wake (dB) | 20.63 | 20.50 | 20.37 | 21.26 | 19.23 |
-| mu, least | 1.0049 | 1.0075 | 1.0075 | 1.0031 | 1.0029 |
+| noise figure, worst 100 MHz to 1 GHz (dB) | 3.41 | 3.28 | 4.40 | 3.09 | 3.77 |
+| noise figure at 100 MHz (dB) | 3.26 | 2.87 | 3.57 | 3.09 | 3.77 |
+| the same with every device's 1/f part left out (dB) | 2.55 | 2.13 | 2.95 | 2.18 | 3.05 |
+| gain, least (dB) | 18.15 | 17.07 | 17.11 | 19.17 | 17.55 |
+| S11, worst (dB) | -9.90 | -9.92 | -10.01 | -9.92 | -8.47 |
+| M1's share fall (dB) | 16.59 | 14.53 | 12.79 | 19.20 | 19.75 |
+| M2's share fall (dB) | 2.42 | 2.15 | 2.10 | 2.63 | 3.22 |
+| active power (mW) | 16.46 | 9.41 | 14.67 | 17.32 | 27.42 |
+| sleep current (uA) | 0.015 | 0.0003 | 0.047 | 0.0023 | 3.93 |
+| IIP3 of the transistors, tones at 500 and 510 MHz (dBm) | -13.90 | -18.39 | -14.04 | -14.12 | -10.40 |
+| IM3 slope against the tones (dB/dB) | 2.01 | 2.00 | 2.07 | 2.01 | 2.26 |
+| input P1dB at 500 MHz, settled (dBm) | -22.44 | -25.41 | -23.78 | -22.01 | -21.58 |
+| tone gain after wake (dB) | 20.26 | 19.94 | 20.14 | 20.61 | 18.96 |
+| mu, least | 1.0048 | 1.0070 | 1.0071 | 1.0031 | 1.0029 |
 | kick, peak-to-peak (mV) | 0.473 | 0.497 | 0.515 | 0.370 | 0.405 |
 | READY margin at CNT = 0 (ns) | 0 | 0 | 0 | 0 | 0 |
 | Iref after the supply ramp (uA) | 39.8 | 23.9 | 38.5 | 37.5 | 62.3 |
 
-The noise figure, the share falls and the stretch noise figure come from .noise. With jw_core as a
-schematic as well (`signoff sim signoff/jacana_wake.toml noise --schematic` on 61c3c55, the same circuit)
-the noise figure is 3.18 dB at tt and 4.05 dB at ss_hot. Note the small margins of S11 at ff_hot
-(0.40 dB), of the active power at tt (0.49 mW) and of mu near 10 MHz (1.0029 at ff_hot).
 
-### Compression at every corner
+IM3 has a1's sign (the gain expands) at every corner but ff_hot, where it compresses; between -50 and
+-45 dBm a tone it rises 2.00 to 2.26 dB per dB against the tones. The input P1dB is read over ten
+tone periods after 380 ns, when the slow DC paths that even-order products drive have settled to
+within 0.1 dB of gain at ss_cold. The transistors' IIP3 misses the project's -18 dBm at ss_cold,
+where every current is about half of tt's; it is listed in `signoff/pending`.
 
-Input P1dB of a 500 MHz tone, as power available from the 50 ohm port, from `signoff sim
-signoff/jacana_wake.toml compression` at all five corners (signoff sim on the working tree of
-1b2c606, 2026-12-23; jw_core extracted, other leaves schematic). The values agree with CI's p1db row.
+### Noise at 100 MHz
 
-| corner | small-signal gain, IN to OUT (dB) | input P1dB (dBm) |
-|---|---|---|
-| tt | 20.586 | -24.079 |
-| ss_cold | 20.501 | -28.447 |
-| ss_hot | 20.366 | -25.035 |
-| ff_cold | 21.187 | -24.361 |
-| ff_hot | 19.219 | -21.076 |
+The flicker noise of the core's devices costs 0.7 dB of noise figure at 100 MHz at tt (3.26 dB, and
+2.55 dB with every device's 1/f part left out) and 0.6 to 0.9 dB at the other corners. Above about
+4 MHz of flicker corner at tt the output noise is white (noise plot below).
 
 ## Power and sleep current
 
-With the amplifier on and settled the macro draws 21.511 mW at tt (CI), which is 11.95 mA at 1.8 V
-(supply run of the model bench in CI). With BIAS_EN low it draws 0.175 uA at ff_hot (CI), most of it in
-the jw_ctl buffers.
+Active power follows Iref, which the constant-gm loop sets about in proportion to T / R_B, so it is
+given at every corner and crossing. The core's stack of MQ, MQC, M2, M3 and MQD carries one current,
+and M4 runs at M2's density, so every core current follows the MQ replica.
+
+| corner | active power (mW) | sleep current (uA) |
+|---|---|---|
+| tt | 16.46 | 0.015 |
+| ss_cold | 9.41 | 0.0003 |
+| ss_hot | 14.67 | 0.047 |
+| ff_cold | 17.32 | 0.0023 |
+| ff_hot | 27.42 | 3.93 |
+| ss_cold_rlow | 12.79 | 0.0003 |
+| ss_hot_rlow | 19.73 | 0.047 |
+| ff_hot_lowv | 20.34 | 2.80 |
+| tt_hot_lowv | 20.01 | 0.40 |
+| ff_cold_rhigh | 13.08 | 0.0023 |
+
+The five corners come from the supply bench of the CI run above, the crossings from `signoff sim
+crossings/crossings.toml supply` on 69f4324 (`doc/crossings.md`). The sleep current at ff_hot is the
+off leakage of MQ and MQC, which are 0.15 um long; it is under the 5 uA limit but about 20 times the
+core before current reuse.
 
 The sequencer's Off leakage is read from the routed netlist's power report with EN low, CLK stopped
 low and every register cleared, on its own digital supply:
@@ -224,21 +201,21 @@ low and every register cleared, on its own digital supply:
 | ss, -40 C, 1.60 V (slow) | 0.031 nA |
 | ff, 100 C, 1.95 V (fast) | 345 nA |
 
-These come from the flow bench of CI on ffc9d86. The fast figure is
+These come from the flow bench of CI on 69f4324. The fast figure is
 pessimistic, because the kit has no ff file at 85 C and 1.89 V, and leakage rises with both. In the
-worst case the macro and its sequencer together draw about 0.52 uA in sleep, on two supplies.
+worst case the macro and its sequencer together draw about 4.3 uA in sleep, on two supplies.
 
 ## Area
 
-The drawn core jw_core measures 95.8 x 30.3 um (2903 um2). The rest of the macro is not drawn, so its
-area is an estimate:
+The drawn core jw_core measures 91.85 x 30.3 um (2783 um2). The rest of the macro is not drawn, so its
+area is an estimate, made for the core before current reuse:
 
 | part | basis | area (um2) |
 |---|---|---|
-| jw_core | drawn | 2903 |
+| jw_core | drawn | 2783 |
 | MIM capacitors (jw_couple and jw_bias) | 26425 um2 of plate, times 1.2 | 31710 |
 | transistors and resistors of jw_bias, jw_couple, jw_clamp and jw_ctl | 1522 um2 of footprint, times 3.7 | 5633 |
-| total, without the routes between the leaves | | about 40 200 (0.040 mm2) |
+| total, without the routes between the leaves | | about 40 100 (0.040 mm2) |
 
 The estimate was made from the leaf schematics `xschem/*.sch`. Each MIM's area is W x L x MF,
 which sums to 26425 um2 (about 53 pF at 2.0 fF/um2), and the factor of 1.2 allows for the spacing of
@@ -273,27 +250,33 @@ Verilog parameters are STEP_NS (sample step, 0.05 ns), NOISE (noise on or off) a
 
 | parameter | meaning | taken from | value at tt |
 |---|---|---|---|
-| a1 | gain from IN to OUT at 500 MHz | ac bench | 10.675 V/V (20.567 dB) |
-| a3 | small-signal third-order coefficient | twotone bench, IM3 below the tones at the two lowest levels that rise 2 dB per dB, with the sign from the products' phase | A3_VALUE |
-| v_lim_v | output level of the soft limit | compression bench, the limit whose model loses 1 dB at the transistors' settled input P1dB | VLIM_VALUE |
-| vn_in_v_rthz | added noise density referred to the IN pin, port excluded | noise bench (.noise) at 500 MHz | 0.4814 nV/rtHz |
-| i_on_a | supply current, on | supply bench | 11.95 mA |
-| i_off_a | supply current, BIAS_EN low | supply bench | 0.0015 uA |
-| t_settle_ns | shortest hold from BIAS_EN to the fall of CLAMP that gives settled gain, in whole clock cycles | wake runs with holds of 1, 2, 7, 10 and 15 cycles | 62.5 ns |
+| a1 | gain from IN to OUT at 500 MHz | ac bench | 10.346 V/V (20.295 dB) |
+| a3 | small-signal third-order coefficient | twotone bench, IM3 below the tones at the two lowest levels that rise 2 dB per dB, with the sign from the products' phase | 2574 V/V^3 (a3 / a1 = 248.8 1/V^2, expansive) |
+| v_lim_v | output level of the soft limit | compression bench, the limit whose model loses 1 dB at the transistors' settled input P1dB | 0.232 V (the transistors' settled P1dB -22.44 dBm, 27.48 mV at IN) |
+| vn_in_v_rthz | added noise density referred to the IN pin, port excluded | noise bench (.noise) at 500 MHz | 0.4854 nV/rtHz |
+| i_on_a | supply current, on | supply bench | 9.145 mA |
+| i_off_a | supply current, BIAS_EN low | supply bench | 0.0149 uA |
+| t_settle_ns | shortest hold from BIAS_EN to the fall of CLAMP that gives settled gain, in whole clock cycles | wake runs with holds of 1, 2, 7, 10 and 15 cycles | 218.75 ns |
 | t_release_ns | from the fall of CLAMP until the tone is within 1 dB | the same wake runs | 2.0 ns |
-| t_early_ns | from BIAS_EN until the tone is within 1 dB after an early release | the wake runs released early (the 1-cycle hold at tt) | 395.2 ns |
+| t_early_ns | from BIAS_EN until the tone is within 1 dB after an early release | the wake runs released early (the 1- and 2-cycle holds at tt) | 519.2 ns |
 
 Every transistor run of the model bench has jw_core extracted and the other leaves as schematics.
-The model bench at tt gave the following (CI on ffc9d86):
+The model bench at tt gave the following (CI on 69f4324):
 
 | figure | model | transistors | difference |
 |---|---|---|---|
-| gain of a -40 dBm tone at 500 MHz | 20.543 dB | 20.572 dB (transient) | 0.029 dB |
-| IIP3, tones at 500 and 510 MHz | -14.86 dBm | not measured | stretch limit -10 dBm, unmet |
-| output noise at 500 MHz, port at 290 K | 7.531 nV/rtHz | 7.521 nV/rtHz (.noise) | 0.012 dB |
-| wake at CNT = 0 through jw_seq | 282.95 ns | 283.38 ns | 0.435 ns |
-| settle time | 62.5 ns | | within the floor of 218.75 ns |
+| gain of a -40 dBm tone at 500 MHz | 20.317 dB | 20.171 dB (transient) | 0.146 dB |
+| IIP3 at -40 dBm a tone, tones at 500 and 510 MHz | -13.82 dBm | -13.93 dBm (twotone bench) | 0.116 dB |
+| input P1dB at 500 MHz | -22.72 dBm | -22.44 dBm (compression bench, settled) | 0.282 dB |
+| output noise at 500 MHz, port at 290 K | 7.313 nV/rtHz | 7.314 nV/rtHz (.noise) | 0.001 dB |
+| wake at CNT = 0 through jw_seq | 282.95 ns | 283.39 ns | 0.435 ns |
+| settle time | 218.75 ns | | within the floor of 218.75 ns |
 | release time | 2.0 ns | | |
+
+The settle time now equals the sequencer's floor of 7 cycles: holds of 1 and 2 cycles leave the
+gain unsettled at READY on this core, and no shorter hold was run. The sequencer's bench around the
+model uses the model with a3 at 0 and no limit, because it drives a -40 dBm tone only; its transistor
+runs leave out the two-tone and compression benches.
 
 ## Sequencer flow
 
@@ -311,21 +294,25 @@ asynchronously or are read only while BIAS_EN is low.
 | routing DRC and antenna violations | 0 |
 | die | 70 x 70 um, 17 % utilisation |
 
-These come from the flow bench of CI on ffc9d86.
+These come from the flow bench of CI on 69f4324.
 
 ## Figures not met
 
-**IIP3 on the model (stretch).** The model reads -14.86 dBm against the stretch limit of -10 dBm. Its
-third-order coefficient is the pure cubic fitted to the transistors' input P1dB, and for such a cubic
-IIP3 lies 9.6 dB above P1dB. At tt the transistors compress at -24.1 dBm, so the model lands near
--14.5 dBm, and the two-tone run reads -14.86 dBm. The row therefore measures the amplifier's own
-compression. Meeting -10 dBm would need an input P1dB near -19.6 dBm at tt, about 4.5 dB higher.
-That is a change of the amplifier's headroom or current, and the active power has 0.49 mW left
-against its 22 mW limit. A stretch row gates nothing. No two-tone run has been made on the
-transistors, so their own IIP3 is not measured.
+**The transistors' IIP3 at ss_cold.** -18.39 dBm against the project's -18 dBm; every other corner
+reads -14.1 dBm or better. The core's currents at ss_cold are about half of tt's (9.4 mW), and the
+stack that sets IM3 cannot carry more without breaking the M2 share fall at ss_hot. Four attempts
+are in `doc/failures.md`; the row stays in `signoff/pending`.
 
-**Not measured.** The area of the whole macro (it is not drawn, see Area), the transistors' IIP3 and
-the sequencer's leakage at exactly 85 C and 1.89 V.
+**IIP3 on the model (stretch).** The model reads -13.82 dBm against the stretch limit of -10 dBm, as
+the transistors do (-13.93 dBm at -40 dBm a tone). A stretch row gates nothing.
+
+**Budgets of the current-reuse core.** The input P1dB misses -20 dBm at every corner (-21.6 to
+-25.4 dBm), the noise figure reads 3.41 dB at tt and 4.40 dB at ss_hot against 3.3 and 4.2 dB, and
+the least gain is 0.4 to 0.9 dB below that of the core before current reuse. These are the
+project's plan, not rows; the specification's rows are met.
+
+**Not measured.** The area of the whole macro (it is not drawn, see Area), the sequencer's leakage
+at exactly 85 C and 1.89 V, and the noise, start-up and wake benches at the crossings on this core.
 
 ## Plots
 
