@@ -341,10 +341,10 @@ tone settling at READY.
 
 ![jw_core as drawn](jw_core_layout.png)
 
-The drawn core, with RD1 at the left, the interdigitated M2 and M3 row along the bottom, and the MQ
-and M7 row at the top (`make layout-png`).
+The drawn core, with RD1 at the left, the interdigitated M2 and M3 row along the bottom, and the
+interleaved MQ and MQC row with M7 at the top (`make layout-png`).
 
 ![jw_core schematic](jw_core_schematic.png)
 
 The schematic of jw_core, the cell that the layout is checked against (`make schematic-png`,
-from `xschem/jw_core.sch` as committed in a50d6e9).
+from `xschem/jw_core.sch` of the current-reuse core).
