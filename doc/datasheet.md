@@ -316,7 +316,7 @@ at exactly 85 C and 1.89 V, and the noise, start-up and wake benches at the cros
 
 ## Plots
 
-The curves below were made by `make plots` on 9a76256, 2026-12-23, with jw_core
+The curves below were made by `make plots` on b36152c (the circuit of 69f4324), 2026-12-23, with jw_core
 extracted and the other leaves as schematics.
 
 ![Gain and S11 at the five corners](plots/gain_s11.png)
