@@ -24,19 +24,21 @@ well.
 
 ## Current-reuse core
 
-The current-reuse core was run at every crossing on the ac and supply benches only, with jw_core
-extracted from its layout and the other leaves as schematics (`signoff sim crossings/crossings.toml
-ac --samples 0` and the same for supply, on commit 69f4324). The noise, startup and wake benches
-were not run at the crossings on this core, so the tables further below, for the core before
-current reuse, are the last full set.
+The current-reuse core was run at every crossing on the ac, noise, supply and startup benches, with
+jw_core extracted from its layout and the other leaves as schematics (`signoff sim
+crossings/crossings.toml BENCH --samples 0` on commit 69f4324). The wake bench was not run at the
+crossings on this core; the last wake runs there are those of the core before current reuse, below.
 
-| crossing | gain min (dB) | S11 max (dB) | active (mW) | sleep (uA) | speed-up switches (uA) |
-|---|---|---|---|---|---|
-| ss_cold_rlow | 18.11 | -10.86 | 12.79 | 0.0003 | 0.000 |
-| ss_hot_rlow | 17.70 | -10.79 | 19.73 | 0.047 | 0.001 |
-| ff_hot_lowv | 17.04 | -8.54 | 20.34 | 2.80 | 0.100 |
-| tt_hot_lowv | 17.53 | -9.94 | 20.01 | 0.40 | 0.014 |
-| ff_cold_rhigh | 18.63 | -9.71 | 13.08 | 0.0023 | 0.000 |
+| crossing | NF worst (dB) | gain min (dB) | S11 max (dB) | M1 fall (dB) | M2 fall (dB) | active (mW) | sleep (uA) | Iref after the ramp (uA) | start-up leg (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_rlow | 3.21 | 18.11 | -10.86 | 19.10 | 2.43 | 12.79 | 0.0003 | 32.9 | 0.23 |
+| ss_hot_rlow | 4.06 | 17.70 | -10.79 | 18.00 | 2.53 | 19.73 | 0.047 | 52.5 | 0.23 |
+| ff_hot_lowv | 3.92 | 17.04 | -8.54 | 19.70 | 3.16 | 20.34 | 2.80 | 52.3 | 0.29 |
+| tt_hot_lowv | 3.94 | 17.53 | -9.94 | 18.73 | 2.73 | 20.01 | 0.40 | 52.7 | 0.26 |
+| ff_cold_rhigh | 2.78 | 18.63 | -9.71 | 14.85 | 2.30 | 13.08 | 0.0023 | 27.8 | 0.44 |
+
+Every row of the specification that these benches carry holds at every crossing. The clamp speed-up
+switches carry at most 0.10 uA with the amplifier on (ff_hot_lowv).
 
 DC levels of the core's inner nodes and new lines (V):
 

@@ -312,7 +312,7 @@ the least gain is 0.4 to 0.9 dB below that of the core before current reuse. The
 project's plan, not rows; the specification's rows are met.
 
 **Not measured.** The area of the whole macro (it is not drawn, see Area), the sequencer's leakage
-at exactly 85 C and 1.89 V, and the noise, start-up and wake benches at the crossings on this core.
+at exactly 85 C and 1.89 V, and the wake bench at the crossings on this core.
 
 ## Plots
 
