@@ -46,7 +46,7 @@ is [doc/datasheet.md](doc/datasheet.md). Open items are listed in `signoff/pendi
 
 The table is `build/signoff/jacana_wake/spec/table.md` of the whole `signoff run
 signoff/jacana_wake.toml` that `.ci/run` made on a fresh clone of commit 69f4324 (2026-12-23,
-CI_TIME s for the whole of CI, `VERDICT_MACRO` for the macro and `VERDICT_CORE` for the core),
+3263 s for the whole of CI beside `make plots` on two cores, `SIGNOFF OPEN` for the macro, with only the pending row open, and `SIGNOFF PASS` for the core),
 copied here with a column that names the netlist. Every analog row simulates jw_core extracted from
 its layout (capacitance only, with the labelled gate-resistance and rail estimates) and the other
 leaves as schematics with their labelled estimates; signoff's status column says "on the schematic"
@@ -57,7 +57,45 @@ the model's noise reference come from `.noise`. jw_core measures 91.85 x 30.3 um
 (-18.39 dBm), after four recorded attempts (`doc/failures.md`). The specification's stretch IIP3
 (-10 dBm, on the model) is unmet at -13.8 dBm.
 
-TABLE_HERE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| noise figure at OUT, worst from 100 MHz to 1 GHz, source at 290 K, from .noise | at most 4.5 | 4.4034 | dB | ss_hot | 3.0901 | 4.4034 | met on the schematic | jw_core extracted, other leaves schematic |
+| noise figure under mismatch (cancellation ratio of the M2 and M3 fingers), from .noise | at most 4.5 | 3.7442 | dB | tt sample 10 | 3.2243 | 3.7442 | met on the schematic | jw_core extracted, other leaves schematic |
+| voltage gain from the IN pin to the 500 ohm \|\| 0.5 pF mixer load, least from 100 MHz to 1 GHz | at least 14 | 17.066 | dB | ss_cold | 17.066 | 19.168 | met on the schematic | jw_core extracted, other leaves schematic |
+| input reflection at IN (50 ohm, external 1.3 uH shunt in place), worst from 100 MHz to 1 GHz | at most -8 | -8.4693 | dB | ff_hot | -10.007 | -8.4693 | met on the schematic | jw_core extracted, other leaves schematic |
+| supply power with the amplifier on and settled, from a transient | at most 22 | 16.461 | mW | tt | 16.461 | 16.461 | met on the schematic | jw_core extracted, other leaves schematic |
+| M1's share of the noise integrated over 100 MHz to 1 GHz, at P (no cancellation) over its share at OUT, from .noise: a null | at least 6 | 12.788 | dB | ss_hot | 12.788 | 19.751 | met on the schematic | jw_core extracted, other leaves schematic |
+| the same drop of M1's share under mismatch of the M2 and M3 fingers | at least 6 | 16.183 | dB | tt sample 19 | 16.183 | 17.085 | met on the schematic | jw_core extracted, other leaves schematic |
+| M2's share of the noise integrated over 100 MHz to 1 GHz, at Q (before the second pair) over its share at OUT, from .noise: the second pair's fall | at least 2 | 2.1009 | dB | ss_hot | 2.1009 | 3.2225 | met on the schematic | jw_core extracted, other leaves schematic |
+| supply current with BIAS_EN low, from a transient | at most 5 | 3.9286 | uA | ff_hot | 3.9286 | 3.9286 | met on the schematic | jw_core extracted, other leaves schematic |
+| bias reference current 10 us after a 100 us supply ramp with BIAS_EN following the supply (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic | jw_core extracted, other leaves schematic |
+| bias reference current 1 us after BIAS_EN rises on a steady supply, after 20 us of power-down (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic | jw_core extracted, other leaves schematic |
+| start-up branch current once the bias runs, worst of the ramp and the enable case: the start-up turns itself off | at least 0, at most 1 | 0.22947 | uA | ss_cold | 0.22947 | 0.44108 | met on the schematic | jw_core extracted, other leaves schematic |
+| from EN rising at the sequencer until READY is high and a 500 MHz tone at OUT stays within 1 dB of its final amplitude, whole circuit with the sequencer | at most 500 | 377.13 | ns | tt | 377.13 | 377.13 | met on the schematic | jw_core extracted, other leaves schematic |
+| failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | logic (Verilator, Icarus); the model's parameters from jw_core extracted, other leaves schematic |
+| sequencer outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | logic (Icarus) |
+| worst setup slack of the routed sequencer, sky130_fd_sc_hd, slow and fast corners, 5% derate | at least 0 | 28.154 | ns | tt | 28.154 | 28.154 | met | routed jw_seq, sky130_fd_sc_hd |
+| worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.2152 | ns | tt | 0.2152 | 0.2152 | met | routed jw_seq, sky130_fd_sc_hd |
+| routing DRC and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed jw_seq, sky130_fd_sc_hd |
+| real-number model's gain at 500 MHz against the transistors, parameters from the same run | at most 1 | 0.1458 | dB | tt | 0.1458 | 0.1458 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| whole circuit with the sequencer: transient gain of a 500 MHz tone from IN to OUT after wake | at least 14 | 20.26 | dB | tt | 20.26 | 20.26 | met on the schematic | jw_core extracted, other leaves schematic |
+| the same at every corner | at least 14 | 18.963 | dB | ff_hot | 18.963 | 20.608 | met on the schematic | jw_core extracted, other leaves schematic |
+| Edwards-Sinsky mu, least from 10 MHz to 10 GHz, IN (with the 1.3 uH shunt) and OUT as 50 ohm ports: unconditionally stable | at least 1 | 1.0028 |  | ff_hot | 1.0028 | 1.0071 | met on the schematic | jw_core extracted, other leaves schematic |
+| peak-to-peak at OUTI, Q and G5 over 1.8 to 2 us after a current kick into Q and into G5 with no input, worst of the clamped and the on state: no sustained ringing | at most 1 | 0.51515 | mV | ss_hot | 0.36962 | 0.51515 | met on the schematic | jw_core extracted, other leaves schematic |
+| IIP3 on the model, tones at 500 and 510 MHz | at least -10 | -13.817 | dBm | tt | -13.817 | -13.817 | missed on the schematic (stretch) | model, parameters from jw_core extracted, other leaves schematic |
+| noise figure at typical, worst from 100 MHz to 1 GHz, from .noise | at most 3.5 | 3.4134 | dB | tt | 3.4134 | 3.4134 | met on the schematic (stretch) | jw_core extracted, other leaves schematic |
+| READY against the settling of the 500 MHz tone at OUT, CNT = 10, on whole tone periods: 0 or more when the tone is within 1 dB of its final amplitude from the second period after READY, so READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 0 | met on the schematic | jw_core extracted, other leaves schematic |
+| READY against the settling of the 500 MHz tone at OUT at the shortest count, CNT = 0, where the sequencer's floor sets the clamp hold, on whole tone periods: 0 or more when READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 0 | met on the schematic | jw_core extracted, other leaves schematic |
+| current through the bias's clamp speed-up switches with the amplifier on and the clamp released: the speed-up branches of VBQ, VB5 and the servo's tail are off in operation | at least 0, at most 1 | 9.5004e-10 | uA | ss_cold | 9.5004e-10 | 0.14281 | met on the schematic | jw_core extracted, other leaves schematic |
+| input P1dB of a 500 MHz tone available from the 50 ohm port: at least 6 dB above the -40 dBm tone of the wake and function rows, so that their gain is small-signal | at least -34 | -25.414 | dBm | ss_cold | -25.414 | -21.578 | met on the schematic | jw_core extracted, other leaves schematic |
+| the model's settle time, the shortest hold from BIAS_EN to the fall of CLAMP that gives settled gain, from a CNT sweep on the transistors: within the sequencer's floor of 7 cycles | at most 218.75 | 218.75 | ns | tt | 218.75 | 218.75 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| the model's output noise at 500 MHz, its input noise defined at the IN pin and the port at 290 K, against .noise's, either way round | at most 0.5 | 0.0011 | dB | tt | 0.0011 | 0.0011 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| the model's wake at CNT = 0 through the sequencer against the transistors' (READY or the settled tone, the later), either way round: within one period of the 500 MHz tone | at most 2 | 0.435 | ns | tt | 0.435 | 0.435 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| transistor wake runs of the CNT sweep where the model, given the same BIAS_EN and CLAMP edges, disagrees: an unsettled tone at READY not flagged as an early release, a settled one flagged, or the model's gain more than one tone period before the transistors' settled tone | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| IIP3 of the transistors, two equal tones at 500 and 510 MHz available from the 50 ohm port, read where IM3 rises 2 dB per dB against the tones | at least -18 | -18.387 | dBm | ss_cold | -18.387 | -10.396 | missed on the schematic | jw_core extracted, other leaves schematic |
+| the specification's stretch IIP3 on the transistors, tones at 500 and 510 MHz | at least -10 | -13.904 | dBm | tt | -13.904 | -13.904 | missed on the schematic (stretch) | jw_core extracted, other leaves schematic |
+| the model's IIP3 against the transistors' at -40 dBm a tone, a level above the two that give the model its a3, either way round | at most 1 | 0.1164 | dB | tt | 0.1164 | 0.1164 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| the model's input P1dB at 500 MHz against the transistors' settled one, either way round | at most 1 | 0.2819 | dB | tt | 0.2819 | 0.2819 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
 
 Per corner, from the same run (the benches' own logs under `build/signoff/jacana_wake/spec/`):
 
