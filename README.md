@@ -177,7 +177,7 @@ Design-time targets, outside CI:
 | `make wake-sweep CORNER=ss_cold COUNTS="4 5 6 7"` | the wake bench for other clamp holds, with the sequencer's floor at one cycle |
 | `make crossings` | each block's shortest bench at the crossings of the corners (`doc/crossings.md`) |
 | `make flow`, `make flow-bench` | the sequencer through the stock OpenROAD flow into build/flow, and its slack, violation and leakage figures |
-| `make plots` | the datasheet's plots in doc/plots from their own runs at tt and the other corners (about 6 minutes; matplotlib in a venv under build) |
+| `make plots` | the datasheet's plots in doc/plots from their own runs at tt and the other corners (tens of minutes on two cores, most of it the settled compression sweep; matplotlib in a venv under build) |
 | `make schematic-png` | the picture of the jw_core schematic in doc/ (xschem under Xvfb) |
 
 `.ci/run` installs pytest and NumPy from PyPI and make, patch and rsync from Debian, runs `make test`

@@ -354,7 +354,7 @@ at exactly 85 C and 1.89 V, and the wake bench at the crossings on this core.
 
 ## Plots
 
-The curves below were made by `make plots` on b36152c (the circuit of 69f4324), 2026-12-23, with jw_core
+The curves below were made by `make plots` on b36152c and 8d407da (both the circuit of 69f4324; each plot names its commit), 2026-12-23, with jw_core
 extracted and the other leaves as schematics.
 
 ![Gain and S11 at the five corners](plots/gain_s11.png)
