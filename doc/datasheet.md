@@ -354,7 +354,7 @@ at exactly 85 C and 1.89 V, and the wake bench at the crossings on this core.
 
 ## Plots
 
-The curves below were made by `make plots` on b36152c and 8d407da (both the circuit of 69f4324; each plot names its commit), 2026-12-23, with jw_core
+The curves below were made by `make plots` on b36152c, 8d407da and e00bf7e (all the circuit of 69f4324; each plot names its commit, and the wake plot's working tree differed from e00bf7e only in README and datasheet text), 2026-12-23, with jw_core
 extracted and the other leaves as schematics.
 
 ![Gain and S11 at the five corners](plots/gain_s11.png)
