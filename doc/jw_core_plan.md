@@ -7,8 +7,8 @@ capacitive tap of Q, so that it sees a third of Q's swing. M2 and M4 lose finger
 input capacitance that MQ's gate adds at S2. This page gives the analysis behind the change, the
 budget, the sizes, the first cut's figures, the work that followed its design review (findings H1 to
 H8) and the figures of the present state on branch core-plan. Every figure names
-the run that made it. The layout is today's and has not been redrawn, so every run of the new core
-uses `--schematic`.
+the run that made it. The figures on this page were taken on the schematic (`--schematic`), before
+the core was redrawn; the README gives the extracted core's figures from the sign-off run.
 
 ## What sets IM3 on today's core
 
@@ -279,5 +279,5 @@ command on c109f30, today's extracted ones from the README.
   At ss_cold every current is about half of tt's (4.7 mA in all at the operating point) and X sits at
   0.28 V. Which device compresses first there has not been found yet.
 - Not run: the wake bench beyond tt, the wake_cnt0 and startup benches, the corners beyond those listed, the crossings,
-  the mismatch samples, the extracted core, and `signoff run`. The layout and `signoff/jw_core.toml`
-  still hold today's core, so runs without `--schematic` and LVS fail until the core is redrawn.
+  the mismatch samples, the extracted core, and `signoff run`. At the time of this cut the
+  layout still held the core before current reuse; it has since been redrawn (`jw_core_layout.md`).
