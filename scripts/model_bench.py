@@ -185,10 +185,9 @@ def a3_from_twotone(folder, levels=twotone_figures.LEVELS):
     """a3 / a1 at the IN pin from the transistors' IM3 at the two lowest levels that rise 3:1, and
     every level's reading."""
     readings = [twotone_figures.level_reading(Path(folder) / f"twotone_{level:g}.txt", level) for level in levels]
-    _, _, lowest, passed = twotone_figures.iip3(readings)
+    _, _, pair, passed = twotone_figures.iip3(readings)
     for reason in passed:
         log(f"two tones: passed over {reason}")
-    pair = [reading for reading in readings if reading["level"] >= lowest][:2]
     return sum(twotone_figures.a3_over_a1(reading) for reading in pair) / 2, readings
 
 

@@ -63,12 +63,6 @@ def spectrum(time, wave, tones=TONES_HZ, beats=1):
     return values
 
 
-def products(time, wave, tones=TONES_HZ, beats=1):
-    """Mean tone and mean third-order product amplitudes (2 f1 - f2 and 2 f2 - f1)."""
-    tone_low, tone_high, im_low, im_high = (abs(value) for value in spectrum(time, wave, tones, beats))
-    return (tone_low + tone_high) / 2, (im_low + im_high) / 2
-
-
 def cubic_sign(at_in, at_out):
     """+1 where a3 has a1's sign (expansive), -1 where it opposes it (compressive).
 
@@ -116,8 +110,8 @@ def slope(low, high):
 def iip3(readings, tolerance=SLOPE_TOLERANCE):
     """IIP3 from the lowest pair of neighbouring levels whose IM3 rises 2 dB per dB against the tones.
 
-    Returns the intercept (mean of the pair's), the slope, the pair's lower level and the reasons for
-    any lower pair passed over. A pair off the 3:1 slope means that a3 is small there and higher or
+    Returns the intercept (mean of the pair's), the slope, the pair's two readings and the reasons
+    for any lower pair passed over. A pair off the 3:1 slope means that a3 is small there and higher or
     numerical orders set IM3, so no intercept is read from it.
     """
     ordered = sorted(readings, key=lambda reading: reading["level"])
@@ -127,7 +121,7 @@ def iip3(readings, tolerance=SLOPE_TOLERANCE):
     for low, high in zip(ordered, ordered[1:]):
         rise = slope(low, high)
         if abs(rise - 2.0) <= tolerance:
-            return (intercept(low) + intercept(high)) / 2, rise, low["level"], passed
+            return (intercept(low) + intercept(high)) / 2, rise, (low, high), passed
         passed.append(f"{low['level']:g} to {high['level']:g} dBm rises {rise:.2f} dB/dB, "
                       f"not within {tolerance:g} of 2")
     raise TwoToneError("no pair of levels rises 2 dB per dB: " + "; ".join(passed))
@@ -151,7 +145,8 @@ def main(argv=None):
                   f"IM3 {reading['im3_dbc']:.2f} dBc, "
                   f"{'expansive' if reading['sign'] > 0 else 'compressive'}, "
                   f"IIP3 from this level {intercept(reading):.2f} dBm", file=sys.stderr)
-        value, rise, level, passed = iip3(readings)
+        value, rise, pair, passed = iip3(readings)
+        level = pair[0]["level"]
         for reason in passed:
             print(f"twotone: passed over {reason}", file=sys.stderr)
         print(f"twotone: read at {level:g} dBm and the next level up", file=sys.stderr)
@@ -161,8 +156,7 @@ def main(argv=None):
     print(f"iip3_dbm = {value:.4f}")
     print(f"im3_slope = {rise:.4f}")
     print(f"iip3_level_dbm = {level:.1f}")
-    lowest = next(reading for reading in readings if reading["level"] == level)
-    print(f"a3_sign = {lowest['sign']}")
+    print(f"a3_sign = {pair[0]['sign']}")
     for reading in readings:
         print(f"iip3_at_{abs(reading['level']):g}_dbm = {intercept(reading):.4f}")
     return 0
