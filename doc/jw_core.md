@@ -47,7 +47,7 @@ whatever M4 draws beyond M5. M7 carries no signal.
 | M7 | 18 x 5/0.3 pfet | on G7, the servo's line |
 
 L of M2, M3, M4 and MQD is 0.2 um. MQ and MQC are at 0.15 um, where their off leakage sets the
-sleep current at ff_hot (about 3.9 uA, against 5 uA).
+sleep current at ff_hot (3.93 uA against 5 uA, extracted, CI run on 69f4324).
 
 ## What sets IM3
 
@@ -84,7 +84,8 @@ next. The new core puts a third of Q's swing on MQD's gate.
 
 ## Limits
 
-- Gain is 0.2 to 0.9 dB below the old core's over the corners, because the tapped load lowers A';
+- Gain is 0.4 to 0.9 dB below the old core's over the corners (extracted, CI run on 69f4324), because
+  the tapped load lowers A';
   M2's share fall at ss_hot sits about 0.1 dB over its 2 dB row, so A' cannot be raised further by a
   weaker load.
 - IIP3 misses -18 dBm at ss_cold, where every core current is about half of tt's, and input P1dB
