@@ -44,6 +44,9 @@ meas ac gain_1g_db find gain at=1g
 meas ac in_500m_db find vdb(in) at=500meg
 meas ac s11_max_db max s11 from=100meg to=1g
 meas ac s11_500m_db find s11 at=500meg
+
+* Record this run's wall and CPU time
+shell python3 $ROOT/scripts/bench_times.py mark
 .endc
 
 .end

@@ -21,17 +21,26 @@ set num_threads=1
 set wr_singlescale
 
 * One run a level from the operating point. Even-order products move R_T C_T, R5 C5, GQ and the
-* servo, so the last ten tone periods are read after 380 ns; at ss_cold the gain near P1dB is then
-* within 0.1 dB of its value after 1 us.
-foreach dbm -40 -34 -30 -27 -24 -21 -18 -15 -12
+* servo, so the last ten tone periods of a level near P1dB are read after 380 ns; at ss_cold the
+* gain near P1dB is then within 0.1 dB of its value after 1 us. The three lowest levels hardly move
+* those nodes and are read after 130 ns. The gain is more than 1 dB down at -18 dBm at every corner,
+* and -15 dBm leaves room for a stronger output stage. A 40 ps cap reads P1dB as 20 ps did.
+foreach dbm -40 -34 -30 -27 -24 -21 -18 -15
   let peak = sqrt(8 * 50 * 1e-3 * 10^($dbm / 10))
   alterparam amp = $&peak
   reset
-  tran 20p 400n 0 20p
+  if $dbm < -28
+    tran 40p 150n 0 40p
+  else
+    tran 40p 400n 0 40p
+  end
   linearize v(in) v(out)
   wrdata compression_{$dbm}.txt v(in) v(out)
   destroy all
 end
+
+* Record this run's wall and CPU time
+shell python3 $ROOT/scripts/bench_times.py mark
 .endc
 
 .end

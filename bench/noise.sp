@@ -36,6 +36,9 @@ write noise_p.raw
 noise v(xdut.q) vsrc lin 91 100meg 1g 1
 setplot noise5
 write noise_q.raw
+
+* Record this run's wall and CPU time
+shell python3 $ROOT/scripts/bench_times.py mark
 .endc
 
 .end

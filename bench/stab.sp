@@ -30,7 +30,8 @@ meas sp mu_min min mu
 meas sp mu_min_freq min_at mu
 
 * Kick with the clamp released, then with the clamp held; read 1.7 to 1.9 us after each kick
-tran 10p 4u 0 50p
+* The ringing has decayed long before the window, so a 200 ps cap reads the kick as 50 ps did.
+tran 10p 4u 0 200p
 meas tran pp_outi_on pp v(xdut.outi) from=1.8u to=2u
 meas tran pp_q_on pp v(xdut.q) from=1.8u to=2u
 meas tran pp_g5_on pp v(xdut.g5) from=1.8u to=2u
@@ -47,6 +48,9 @@ foreach name pp_q_on pp_g5_on pp_outi_clamped pp_q_clamped pp_g5_clamped
 end
 let kick_pp_mv = 1e3 * kick
 print kick_pp_mv
+
+* Record this run's wall and CPU time
+shell python3 $ROOT/scripts/bench_times.py mark
 .endc
 
 .end

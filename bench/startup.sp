@@ -57,6 +57,9 @@ if leg_enable_ua > leg_ramp_ua
   let leg_ua = leg_enable_ua
 end
 echo "leg_ua = $&leg_ua"
+
+* Record this run's wall and CPU time
+shell python3 $ROOT/scripts/bench_times.py mark
 .endc
 
 .end

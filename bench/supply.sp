@@ -47,6 +47,9 @@ let speedup_ua = speedup_a * 1e6
 print speedup_ua
 print active_ma
 print active_mw
+
+* Record this run's wall and CPU time
+shell python3 $ROOT/scripts/bench_times.py mark
 .endc
 
 .end

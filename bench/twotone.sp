@@ -22,15 +22,19 @@ set num_threads=1
 set wr_singlescale
 
 * One run a level: 200 ns for the slow DC paths, then one whole 100 ns beat period
+* 20 ps steps read IIP3 within 0.02 dB of 10 ps ones.
 foreach dbm -50 -45 -40
   let peak = sqrt(8 * 50 * 1e-3 * 10^($dbm / 10))
   alterparam amp = $&peak
   reset
-  tran 10p 300n 200n 10p
+  tran 20p 300n 200n 20p
   linearize v(in) v(out)
   wrdata twotone_{$dbm}.txt v(in) v(out)
   destroy all
 end
+
+* Record this run's wall and CPU time
+shell python3 $ROOT/scripts/bench_times.py mark
 .endc
 
 .end

@@ -675,3 +675,31 @@ port, shunt and load, driving BIAS_EN and CLAMP from the deck in place of the se
      - The compression bench reads each level over ten periods after 380 ns; at ss_cold the gain near
        P1dB is then within 0.1 dB of its value after 1 us.
      - row p1db; compression bench
+
+Sign-off time
+-------------
+
+The sign-off of the current-reuse core was reviewed on two clean-clone runs of ``.ci/run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 5 30 32 25
+
+   * - id
+     - sev.
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - F20
+     - A
+     - The sign-off did not finish on a clean clone: the model bench (five wake transients, ac,
+       noise, supply, a compression sweep and a two-tone run in one command) passed signoff's
+       30-minute limit for a command, so its seven rows gave no value, and jw_core's configuration
+       never ran. The run took 352 CPU minutes before it stopped.
+     - The model bench is split into ``model`` (gain, IIP3, P1dB, on tone runs with one ngspice run
+       a level side by side) and ``model_wake`` (noise and wake timing, four wake runs). The seq
+       bench runs two wake runs, and the sequencer's faults are caught by its own testbenches
+       (``make seq-test``). The long decks were cut where their figures hold (``doc/benches.md``).
+       ``.ci/run`` runs every configuration even after one fails, prints its wall and CPU time, and
+       prints every bench's time from the runs' own records.
+     - ``.ci/run`` on a clean clone (README, "Sign-off time"); ``tests/test_bench_times.py``

@@ -29,7 +29,7 @@ plots-sim:
 	@mkdir -p $(PLOTS_BUILD)
 	$(call plots_sim,ac,plot_ac,$(PLOTS_CORNERS))
 	$(call plots_sim,noise,plot_noise,$(PLOTS_NOISE_CORNERS))
-	$(call plots_sim,compression,compression,$(PLOTS_CORNERS))
+	$(call plots_sim,compression,plot_compression,$(PLOTS_CORNERS))
 	$(call plots_sim,wake,plot_wake,tt)
 
 # Install matplotlib for the drawing alone, because CI's tests run without it

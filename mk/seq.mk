@@ -8,7 +8,7 @@ SEQ_SWEEP := build/wake_sweep/seq
 # zero in Verilator, which is two-state, as it does in Icarus.
 SEQ_VERILATOR_FLAGS := -Wall -j 2 --x-initial-edge --timescale 1ns/1ps
 
-.PHONY: seq-cosim seq-cosim-sweep seq-bench
+.PHONY: seq-cosim seq-cosim-sweep seq-bench seq-test
 
 seq-cosim: $(SEQ_BUILD)/jw_seq_cosim.so
 
@@ -78,3 +78,11 @@ seq-bench: $(SEQ_BUILD)/bench/Vjw_seq_tb $(SEQ_BUILD)/reset.vvp
 	@test "$$(grep -c 'reset_x_outputs' $(SEQ_BUILD)/reset.out)" = 1 \
 	  && grep -q -x 'reset_x_outputs = [0-9][0-9]*' $(SEQ_BUILD)/reset.out \
 	  || { echo "seq: no reset_x_outputs count from the Icarus reset test"; exit 1; }
+
+# Run both tests and fail unless both counts are 0, for the sequencer's planted faults
+seq-test: seq-bench
+	@failures=$$(sed -n 's/^bench_failures = //p' $(SEQ_BUILD)/bench.out); \
+	unknown=$$(sed -n 's/^reset_x_outputs = //p' $(SEQ_BUILD)/reset.out); \
+	test "$$failures" = 0 -a "$$unknown" = 0 \
+	  || { echo "seq: the sequencer's tests failed: $$failures failures, $$unknown unknown outputs"; exit 1; }
+	@echo "seq: the sequencer's tests passed"

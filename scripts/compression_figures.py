@@ -7,7 +7,9 @@ import math
 import sys
 from pathlib import Path
 
-LEVELS = (-40, -34, -30, -27, -24, -21, -18, -15, -12)
+# Levels of the sign-off's sweep, and the datasheet plot's, which goes on to -12 dBm
+LEVELS = (-40, -34, -30, -27, -24, -21, -18, -15)
+PLOT_LEVELS = LEVELS + (-12,)
 
 
 class CompressionError(Exception):
@@ -63,20 +65,21 @@ def p1db(levels, gains, drop_db=1.0, flat_db=0.2):
     raise CompressionError(f"the gain never falls {drop_db:g} dB within the sweep")
 
 
-def sweep(folder, tone_hz=500e6, periods=10):
+def level_gain(path, tone_hz=500e6, periods=10):
+    """Tone amplitude at IN and gain from IN to OUT of one level's wrdata file."""
+    rows = read_table(path)
+    time = [row[0] for row in rows]
+    at_in = tone_amplitude(time, [row[1] for row in rows], tone_hz, periods)
+    at_out = tone_amplitude(time, [row[2] for row in rows], tone_hz, periods)
+    if at_in <= 0 or at_out <= 0:
+        raise CompressionError(f"{path}: no tone")
+    return at_in, 20 * math.log10(at_out / at_in)
+
+
+def sweep(folder, tone_hz=500e6, periods=10, levels=LEVELS):
     """Tone amplitude at IN and gain from IN to OUT at each level of the sweep's wrdata files."""
-    amplitudes, gains = [], []
-    for level in LEVELS:
-        path = Path(folder) / f"compression_{level}.txt"
-        rows = read_table(path)
-        time = [row[0] for row in rows]
-        at_in = tone_amplitude(time, [row[1] for row in rows], tone_hz, periods)
-        at_out = tone_amplitude(time, [row[2] for row in rows], tone_hz, periods)
-        if at_in <= 0 or at_out <= 0:
-            raise CompressionError(f"{path}: no tone")
-        amplitudes.append(at_in)
-        gains.append(20 * math.log10(at_out / at_in))
-    return list(LEVELS), amplitudes, gains
+    readings = [level_gain(Path(folder) / f"compression_{level}.txt", tone_hz, periods) for level in levels]
+    return list(levels), [at_in for at_in, _ in readings], [gain for _, gain in readings]
 
 
 def main(argv=None):

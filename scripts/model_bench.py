@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Real-number model bench: parameters from the transistors, then the model"""
+"""Real-number model benches: parameters from the transistors, then the model"""
 
 import argparse
 import math
@@ -37,15 +37,19 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# Wake runs (name, deck, sequencer, CNT, stop): the sequencer as built at CNT 0, 10 and 15, and its
-# floor-1 copy for holds below the floor
-WAKE_RUNS = (
-    ("hold1", "bench/wake.sp", "sweep", 1, "800n"),
-    ("hold2", "bench/wake.sp", "sweep", 2, "800n"),
-    ("cnt0", "bench/wake_cnt0.sp", "built", None, "800n"),
-    ("cnt10", "bench/wake.sp", "built", None, "800n"),
-    ("cnt15", "bench/wake.sp", "built", 15, "1u"),
-)
+# Wake runs (deck, sequencer, CNT): the sequencer as built at CNT 0 and 10, and its floor-1 copy for
+# holds below the floor
+WAKE_RUNS = {
+    "hold1": ("bench/wake.sp", "sweep", 1),
+    "hold2": ("bench/wake.sp", "sweep", 2),
+    "cnt0": ("bench/wake_cnt0.sp", "built", None),
+    "cnt10": ("bench/wake.sp", "built", None),
+}
+
+# Each bench's wake runs, shortest hold first. The last one runs to 1 us and its settled stretch
+# gives the tone's final amplitude; the others stop at 800 ns, once every hold has settled.
+MODEL_WAKES = ("hold1", "hold2", "cnt0", "cnt10")
+SEQ_WAKES = ("hold2", "cnt0")
 
 
 class ModelError(Exception):
@@ -95,7 +99,7 @@ def cnt_bits(count):
 
 def wake_edits(root, library, count, stop):
     edits = [
-        (r"^tran 10p 1\.3u 0 20p$", f"tran 10p {stop} 0 20p"),
+        (r"^tran 10p 1\.1u 0 40p$", f"tran 10p {stop} 0 40p"),
         (r"^(wrdata wake\.txt .*)$", r"\1\nwrdata wake_ctl.txt v(bias_en) v(clamp)"),
     ]
     if count is not None:
@@ -181,10 +185,10 @@ def noise_reference(onoise, inoise, a1, port_ohms=PORT_OHMS):
     return vn_in, port_at_in, total_out
 
 
-def a3_from_twotone(folder, levels=twotone_figures.LEVELS):
+def a3_from_twotone(files):
     """a3 / a1 at the IN pin from the transistors' IM3 at the two lowest levels that rise 3:1, and
-    every level's reading."""
-    readings = [twotone_figures.level_reading(Path(folder) / f"twotone_{level:g}.txt", level) for level in levels]
+    every level's reading, from (level, wrdata file) pairs."""
+    readings = [twotone_figures.level_reading(path, level) for level, path in files]
     _, _, pair, passed = twotone_figures.iip3(readings)
     for reason in passed:
         log(f"two tones: passed over {reason}")
@@ -410,59 +414,86 @@ def available_to_in(dbm, port_to_in, port_ohms=PORT_OHMS):
 
 # ---- the bench ------------------------------------------------------------------------------
 
-def transistor_runs(root, folder, header, netlist, vdd, jobs, linearity=True):
-    """Run the transistor decks and return the model's parameters with what each came from.
+def level_decks(bench, root, header, netlist, levels, prefix, folder):
+    """One run of a swept deck for each level, so that the levels run side by side."""
+    return [(folder / f"{prefix}_{level:g}", make_deck(bench, root, header, netlist, [(r"^foreach dbm .*$", f"foreach dbm {level:g}")]))
+            for level in levels]
 
-    Without linearity the model is linear (a3 0, no limit): the sequencer's bench drives it at
-    -40 dBm only, so the two-tone and compression runs are left out there.
+
+def linearity_runs(root, folder, header, netlist, jobs):
+    """The transistors' gain, IM3 and compression at 500 MHz, and the model's a1, a3 and soft limit.
+
+    The model's wake timing plays no part in these runs, since each tone starts with the model on
+    and settled; the model_wake bench times the wake.
     """
-    runs = [
-        (folder / "ac", make_deck("bench/ac.sp", root, header, netlist)),
-        (folder / "noise", make_deck("bench/noise.sp", root, header, netlist)),
-        (folder / "supply", make_deck("bench/supply.sp", root, header, netlist)),
-    ]
-    if linearity:
-        runs += [
-            (folder / "compression", make_deck("bench/compression.sp", root, header, netlist)),
-            (folder / "twotone", make_deck("bench/twotone.sp", root, header, netlist)),
-        ]
-    for name, bench, library, count, stop in WAKE_RUNS:
-        runs.insert(0, (folder / name, make_deck(bench, root, header, netlist, wake_edits(root, library, count, stop))))
+    # The longest runs first: the high compression levels, then the two tones
+    levels = compression_figures.LEVELS
+    runs = level_decks("bench/compression.sp", root, header, netlist, levels[::-1], "compression", folder)
+    runs += level_decks("bench/twotone.sp", root, header, netlist, twotone_figures.LEVELS, "twotone", folder)
+    runs.append((folder / "ac", make_deck("bench/ac.sp", root, header, netlist)))
     run_decks(runs, jobs)
 
-    ac = printed((folder / "ac" / "run.log").read_text())
-    a1, port_to_in = gain_from_ac(ac)
+    a1, port_to_in = gain_from_ac(printed((folder / "ac" / "run.log").read_text()))
+    a3_per_v2, twotone = a3_from_twotone([(level, folder / f"twotone_{level:g}" / f"twotone_{level:g}.txt")
+                                          for level in twotone_figures.LEVELS])
+    a3 = a1 * a3_per_v2
+    readings = [compression_figures.level_gain(folder / f"compression_{level:g}" / f"compression_{level}.txt", TONE_HZ, 10)
+                for level in levels]
+    amplitudes, gains = [at_in for at_in, _ in readings], [gain for _, gain in readings]
+    p1db, small = compression_figures.p1db(list(levels), gains)
+    amplitude_1db = amplitude_at(levels, amplitudes, p1db)
+    v_lim = soft_limit(a1, a3, amplitude_1db)
+    if v_lim is None:
+        log("the cubic alone compresses 1 dB before the transistors' P1dB: no soft limit")
+        v_lim = 1e3
 
-    raw = noise_figures.read_raw(folder / "noise" / "noise_out.raw")
-    onoise, inoise = noise_at(raw, TONE_HZ)
-    vn_in, port_at_in, total_out = noise_reference(onoise, inoise, a1)
+    params = {"a1": a1, "a3": a3, "v_lim_v": v_lim, "vn_in_v_rthz": 0.0, "i_on_a": 0.0, "i_off_a": 0.0,
+              "t_settle_ns": 0.0, "t_release_ns": 0.0, "t_early_ns": 0.0}
+    unused = "not used: the tone runs here have the noise off and start with the model on and settled"
+    sources = {name: unused for name in params}
+    sources |= {
+        "a1": "ac, gain from the IN pin to OUT at 500 MHz",
+        "a3": "twotone, IM3 below the tones at the two lowest levels that rise 3:1, with its sign",
+        "v_lim_v": f"compression, the soft limit that gives the transistors' settled input P1dB ({p1db:.2f} dBm, "
+                   f"{amplitude_1db * 1e3:.2f} mV at IN)",
+    }
+    bench = {"port_to_in": port_to_in, "levels": list(levels), "amplitudes": amplitudes, "p1db": p1db,
+             "twotone": twotone, "tran_gain_db": small}
+    return params, sources, bench
 
-    if linearity:
-        a3_per_v2, twotone = a3_from_twotone(folder / "twotone")
-        a3 = a1 * a3_per_v2
-        levels, amplitudes, gains = compression_figures.sweep(folder / "compression", TONE_HZ, 10)
-        p1db, _ = compression_figures.p1db(levels, gains)
-        amplitude_1db = amplitude_at(levels, amplitudes, p1db)
-        v_lim = soft_limit(a1, a3, amplitude_1db)
-        if v_lim is None:
-            log("the cubic alone compresses 1 dB before the transistors' P1dB: no soft limit")
-            v_lim = 1e3
-        linear_sources = {
-            "a3": "twotone, IM3 below the tones at the two lowest levels that rise 3:1, with its sign",
-            "v_lim_v": f"compression, the soft limit that gives the transistors' settled input P1dB ({p1db:.2f} dBm, "
-                       f"{amplitude_1db * 1e3:.2f} mV at IN)",
-        }
+
+def wake_runs(root, folder, header, netlist, vdd, jobs, names, noise=True):
+    """The transistors' gain, noise and supply current, and the wake runs that time the model.
+
+    The model is linear here (a3 0, no limit): its wake runs read timing at -40 dBm, and the model
+    bench reads its linearity. Without noise the supply and noise runs are left out too, for the
+    sequencer's bench, whose model runs quiet and whose checks read no supply current.
+    """
+    runs = [(folder / "ac", make_deck("bench/ac.sp", root, header, netlist))]
+    if noise:
+        runs += [(folder / "noise", make_deck("bench/noise.sp", root, header, netlist)),
+                 (folder / "supply", make_deck("bench/supply.sp", root, header, netlist))]
+    for name in names:
+        deck, library, count = WAKE_RUNS[name]
+        stop = "1u" if name == names[-1] else "800n"
+        runs.insert(0, (folder / name, make_deck(deck, root, header, netlist, wake_edits(root, library, count, stop))))
+    run_decks(runs, jobs)
+
+    a1, port_to_in = gain_from_ac(printed((folder / "ac" / "run.log").read_text()))
+    bench = {"port_to_in": port_to_in}
+    if noise:
+        raw = noise_figures.read_raw(folder / "noise" / "noise_out.raw")
+        onoise, inoise = noise_at(raw, TONE_HZ)
+        vn_in, bench["port_at_in"], bench["total_out"] = noise_reference(onoise, inoise, a1)
+        supply = printed((folder / "supply" / "run.log").read_text())
+        i_on = figure(supply, "active_ma", "supply") * 1e-3
+        i_off = figure(supply, "sleep_ua", "supply") * 1e-6
     else:
-        a3, v_lim, levels, amplitudes, p1db, twotone = 0.0, 1e3, [], [], None, []
-        linear_sources = {"a3": "none: a linear model for the sequencer's bench",
-                          "v_lim_v": "none: a linear model for the sequencer's bench"}
+        vn_in, i_on, i_off = 0.0, 0.0, 0.0
 
-    supply = printed((folder / "supply" / "run.log").read_text())
-    i_on = figure(supply, "active_ma", "supply") * 1e-3
-    i_off = figure(supply, "sleep_ua", "supply") * 1e-6
-
-    wakes = {name: wake_run(folder / name, vdd) for name, *_ in WAKE_RUNS}
-    reference = wake_figures.wake_figures(wakes["cnt15"]["time"], wakes["cnt15"]["values"], vdd, TONE_HZ, 200e-9)
+    wakes = {name: wake_run(folder / name, vdd) for name in names}
+    last = wakes[names[-1]]
+    reference = wake_figures.wake_figures(last["time"], last["values"], vdd, TONE_HZ, 200e-9)
     final = reference["out_amplitude_mv"] * 1e-3
     holds = []
     for name, run in wakes.items():
@@ -471,34 +502,33 @@ def transistor_runs(root, folder, header, netlist, vdd, jobs, linearity=True):
         state = "not settled" if run["settled"] is None else f"settled {(run['settled'] - run['en']) * 1e9:.2f} ns after EN"
         log(f"{name}: hold {(run['clamp'] - run['bias']) * 1e9:.2f} ns, READY {(run['ready'] - run['en']) * 1e9:.2f} ns, {state}")
     t_settle, t_release, t_early, _ = wake_timing(holds)
+    bench["wakes"] = wakes
 
     params = {
-        "a1": a1, "a3": a3, "v_lim_v": v_lim, "vn_in_v_rthz": vn_in, "i_on_a": i_on, "i_off_a": i_off,
+        "a1": a1, "a3": 0.0, "v_lim_v": 1e3, "vn_in_v_rthz": vn_in, "i_on_a": i_on, "i_off_a": i_off,
         "t_settle_ns": t_settle * 1e9, "t_release_ns": t_release * 1e9, "t_early_ns": t_early * 1e9,
     }
+    unused = "not used: the sequencer's bench runs the model quiet and reads no supply current"
     sources = {
         "a1": "ac, gain from the IN pin to OUT at 500 MHz",
-        **linear_sources,
-        "vn_in_v_rthz": "noise at 500 MHz, output noise without the port's share over the IN-to-OUT gain",
-        "i_on_a": "supply, active", "i_off_a": "supply, BIAS_EN low",
+        "a3": "none: a linear model, since these runs read timing and noise",
+        "v_lim_v": "none: a linear model, since these runs read timing and noise",
+        "vn_in_v_rthz": "noise at 500 MHz, output noise without the port's share over the IN-to-OUT gain" if noise else unused,
+        "i_on_a": "supply, active" if noise else unused,
+        "i_off_a": "supply, BIAS_EN low" if noise else unused,
         "t_settle_ns": "wake runs, shortest BIAS_EN-to-CLAMP hold that gives settled gain",
         "t_release_ns": "wake runs, CLAMP fall to the tone within 1 dB",
         "t_early_ns": "wake runs released early, BIAS_EN to the tone within 1 dB",
     }
-    bench = {"port_to_in": port_to_in, "port_at_in": port_at_in, "total_out": total_out,
-             "levels": levels, "amplitudes": amplitudes, "p1db": p1db, "twotone": twotone,
-             "tran_gain_db": reference["gain_db"], "wakes": wakes}
     return params, sources, bench
 
 
-def model_figures(root, folder, params, bench):
-    """Run the model and print its figures against the transistors'."""
-    program = build_model(folder, root, noise=True)
+def linearity_figures(root, folder, params, bench):
+    """Run the model's tones and print its gain, IIP3 and P1dB against the transistors'."""
     quiet = build_model(folder, root, noise=False)
-    clamp_ns = params["t_settle_ns"] + 10.0
-    start_ns = clamp_ns + params["t_release_ns"] + 20.0
+    clamp_ns, start_ns = 10.0, 30.0
 
-    # Gain of a -40 dBm tone, against the transistors' transient gain
+    # Gain of a -40 dBm tone, against the transistors' settled gain at the sweep's lowest level
     amplitude = available_to_in(-40, bench["port_to_in"])
     gain = run_model(folder, quiet, mode="gain", amp_v=f"{amplitude:.6e}", clamp_ns=clamp_ns, start_ns=start_ns)
     model_gain = 20 * math.log10(figure(gain, "out_500m_v", "gain run") / figure(gain, "in_amplitude_v", "gain run"))
@@ -506,7 +536,7 @@ def model_figures(root, folder, params, bench):
     print(f"tran_gain_db = {bench['tran_gain_db']:.4f}")
     print(f"gain_error_db = {abs(model_gain - bench['tran_gain_db']):.4f}")
 
-    # IIP3 from two tones at the transistors' highest level, noise off
+    # IIP3 from two tones at the transistors' highest level
     reading = max(bench["twotone"], key=lambda item: item["level"])
     amplitude = available_to_in(reading["level"], bench["port_to_in"])
     tones = run_model(folder, quiet, mode="twotone", amp_v=f"{amplitude:.6e}", clamp_ns=clamp_ns, start_ns=start_ns)
@@ -520,13 +550,21 @@ def model_figures(root, folder, params, bench):
 
     # Input P1dB of one tone, at the IN amplitudes of the transistors' compression sweep
     gains = []
-    for level, at_in in zip(bench["levels"], bench["amplitudes"]):
+    for at_in in bench["amplitudes"]:
         tone = run_model(folder, quiet, mode="gain", amp_v=f"{at_in:.6e}", clamp_ns=clamp_ns, start_ns=start_ns)
         gains.append(20 * math.log10(figure(tone, "out_500m_v", "gain run") / figure(tone, "in_amplitude_v", "gain run")))
     model_p1db, _ = compression_figures.p1db(bench["levels"], gains)
     print(f"model_p1db_dbm = {model_p1db:.4f}")
     print(f"tran_p1db_dbm = {bench['p1db']:.4f}")
     print(f"p1db_error_db = {abs(model_p1db - bench['p1db']):.4f}")
+
+
+def wake_model_figures(root, folder, params, bench):
+    """Run the model's noise and wake and print them against the transistors'."""
+    program = build_model(folder, root, noise=True)
+    quiet = build_model(folder, root, noise=False)
+    clamp_ns = params["t_settle_ns"] + 10.0
+    start_ns = clamp_ns + params["t_release_ns"] + 20.0
 
     # Output noise at 500 MHz with the port's noise at the IN pin, against .noise
     step_s = STEP_NS * 1e-9
@@ -601,10 +639,10 @@ def sequencer_figures(root, folder, params, bench):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="the real-number model's bench")
+    parser = argparse.ArgumentParser(description="the real-number model's benches")
+    parser.add_argument("part", choices=("linearity", "wake", "seq"),
+                        help="the model's gain and linearity, its noise and wake, or the sequencer's bench around it")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at a time")
-    parser.add_argument("--seq", action="store_true",
-                        help="the sequencer's bench around the model, in place of the model's figures")
     args = parser.parse_args(argv)
     root = Path.cwd()
     try:
@@ -614,30 +652,38 @@ def main(argv=None):
             raise ModelError(f"not run by signoff: {', '.join(missing)} unset")
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        log(f"corner {os.environ['SIGNOFF_CORNER']}, runs in {folder}")
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        log(f"{args.part} at corner {os.environ['SIGNOFF_CORNER']}, runs in {folder}")
 
-        build = subprocess.run(["make", "-s", "seq-cosim", "seq-cosim-sweep"], cwd=root, capture_output=True, text=True)
-        if build.returncode != 0:
-            raise ModelError(f"the sequencer's d_cosim builds failed: {build.stdout[-400:]}{build.stderr[-400:]}")
-
-        params, sources, bench = transistor_runs(root, folder, os.environ["SIGNOFF_HEADER"],
-                                                 os.environ["SIGNOFF_NETLIST"], vdd, args.jobs,
-                                                 linearity=not args.seq)
+        # Transistor runs
+        if args.part == "linearity":
+            params, sources, bench = linearity_runs(root, folder, header, netlist, args.jobs)
+        else:
+            build = subprocess.run(["make", "-s", "seq-cosim", "seq-cosim-sweep"], cwd=root, capture_output=True, text=True)
+            if build.returncode != 0:
+                raise ModelError(f"the sequencer's d_cosim builds failed: {build.stdout[-400:]}{build.stderr[-400:]}")
+            wakes = MODEL_WAKES if args.part == "wake" else SEQ_WAKES
+            params, sources, bench = wake_runs(root, folder, header, netlist, vdd, args.jobs, wakes,
+                                               noise=args.part == "wake")
         write_params(folder / "jw_lna_rnm.params", params, sources)
         log(f"wrote {folder / 'jw_lna_rnm.params'}")
-        if args.seq:
+
+        # Model runs
+        if args.part == "seq":
             sequencer_figures(root, folder, params, bench)
-            return 0
-        print(f"a1_db = {20 * math.log10(params['a1']):.4f}")
-        print(f"a3_per_v2 = {params['a3'] / params['a1']:.4f}")
-        print(f"v_lim_v = {params['v_lim_v']:.5f}")
-        print(f"vn_in_nv_rthz = {params['vn_in_v_rthz'] * 1e9:.4f}")
-        print(f"i_on_ma = {params['i_on_a'] * 1e3:.4f}")
-        print(f"i_off_ua = {params['i_off_a'] * 1e6:.4f}")
-        print(f"settle_ns = {params['t_settle_ns']:.4f}")
-        print(f"release_ns = {params['t_release_ns']:.4f}")
-        print(f"early_ns = {params['t_early_ns']:.4f}")
-        model_figures(root, folder, params, bench)
+        elif args.part == "linearity":
+            print(f"a1_db = {20 * math.log10(params['a1']):.4f}")
+            print(f"a3_per_v2 = {params['a3'] / params['a1']:.4f}")
+            print(f"v_lim_v = {params['v_lim_v']:.5f}")
+            linearity_figures(root, folder, params, bench)
+        else:
+            print(f"vn_in_nv_rthz = {params['vn_in_v_rthz'] * 1e9:.4f}")
+            print(f"i_on_ma = {params['i_on_a'] * 1e3:.4f}")
+            print(f"i_off_ua = {params['i_off_a'] * 1e6:.4f}")
+            print(f"settle_ns = {params['t_settle_ns']:.4f}")
+            print(f"release_ns = {params['t_release_ns']:.4f}")
+            print(f"early_ns = {params['t_early_ns']:.4f}")
+            wake_model_figures(root, folder, params, bench)
     except (ModelError, OSError, noise_figures.NoiseError, compression_figures.CompressionError,
             twotone_figures.TwoToneError, wake_figures.WakeError) as error:
         print(f"model: error: {error}", file=sys.stderr)

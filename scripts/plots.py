@@ -121,7 +121,7 @@ def falls_below(frequency, values, reference_hz, drop_db):
 
 def compression_curve(folder, tone_hz=TONE_HZ, periods=10):
     """Gain of the tone from IN to OUT at each level of the compression bench, and the input P1dB."""
-    levels, _, gains = compression_figures.sweep(folder, tone_hz, periods)
+    levels, _, gains = compression_figures.sweep(folder, tone_hz, periods, compression_figures.PLOT_LEVELS)
     p1db, small = compression_figures.p1db(levels, gains)
     return {"levels": levels, "gains": gains, "p1db_dbm": p1db, "small_db": small}
 
@@ -364,11 +364,11 @@ def draw_all(args):
 
     # Compression
     folder = runs / "compression"
-    curves = {corner: compression_curve(run_folder(folder, "compression", corner)) for corner in every}
+    curves = {corner: compression_curve(run_folder(folder, "plot_compression", corner)) for corner in every}
     for corner, data in curves.items():
         print(f"plots: {corner} P1dB {data['p1db_dbm']:.2f} dBm, small-signal gain {data['small_db']:.2f} dB")
     draw_compression(curves, bars.get("compression.p1db_in_dbm", {}).get("min"),
-                     caption_of(read_stamp(folder), every, "bench/compression.sp"), out / "compression.png")
+                     caption_of(read_stamp(folder), every, "bench/plots/compression.sp"), out / "compression.png")
 
     # Wake
     folder = runs / "wake"

@@ -235,6 +235,28 @@ def test_deck_edits_must_match_once(tmp_path):
         model_bench.make_deck("missing.sp", tmp_path, "header.spice", "cells.spice")
 
 
+def test_level_decks_one_level_each(tmp_path):
+    print("model: a swept deck split into one run a level")
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* title\n.control\nforeach dbm -40 -34 -30\n  tran 40p 150n\nend\n.endc\n")
+    runs = model_bench.level_decks(deck.name, tmp_path, "header.spice", "cells.spice", (-40, -30), "compression", tmp_path)
+    assert [folder.name for folder, _ in runs] == ["compression_-40", "compression_-30"]
+    assert "foreach dbm -30\n" in runs[1][1] and "-34" not in runs[1][1]
+    deck.write_text("* title\n.control\ntran 40p 150n\n.endc\n")
+    with pytest.raises(model_bench.ModelError):
+        model_bench.level_decks(deck.name, tmp_path, "header.spice", "cells.spice", (-40,), "compression", tmp_path)
+
+
+def test_wake_deck_stop_edit(tmp_path):
+    print("model: the wake decks' stop time is edited once")
+    for name in model_bench.MODEL_WAKES:
+        deck, library, count = model_bench.WAKE_RUNS[name]
+        text = model_bench.make_deck(deck, ROOT, "header.spice", "cells.spice",
+                                     model_bench.wake_edits(ROOT, library, count, "800n"))
+        assert "\ntran 10p 800n 0 40p\n" in text
+    assert set(model_bench.SEQ_WAKES) <= set(model_bench.MODEL_WAKES)
+
+
 def test_printed_figures():
     print("model: figures printed by ngspice")
     figures = model_bench.printed("gain_500m_db        =  2.056700e+01\nnoise at 500 MHz\nsleep_ua = 1.5e-03\n")

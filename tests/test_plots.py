@@ -144,7 +144,7 @@ def test_ac_garbled(tmp_path):
 def write_compression(folder, small_db=20.0, knee_mv=20.0):
     """Tone at IN and a tanh-limited tone at OUT for each level of the compression bench."""
     gain = 10 ** (small_db / 20)
-    for level in plots.compression_figures.LEVELS:
+    for level in plots.compression_figures.PLOT_LEVELS:
         peak = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10)) / 2
         rows, step = [], 20e-12
         for n in range(2001):

@@ -1,0 +1,37 @@
+* jacana-wake compression for the datasheet plot: 500 MHz tone swept to -12 dBm, amplifier on
+
+.include $ROOT/spice/jacana_wake.spice
+.include $ROOT/bench/board.spice
+
+* Supply and controls: on, clamp released
+vdd vdd 0 {vdd}
+vbias_en bias_en 0 {vdd}
+vclamp clamp 0 0
+
+* Tone from the 50 ohm port; amp is the open-circuit peak, P = amp^2 / (8 * 50)
+.param amp=6.325m
+vsrc src 0 dc 0 sin(0 {amp} 500meg)
+rport src in 50
+xshunt in 0 jw_shunt
+xdut vdd 0 in out bias_en clamp jacana_wake
+xload out 0 jw_mixer_load
+
+.control
+set num_threads=1
+set wr_singlescale
+
+* One run a level from the operating point. Even-order products move R_T C_T, R5 C5, GQ and the
+* servo, so the last ten tone periods are read after 380 ns; at ss_cold the gain near P1dB is then
+* within 0.1 dB of its value after 1 us.
+foreach dbm -40 -34 -30 -27 -24 -21 -18 -15 -12
+  let peak = sqrt(8 * 50 * 1e-3 * 10^($dbm / 10))
+  alterparam amp = $&peak
+  reset
+  tran 20p 400n 0 20p
+  linearize v(in) v(out)
+  wrdata compression_{$dbm}.txt v(in) v(out)
+  destroy all
+end
+.endc
+
+.end
