@@ -22,12 +22,13 @@ set num_threads=1
 set wr_singlescale
 
 * One run a level: 200 ns for the slow DC paths, then one whole 100 ns beat period
-* 20 ps steps read IIP3 within 0.02 dB of 10 ps ones.
+* Keep 10 ps steps. At ff_hot IM3 is -80 dBc at -50 dBm, near a null of the cubic term, and 20 ps
+* moved the slope there past its tolerance, so IIP3 was read from another pair, 0.55 dB lower.
 foreach dbm -50 -45 -40
   let peak = sqrt(8 * 50 * 1e-3 * 10^($dbm / 10))
   alterparam amp = $&peak
   reset
-  tran 20p 300n 200n 20p
+  tran 10p 300n 200n 10p
   linearize v(in) v(out)
   wrdata twotone_{$dbm}.txt v(in) v(out)
   destroy all

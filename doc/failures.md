@@ -105,6 +105,15 @@ noise script adds 4kT0Rs from the gain that the input-referred and output densit
 of -0.02 ns: while CLAMP is high the R5 bypass ties G5 to VB5, so C5 loads Q and the tone at Q steps
 when the clamp opens. The margin is now read at OUT on whole tone periods from READY.
 
+**Sign-off past its time limit.** Two clean-clone runs of `.ci/run` on 8 cores ended in ERROR: the
+model bench, one command that ran five wake transients, ac, noise, supply, a compression sweep and a
+two-tone run, passed signoff's 30-minute limit for a command, so its seven rows gave no value and
+jw_core's configuration never ran (352 CPU minutes before it stopped). Each bench had grown on its
+own: nine 400 ns compression levels at 20 ps, 1.3 us wake runs at 20 ps, a 4 us kick run at 50 ps,
+and the model's and sequencer's wake runs repeated for every fault. The model bench is now two
+benches, the long decks are cut where their figures hold (`doc/benches.md`), the sequencer's faults
+run its own testbenches, and `.ci/run` prints every bench's time.
+
 ## Model
 
 **Early release counted on a rounding.** The model bench's first early-release check compared the

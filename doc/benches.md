@@ -1,0 +1,77 @@
+# Bench run lengths
+
+The sign-off runs every bench at five corners, and its planted faults run their rows again, so the
+length of each transient sets the time of the whole run. Each deck below was cut to what its figure
+needs, and the figure was read before and after the cut at tt and at the corner where the row is
+worst. The runs were `signoff sim signoff/jacana_wake.toml BENCH --corner tt,CORNER` on this
+project's 8-core machine, with the decks of commit 0c5ef33 (before) and f9aad6f (after), many runs
+side by side.
+
+| bench | cut | figure | corner | before | after | difference | allowed |
+|---|---|---|---|---|---|---|---|
+| compression | -12 dBm dropped; -40, -34 and -30 dBm read after 130 ns instead of 380 ns; step cap 40 ps instead of 20 ps | input P1dB (dBm) | tt | -22.440 | -22.464 | 0.024 | 0.2 |
+| | | | ss_cold | -25.414 | -25.456 | 0.042 | 0.2 |
+| twotone | none (a 20 ps step was tried and dropped, below) | IIP3 (dBm) | | | | | |
+| wake | stop 1.1 us instead of 1.3 us; step cap 40 ps instead of 20 ps | wake time (ns) | tt | 377.13 | 377.14 | 0.01 | 1 |
+| | | gain after wake (dB) | tt | 20.260 | 20.226 | 0.034 | 0.05 |
+| | | | ff_hot | 18.963 | 18.951 | 0.012 | 0.05 |
+| wake_cnt0 | as wake | wake time (ns) | tt | 283.38 | 283.39 | 0.01 | 1 |
+| | | gain after wake (dB) | tt | 20.269 | 20.246 | 0.023 | 0.05 |
+| | | | ss_cold | 19.947 | 19.914 | 0.033 | 0.05 |
+| stab | step cap 200 ps instead of 50 ps | kick, peak-to-peak (mV) | tt | 0.47345 | 0.47306 | 0.0004 | 0.05 |
+| | | | ss_hot | 0.51515 | 0.51478 | 0.0004 | 0.05 |
+| | | mu, least | ff_hot | 1.0028 | sp analysis, not cut | | |
+
+The wake gain is the one figure that a shorter run moves. After the clamp opens, the slow nodes pull
+the gain down by about 0.1 dB and give it back over microseconds: at tt the tone's gain reads 20.16 dB
+over 700 to 800 ns, 20.24 dB over 1.0 to 1.1 us and 20.27 dB over 1.2 to 1.3 us (the 1.3 us run of
+0c5ef33, read in 100 ns windows). An 800 ns stop read 0.08 dB low, so the wake decks stop at 1.1 us.
+A 40 ps cap gave the same wake figures as 20 ps within 0.001 dB and 0.01 ns.
+
+The two-tone deck keeps its 10 ps step. A 20 ps step read IIP3 0.014 dB lower at tt and 0.022 dB lower
+at ss_cold, but at ff_hot, where IM3 is -80 dBc at -50 dBm near a null of the cubic term, it moved
+the slope of the lowest pair from 2.26 to 2.32 dB/dB, past the script's tolerance of 0.3, so IIP3 was
+read from the next pair at -10.95 dBm against -10.40 dBm (CI run on f9aad6f).
+
+## Model benches
+
+The model bench that ran everything in one command is now two benches that run side by side, each
+with its own transistor runs:
+
+| bench | transistor runs at tt | rows |
+|---|---|---|
+| `model` | ac, the compression sweep and the two-tone run, one ngspice run a level, four at a time | model_gain, model_iip3, model_p1db, the stretch iip3 |
+| `model_wake` | ac, noise, supply, wake runs with the clamp held 1 and 2 cycles (floor-1 sequencer), at CNT 0 and at CNT 10 | model_settle, model_noise_reference, model_wake_timing, model_early |
+| `seq` | ac, wake runs with the clamp held 2 cycles and at CNT 0 | seq_bench, seq_reset |
+
+The locked rows model_gain and iip3 both read figures of a bench named `model`, so the gain row
+sits with the linearity runs. Its transistor reference is the settled gain of the -40 dBm tone of
+the compression sweep, where it had been the gain after a wake at CNT 15. The CNT 15 run is gone from
+the wake runs: the CNT 10 run, at 1 us, gives the tone's final amplitude.
+
+| figure (tt) | one bench, CI run on 69f4324 | after, signoff sim on f9aad6f |
+|---|---|---|
+| model gain error (dB) | 0.1458 | 0.0213 |
+| model IIP3 (dBm), stretch | -13.817 | -13.831 |
+| model IIP3 error (dB) | 0.1164 | 0.0931 |
+| model P1dB error (dB) | 0.2819 | 0.2801 |
+| settle time (ns) | 218.75 | 218.75 |
+| noise difference (dB) | 0.0011 | 0.0012 |
+| wake at CNT 0, model against transistors (ns) | 0.435 | 0.445 |
+| early-release misses | 0 | 0 |
+
+The gain error fell because the reference changed: the model's a1 is the ac gain at 500 MHz, which the
+settled -40 dBm tone matches within 0.01 dB, while a wake run's gain is still creeping up at 1 us.
+
+The sequencer's two planted faults are caught by its own testbenches (`make seq-test`, the Verilator
+bench and the Icarus reset test), which are the part of the seq bench that shows them, so no
+transistor run is repeated for them. The circuit fault that moves the model's settle time reruns
+`model_wake` alone.
+
+## Recording the time
+
+Each deck ends with `shell python3 $ROOT/scripts/bench_times.py mark`, which writes its ngspice
+process's wall and CPU time to `run_time.txt` in the run folder. Command benches run through
+`bench_times.py run`, which records the command's wall time and the CPU time of all its children.
+`bench_times.py table` reads every run folder of a sign-off, fault reruns included, and fails on a
+run with no record or a garbled one. A deck's post script is not timed.
