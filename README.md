@@ -45,13 +45,13 @@ is [doc/datasheet.md](doc/datasheet.md). Open items are listed in `signoff/pendi
 ## Results
 
 The table is `build/signoff/jacana_wake/spec/table.md` of the whole `signoff run
-signoff/jacana_wake.toml` that `.ci/run` made on a fresh clone of commit 69f4324 (2026-12-23,
-3263 s for the whole of CI beside `make plots` on two cores, `SIGNOFF OPEN` for the macro, with only the pending row open, and `SIGNOFF PASS` for the core),
-copied here with a column that names the netlist. Every analog row simulates jw_core extracted from
+signoff/jacana_wake.toml` that `.ci/run` made on a fresh clone of commit cd59682 (2026-12-24, with
+an empty HOME on 8 cores, 902 s and 91.5 CPU minutes for the whole of CI, `SIGNOFF OPEN` for the
+macro with only the pending row open, and `SIGNOFF PASS` for the core), copied here with a column that names the netlist. Every analog row simulates jw_core extracted from
 its layout (capacitance only, with the labelled gate-resistance and rail estimates) and the other
 leaves as schematics with their labelled estimates; signoff's status column says "on the schematic"
 because those leaves are schematics. The model's rows run the real-number model with parameters
-taken in the same bench from transistor runs at tt. The noise figure, the M1 and M2 share falls and
+taken in the same bench from transistor runs at tt (`doc/benches.md`). The noise figure, the M1 and M2 share falls and
 the model's noise reference come from `.noise`. jw_core measures 91.85 x 30.3 um (2783 um2).
 `signoff/pending` holds one row: the transistors' IIP3 misses the project's -18 dBm at ss_cold
 (-18.39 dBm), after four recorded attempts (`doc/failures.md`). The specification's stretch IIP3
@@ -71,31 +71,31 @@ the model's noise reference come from `.noise`. jw_core measures 91.85 x 30.3 um
 | bias reference current 10 us after a 100 us supply ramp with BIAS_EN following the supply (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic | jw_core extracted, other leaves schematic |
 | bias reference current 1 us after BIAS_EN rises on a steady supply, after 20 us of power-down (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic | jw_core extracted, other leaves schematic |
 | start-up branch current once the bias runs, worst of the ramp and the enable case: the start-up turns itself off | at least 0, at most 1 | 0.22947 | uA | ss_cold | 0.22947 | 0.44108 | met on the schematic | jw_core extracted, other leaves schematic |
-| from EN rising at the sequencer until READY is high and a 500 MHz tone at OUT stays within 1 dB of its final amplitude, whole circuit with the sequencer | at most 500 | 377.13 | ns | tt | 377.13 | 377.13 | met on the schematic | jw_core extracted, other leaves schematic |
+| from EN rising at the sequencer until READY is high and a 500 MHz tone at OUT stays within 1 dB of its final amplitude, whole circuit with the sequencer | at most 500 | 377.14 | ns | tt | 377.14 | 377.14 | met on the schematic | jw_core extracted, other leaves schematic |
 | failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | logic (Verilator, Icarus); the model's parameters from jw_core extracted, other leaves schematic |
 | sequencer outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | logic (Icarus) |
 | worst setup slack of the routed sequencer, sky130_fd_sc_hd, slow and fast corners, 5% derate | at least 0 | 28.154 | ns | tt | 28.154 | 28.154 | met | routed jw_seq, sky130_fd_sc_hd |
 | worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.2152 | ns | tt | 0.2152 | 0.2152 | met | routed jw_seq, sky130_fd_sc_hd |
 | routing DRC and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed jw_seq, sky130_fd_sc_hd |
-| real-number model's gain at 500 MHz against the transistors, parameters from the same run | at most 1 | 0.1458 | dB | tt | 0.1458 | 0.1458 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| whole circuit with the sequencer: transient gain of a 500 MHz tone from IN to OUT after wake | at least 14 | 20.26 | dB | tt | 20.26 | 20.26 | met on the schematic | jw_core extracted, other leaves schematic |
-| the same at every corner | at least 14 | 18.963 | dB | ff_hot | 18.963 | 20.608 | met on the schematic | jw_core extracted, other leaves schematic |
+| real-number model's gain at 500 MHz against the transistors, parameters from the same run | at most 1 | 0.0212 | dB | tt | 0.0212 | 0.0212 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| whole circuit with the sequencer: transient gain of a 500 MHz tone from IN to OUT after wake | at least 14 | 20.226 | dB | tt | 20.226 | 20.226 | met on the schematic | jw_core extracted, other leaves schematic |
+| the same at every corner | at least 14 | 18.951 | dB | ff_hot | 18.951 | 20.576 | met on the schematic | jw_core extracted, other leaves schematic |
 | Edwards-Sinsky mu, least from 10 MHz to 10 GHz, IN (with the 1.3 uH shunt) and OUT as 50 ohm ports: unconditionally stable | at least 1 | 1.0028 |  | ff_hot | 1.0028 | 1.0071 | met on the schematic | jw_core extracted, other leaves schematic |
-| peak-to-peak at OUTI, Q and G5 over 1.8 to 2 us after a current kick into Q and into G5 with no input, worst of the clamped and the on state: no sustained ringing | at most 1 | 0.51515 | mV | ss_hot | 0.36962 | 0.51515 | met on the schematic | jw_core extracted, other leaves schematic |
-| IIP3 on the model, tones at 500 and 510 MHz | at least -10 | -13.817 | dBm | tt | -13.817 | -13.817 | missed on the schematic (stretch) | model, parameters from jw_core extracted, other leaves schematic |
+| peak-to-peak at OUTI, Q and G5 over 1.8 to 2 us after a current kick into Q and into G5 with no input, worst of the clamped and the on state: no sustained ringing | at most 1 | 0.51478 | mV | ss_hot | 0.36967 | 0.51478 | met on the schematic | jw_core extracted, other leaves schematic |
+| IIP3 on the model, tones at 500 and 510 MHz | at least -10 | -13.815 | dBm | tt | -13.815 | -13.815 | missed on the schematic (stretch) | model, parameters from jw_core extracted, other leaves schematic |
 | noise figure at typical, worst from 100 MHz to 1 GHz, from .noise | at most 3.5 | 3.4134 | dB | tt | 3.4134 | 3.4134 | met on the schematic (stretch) | jw_core extracted, other leaves schematic |
 | READY against the settling of the 500 MHz tone at OUT, CNT = 10, on whole tone periods: 0 or more when the tone is within 1 dB of its final amplitude from the second period after READY, so READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 0 | met on the schematic | jw_core extracted, other leaves schematic |
 | READY against the settling of the 500 MHz tone at OUT at the shortest count, CNT = 0, where the sequencer's floor sets the clamp hold, on whole tone periods: 0 or more when READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 0 | met on the schematic | jw_core extracted, other leaves schematic |
 | current through the bias's clamp speed-up switches with the amplifier on and the clamp released: the speed-up branches of VBQ, VB5 and the servo's tail are off in operation | at least 0, at most 1 | 9.5004e-10 | uA | ss_cold | 9.5004e-10 | 0.14281 | met on the schematic | jw_core extracted, other leaves schematic |
-| input P1dB of a 500 MHz tone available from the 50 ohm port: at least 6 dB above the -40 dBm tone of the wake and function rows, so that their gain is small-signal | at least -34 | -25.414 | dBm | ss_cold | -25.414 | -21.578 | met on the schematic | jw_core extracted, other leaves schematic |
+| input P1dB of a 500 MHz tone available from the 50 ohm port: at least 6 dB above the -40 dBm tone of the wake and function rows, so that their gain is small-signal | at least -34 | -25.456 | dBm | ss_cold | -25.456 | -21.583 | met on the schematic | jw_core extracted, other leaves schematic |
 | the model's settle time, the shortest hold from BIAS_EN to the fall of CLAMP that gives settled gain, from a CNT sweep on the transistors: within the sequencer's floor of 7 cycles | at most 218.75 | 218.75 | ns | tt | 218.75 | 218.75 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| the model's output noise at 500 MHz, its input noise defined at the IN pin and the port at 290 K, against .noise's, either way round | at most 0.5 | 0.0011 | dB | tt | 0.0011 | 0.0011 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| the model's wake at CNT = 0 through the sequencer against the transistors' (READY or the settled tone, the later), either way round: within one period of the 500 MHz tone | at most 2 | 0.435 | ns | tt | 0.435 | 0.435 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| the model's output noise at 500 MHz, its input noise defined at the IN pin and the port at 290 K, against .noise's, either way round | at most 0.5 | 0.0012 | dB | tt | 0.0012 | 0.0012 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| the model's wake at CNT = 0 through the sequencer against the transistors' (READY or the settled tone, the later), either way round: within one period of the 500 MHz tone | at most 2 | 0.445 | ns | tt | 0.445 | 0.445 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
 | transistor wake runs of the CNT sweep where the model, given the same BIAS_EN and CLAMP edges, disagrees: an unsettled tone at READY not flagged as an early release, a settled one flagged, or the model's gain more than one tone period before the transistors' settled tone | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
 | IIP3 of the transistors, two equal tones at 500 and 510 MHz available from the 50 ohm port, read where IM3 rises 2 dB per dB against the tones | at least -18 | -18.387 | dBm | ss_cold | -18.387 | -10.396 | missed on the schematic | jw_core extracted, other leaves schematic |
 | the specification's stretch IIP3 on the transistors, tones at 500 and 510 MHz | at least -10 | -13.904 | dBm | tt | -13.904 | -13.904 | missed on the schematic (stretch) | jw_core extracted, other leaves schematic |
-| the model's IIP3 against the transistors' at -40 dBm a tone, a level above the two that give the model its a3, either way round | at most 1 | 0.1164 | dB | tt | 0.1164 | 0.1164 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| the model's input P1dB at 500 MHz against the transistors' settled one, either way round | at most 1 | 0.2819 | dB | tt | 0.2819 | 0.2819 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| the model's IIP3 against the transistors' at -40 dBm a tone, a level above the two that give the model its a3, either way round | at most 1 | 0.1177 | dB | tt | 0.1177 | 0.1177 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| the model's input P1dB at 500 MHz against the transistors' settled one, either way round | at most 1 | 0.2802 | dB | tt | 0.2802 | 0.2802 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
 
 Per corner, from the same run (the benches' own logs under `build/signoff/jacana_wake/spec/`):
 
@@ -112,16 +112,16 @@ Per corner, from the same run (the benches' own logs under `build/signoff/jacana
 | sleep current (uA) | 0.015 | 0.0003 | 0.047 | 0.0023 | 3.93 |
 | IIP3 of the transistors, tones at 500 and 510 MHz (dBm) | -13.90 | -18.39 | -14.04 | -14.12 | -10.40 |
 | IM3 slope against the tones (dB/dB) | 2.01 | 2.00 | 2.07 | 2.01 | 2.26 |
-| input P1dB at 500 MHz, settled (dBm) | -22.44 | -25.41 | -23.78 | -22.01 | -21.58 |
-| tone gain after wake (dB) | 20.26 | 19.94 | 20.14 | 20.61 | 18.96 |
-| mu, least | 1.0048 | 1.0070 | 1.0071 | 1.0031 | 1.0029 |
-| kick, peak-to-peak (mV) | 0.473 | 0.497 | 0.515 | 0.370 | 0.405 |
+| input P1dB at 500 MHz, settled (dBm) | -22.46 | -25.46 | -23.79 | -22.04 | -21.58 |
+| tone gain after wake (dB) | 20.23 | 19.90 | 20.10 | 20.58 | 18.95 |
+| mu, least | 1.0047 | 1.0070 | 1.0071 | 1.0030 | 1.0028 |
+| kick, peak-to-peak (mV) | 0.473 | 0.496 | 0.515 | 0.370 | 0.405 |
 | READY margin at CNT = 0 (ns) | 0 | 0 | 0 | 0 | 0 |
 | Iref after the supply ramp (uA) | 39.8 | 23.9 | 38.5 | 37.5 | 62.3 |
 
 IM3 expands at every corner but ff_hot, where it compresses and rises 2.26 dB per dB between -50
 and -45 dBm. The model bench at tt gave the model's IIP3 -13.82 dBm against the transistors' -13.93
-dBm at -40 dBm a tone, and its input P1dB -22.72 against -22.44 dBm. Against the core of the
+dBm at -40 dBm a tone, and its input P1dB -22.74 against -22.46 dBm. Against the core of the
 specification's first sign-off (README of ffc9d86; its IIP3 and settled P1dB in `doc/jw_core.md`),
 the current-reuse core draws 16.5 mW at tt instead of 21.5 and 27.4 mW at ff_hot instead of about
 34.7, and gains 7.9 dB of IIP3 at tt and 7.1 dB at ss_cold. It gives up 0.6 dB of least gain at
@@ -129,6 +129,41 @@ tt and 0.7 to 0.9 dB at the slow corners, 0.22 dB of noise figure at ss_hot (4.4
 4.18 dB), 0.15 dB at tt, and 0.37 dB of M2's share fall at ss_hot (2.10 against 2.47 dB); its sleep
 current at ff_hot is 3.9 uA, against 0.18 uA, because MQ and MQC at L = 0.15 um leak. The crossings
 of the corners are in `doc/crossings.md`.
+
+## Sign-off time
+
+Every deck records its ngspice run's wall and CPU time, and every command bench its own and its
+children's, in `run_time.txt` of the run folder; `scripts/bench_times.py table` reads them all, and
+`.ci/run` prints the table after the sign-off. From the CI run on cd59682 (8 cores, signoff running
+up to eight runs at a time; post scripts not counted):
+
+| configuration | bench or fault rerun | runs | longest run (min) | wall, summed (min) | CPU (min) |
+|---|---|---|---|---|---|
+| jacana_wake | ac | 5 | 0.0 | 0.1 | 0.1 |
+| jacana_wake | compression | 5 | 4.5 | 21.9 | 19.3 |
+| jacana_wake | flow | 1 | 1.6 | 1.6 | 1.1 |
+| jacana_wake | model | 1 | 3.5 | 3.5 | 7.9 |
+| jacana_wake | model_wake | 1 | 2.7 | 2.7 | 6.4 |
+| jacana_wake | noise (5 corners and 20 mismatch samples) | 25 | 0.1 | 1.6 | 1.6 |
+| jacana_wake | seq | 1 | 2.3 | 2.3 | 3.3 |
+| jacana_wake | stab | 5 | 1.3 | 6.3 | 5.1 |
+| jacana_wake | startup | 5 | 0.1 | 0.6 | 0.6 |
+| jacana_wake | supply | 5 | 0.3 | 1.4 | 1.4 |
+| jacana_wake | twotone | 5 | 3.8 | 17.5 | 16.8 |
+| jacana_wake | wake | 5 | 2.7 | 12.9 | 9.5 |
+| jacana_wake | wake_cnt0 | 5 | 2.3 | 10.4 | 9.4 |
+| jacana_wake | fault m3_coupled_from_input (noise) | 5 | 0.1 | 0.3 | 0.3 |
+| jacana_wake | fault model_vbc_bypass_polarity (model_wake) | 1 | 1.9 | 1.9 | 5.5 |
+| jw_core | noise | 5 | 0.1 | 0.3 | 0.3 |
+| all benches | | | | | 88.6 |
+
+The macro's spec group took 743 s and its faults 120 s; the whole of CI took 902 s of wall time and
+91.5 CPU minutes (user and system of its children, bash `times`). The sequencer's two faults run
+its own testbenches (`make seq-test`) and jw_core's layout fault runs LVS; neither simulates a
+transistor, so they have no row here. Before the benches were cut, two clean-clone runs ended in
+ERROR after 61 minutes and 352 CPU minutes, because the single model bench passed signoff's
+30-minute limit for a command. The cuts and the figures before and after them are in
+`doc/benches.md`.
 
 ## Pins
 
@@ -177,11 +212,13 @@ Design-time targets, outside CI:
 | `make wake-sweep CORNER=ss_cold COUNTS="4 5 6 7"` | the wake bench for other clamp holds, with the sequencer's floor at one cycle |
 | `make crossings` | each block's shortest bench at the crossings of the corners (`doc/crossings.md`) |
 | `make flow`, `make flow-bench` | the sequencer through the stock OpenROAD flow into build/flow, and its slack, violation and leakage figures |
-| `make plots` | the datasheet's plots in doc/plots from their own runs at tt and the other corners (tens of minutes on two cores, most of it the settled compression sweep; matplotlib in a venv under build) |
+| `make plots` | the datasheet's plots in doc/plots from their own runs at tt and the other corners (tens of minutes on two cores, most of it the settled compression sweep to -12 dBm of `bench/plots/compression.sp`; matplotlib in a venv under build) |
 | `make schematic-png` | the picture of the jw_core schematic in doc/ (xschem under Xvfb) |
 
 `.ci/run` installs pytest and NumPy from PyPI and make, patch and rsync from Debian, runs `make test`
-and `make antenna`, then `signoff run` on every configuration in `signoff/`, and prints its time.
+and `make antenna`, then `signoff run` on every configuration in `signoff/`, each even when an earlier
+one failed, prints the bench time table, its wall time and its CPU time, and exits non-zero if any
+configuration failed.
 
 ## Files
 
@@ -192,12 +229,12 @@ and `make antenna`, then `signoff run` on every configuration in `signoff/`, and
 | `spice/jacana_wake.spice` | the macro above the leaves, with the labelled estimates |
 | `spice/jw_seq_cosim.inc` | the sequencer in ngspice through d_cosim |
 | `rtl/` | jw_seq and its d_cosim wrapper, and the macro's real-number model jw_lna_rnm |
-| `bench/` | ngspice benches: ac, noise, stab, supply, startup, compression, twotone, wake at CNT 10 and at CNT 0; board and mixer models; `benches.toml`, the bench list that the configurations include (with the command benches model, seq and flow); `plots/`, the decks of `make plots` |
+| `bench/` | ngspice benches: ac, noise, stab, supply, startup, compression, twotone, wake at CNT 10 and at CNT 0; board and mixer models; `benches.toml`, the bench list that the configurations include (with the command benches model, model_wake, seq and flow); `plots/`, the decks of `make plots` |
 | `tb/seq/` | the sequencer's Verilator bench, its Icarus bench around the model and its Icarus reset test |
-| `tb/model/` | the model's runs for the model bench (gain, two tones, noise, wake, given edges) |
+| `tb/model/` | the model's runs for the model benches (gain, two tones, noise, wake, given edges) |
 | `flow/` | the sequencer's ORFS configuration, constraints and report scripts |
 | `mk/` | make fragments: layout, sequencer, flow, plots and schematic picture |
-| `scripts/` | measurement scripts for the noise, compression, two-tone and wake benches, the antenna check, the wake sweep, the model bench, the flow's reports and the plots |
+| `scripts/` | measurement scripts for the noise, compression, two-tone and wake benches, the antenna check, the wake sweep, the model benches, the flow's reports, the plots and the bench times |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `crossings/` | the configuration for the crossings of the corners |
 | `doc/` | the datasheet with its plots, design notes, layout notes, crossings, design review, failures |

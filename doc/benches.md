@@ -49,12 +49,12 @@ sits with the linearity runs. Its transistor reference is the settled gain of th
 the compression sweep, where it had been the gain after a wake at CNT 15. The CNT 15 run is gone from
 the wake runs: the CNT 10 run, at 1 us, gives the tone's final amplitude.
 
-| figure (tt) | one bench, CI run on 69f4324 | after, signoff sim on f9aad6f |
+| figure (tt) | one bench, CI run on 69f4324 | two benches, CI run on cd59682 |
 |---|---|---|
-| model gain error (dB) | 0.1458 | 0.0213 |
-| model IIP3 (dBm), stretch | -13.817 | -13.831 |
-| model IIP3 error (dB) | 0.1164 | 0.0931 |
-| model P1dB error (dB) | 0.2819 | 0.2801 |
+| model gain error (dB) | 0.1458 | 0.0212 |
+| model IIP3 (dBm), stretch | -13.817 | -13.815 |
+| model IIP3 error (dB) | 0.1164 | 0.1177 |
+| model P1dB error (dB) | 0.2819 | 0.2802 |
 | settle time (ns) | 218.75 | 218.75 |
 | noise difference (dB) | 0.0011 | 0.0012 |
 | wake at CNT 0, model against transistors (ns) | 0.435 | 0.445 |

@@ -127,7 +127,8 @@ schematics with their labelled wire and bottom-plate estimates. signoff prints s
 the schematic" because those leaves are schematics; the Netlist column says what was simulated. The
 noise figure, the share falls and the model's noise reference come from ngspice's .noise analysis.
 The table is signoff's own (`build/signoff/jacana_wake/spec/table.md`) from `.ci/run` on a clean
-clone of 69f4324, 2026-12-23 (3263 s for the whole of CI beside `make plots` on two cores, `SIGNOFF OPEN` with only the pending row open); the rows whose limit
+clone of cd59682, 2026-12-24 (902 s and 91.5 CPU minutes for the whole of CI on 8 cores, `SIGNOFF
+OPEN` with only the pending row open); the rows whose limit
 names no specification figure are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
@@ -144,31 +145,31 @@ names no specification figure are the project's own.
 | bias reference current 10 us after a 100 us supply ramp with BIAS_EN following the supply (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic | jw_core extracted, other leaves schematic |
 | bias reference current 1 us after BIAS_EN rises on a steady supply, after 20 us of power-down (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic | jw_core extracted, other leaves schematic |
 | start-up branch current once the bias runs, worst of the ramp and the enable case: the start-up turns itself off | at least 0, at most 1 | 0.22947 | uA | ss_cold | 0.22947 | 0.44108 | met on the schematic | jw_core extracted, other leaves schematic |
-| from EN rising at the sequencer until READY is high and a 500 MHz tone at OUT stays within 1 dB of its final amplitude, whole circuit with the sequencer | at most 500 | 377.13 | ns | tt | 377.13 | 377.13 | met on the schematic | jw_core extracted, other leaves schematic |
+| from EN rising at the sequencer until READY is high and a 500 MHz tone at OUT stays within 1 dB of its final amplitude, whole circuit with the sequencer | at most 500 | 377.14 | ns | tt | 377.14 | 377.14 | met on the schematic | jw_core extracted, other leaves schematic |
 | failed checks of the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | logic (Verilator, Icarus); the model's parameters from jw_core extracted, other leaves schematic |
 | sequencer outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | logic (Icarus) |
 | worst setup slack of the routed sequencer, sky130_fd_sc_hd, slow and fast corners, 5% derate | at least 0 | 28.154 | ns | tt | 28.154 | 28.154 | met | routed jw_seq, sky130_fd_sc_hd |
 | worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.2152 | ns | tt | 0.2152 | 0.2152 | met | routed jw_seq, sky130_fd_sc_hd |
 | routing DRC and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed jw_seq, sky130_fd_sc_hd |
-| real-number model's gain at 500 MHz against the transistors, parameters from the same run | at most 1 | 0.1458 | dB | tt | 0.1458 | 0.1458 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| whole circuit with the sequencer: transient gain of a 500 MHz tone from IN to OUT after wake | at least 14 | 20.26 | dB | tt | 20.26 | 20.26 | met on the schematic | jw_core extracted, other leaves schematic |
-| the same at every corner | at least 14 | 18.963 | dB | ff_hot | 18.963 | 20.608 | met on the schematic | jw_core extracted, other leaves schematic |
+| real-number model's gain at 500 MHz against the transistors, parameters from the same run | at most 1 | 0.0212 | dB | tt | 0.0212 | 0.0212 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| whole circuit with the sequencer: transient gain of a 500 MHz tone from IN to OUT after wake | at least 14 | 20.226 | dB | tt | 20.226 | 20.226 | met on the schematic | jw_core extracted, other leaves schematic |
+| the same at every corner | at least 14 | 18.951 | dB | ff_hot | 18.951 | 20.576 | met on the schematic | jw_core extracted, other leaves schematic |
 | Edwards-Sinsky mu, least from 10 MHz to 10 GHz, IN (with the 1.3 uH shunt) and OUT as 50 ohm ports: unconditionally stable | at least 1 | 1.0028 |  | ff_hot | 1.0028 | 1.0071 | met on the schematic | jw_core extracted, other leaves schematic |
-| peak-to-peak at OUTI, Q and G5 over 1.8 to 2 us after a current kick into Q and into G5 with no input, worst of the clamped and the on state: no sustained ringing | at most 1 | 0.51515 | mV | ss_hot | 0.36962 | 0.51515 | met on the schematic | jw_core extracted, other leaves schematic |
-| IIP3 on the model, tones at 500 and 510 MHz | at least -10 | -13.817 | dBm | tt | -13.817 | -13.817 | missed on the schematic (stretch) | model, parameters from jw_core extracted, other leaves schematic |
+| peak-to-peak at OUTI, Q and G5 over 1.8 to 2 us after a current kick into Q and into G5 with no input, worst of the clamped and the on state: no sustained ringing | at most 1 | 0.51478 | mV | ss_hot | 0.36967 | 0.51478 | met on the schematic | jw_core extracted, other leaves schematic |
+| IIP3 on the model, tones at 500 and 510 MHz | at least -10 | -13.815 | dBm | tt | -13.815 | -13.815 | missed on the schematic (stretch) | model, parameters from jw_core extracted, other leaves schematic |
 | noise figure at typical, worst from 100 MHz to 1 GHz, from .noise | at most 3.5 | 3.4134 | dB | tt | 3.4134 | 3.4134 | met on the schematic (stretch) | jw_core extracted, other leaves schematic |
 | READY against the settling of the 500 MHz tone at OUT, CNT = 10, on whole tone periods: 0 or more when the tone is within 1 dB of its final amplitude from the second period after READY, so READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 0 | met on the schematic | jw_core extracted, other leaves schematic |
 | READY against the settling of the 500 MHz tone at OUT at the shortest count, CNT = 0, where the sequencer's floor sets the clamp hold, on whole tone periods: 0 or more when READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 0 | met on the schematic | jw_core extracted, other leaves schematic |
 | current through the bias's clamp speed-up switches with the amplifier on and the clamp released: the speed-up branches of VBQ, VB5 and the servo's tail are off in operation | at least 0, at most 1 | 9.5004e-10 | uA | ss_cold | 9.5004e-10 | 0.14281 | met on the schematic | jw_core extracted, other leaves schematic |
-| input P1dB of a 500 MHz tone available from the 50 ohm port: at least 6 dB above the -40 dBm tone of the wake and function rows, so that their gain is small-signal | at least -34 | -25.414 | dBm | ss_cold | -25.414 | -21.578 | met on the schematic | jw_core extracted, other leaves schematic |
+| input P1dB of a 500 MHz tone available from the 50 ohm port: at least 6 dB above the -40 dBm tone of the wake and function rows, so that their gain is small-signal | at least -34 | -25.456 | dBm | ss_cold | -25.456 | -21.583 | met on the schematic | jw_core extracted, other leaves schematic |
 | the model's settle time, the shortest hold from BIAS_EN to the fall of CLAMP that gives settled gain, from a CNT sweep on the transistors: within the sequencer's floor of 7 cycles | at most 218.75 | 218.75 | ns | tt | 218.75 | 218.75 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| the model's output noise at 500 MHz, its input noise defined at the IN pin and the port at 290 K, against .noise's, either way round | at most 0.5 | 0.0011 | dB | tt | 0.0011 | 0.0011 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| the model's wake at CNT = 0 through the sequencer against the transistors' (READY or the settled tone, the later), either way round: within one period of the 500 MHz tone | at most 2 | 0.435 | ns | tt | 0.435 | 0.435 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| the model's output noise at 500 MHz, its input noise defined at the IN pin and the port at 290 K, against .noise's, either way round | at most 0.5 | 0.0012 | dB | tt | 0.0012 | 0.0012 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| the model's wake at CNT = 0 through the sequencer against the transistors' (READY or the settled tone, the later), either way round: within one period of the 500 MHz tone | at most 2 | 0.445 | ns | tt | 0.445 | 0.445 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
 | transistor wake runs of the CNT sweep where the model, given the same BIAS_EN and CLAMP edges, disagrees: an unsettled tone at READY not flagged as an early release, a settled one flagged, or the model's gain more than one tone period before the transistors' settled tone | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
 | IIP3 of the transistors, two equal tones at 500 and 510 MHz available from the 50 ohm port, read where IM3 rises 2 dB per dB against the tones | at least -18 | -18.387 | dBm | ss_cold | -18.387 | -10.396 | missed on the schematic | jw_core extracted, other leaves schematic |
 | the specification's stretch IIP3 on the transistors, tones at 500 and 510 MHz | at least -10 | -13.904 | dBm | tt | -13.904 | -13.904 | missed on the schematic (stretch) | jw_core extracted, other leaves schematic |
-| the model's IIP3 against the transistors' at -40 dBm a tone, a level above the two that give the model its a3, either way round | at most 1 | 0.1164 | dB | tt | 0.1164 | 0.1164 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| the model's input P1dB at 500 MHz against the transistors' settled one, either way round | at most 1 | 0.2819 | dB | tt | 0.2819 | 0.2819 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| the model's IIP3 against the transistors' at -40 dBm a tone, a level above the two that give the model its a3, either way round | at most 1 | 0.1177 | dB | tt | 0.1177 | 0.1177 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| the model's input P1dB at 500 MHz against the transistors' settled one, either way round | at most 1 | 0.2802 | dB | tt | 0.2802 | 0.2802 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
 
 ### Every corner
 
@@ -187,10 +188,10 @@ The same run, from each bench's log:
 | sleep current (uA) | 0.015 | 0.0003 | 0.047 | 0.0023 | 3.93 |
 | IIP3 of the transistors, tones at 500 and 510 MHz (dBm) | -13.90 | -18.39 | -14.04 | -14.12 | -10.40 |
 | IM3 slope against the tones (dB/dB) | 2.01 | 2.00 | 2.07 | 2.01 | 2.26 |
-| input P1dB at 500 MHz, settled (dBm) | -22.44 | -25.41 | -23.78 | -22.01 | -21.58 |
-| tone gain after wake (dB) | 20.26 | 19.94 | 20.14 | 20.61 | 18.96 |
-| mu, least | 1.0048 | 1.0070 | 1.0071 | 1.0031 | 1.0029 |
-| kick, peak-to-peak (mV) | 0.473 | 0.497 | 0.515 | 0.370 | 0.405 |
+| input P1dB at 500 MHz, settled (dBm) | -22.46 | -25.46 | -23.79 | -22.04 | -21.58 |
+| tone gain after wake (dB) | 20.23 | 19.90 | 20.10 | 20.58 | 18.95 |
+| mu, least | 1.0047 | 1.0070 | 1.0071 | 1.0030 | 1.0028 |
+| kick, peak-to-peak (mV) | 0.473 | 0.496 | 0.515 | 0.370 | 0.405 |
 | READY margin at CNT = 0 (ns) | 0 | 0 | 0 | 0 | 0 |
 | Iref after the supply ramp (uA) | 39.8 | 23.9 | 38.5 | 37.5 | 62.3 |
 
@@ -239,7 +240,7 @@ low and every register cleared, on its own digital supply:
 | ss, -40 C, 1.60 V (slow) | 0.031 nA |
 | ff, 100 C, 1.95 V (fast) | 345 nA |
 
-These come from the flow bench of CI on 69f4324. The fast figure is
+These come from the flow bench of CI on cd59682. The fast figure is
 pessimistic, because the kit has no ff file at 85 C and 1.89 V, and leakage rises with both. In the
 worst case the macro and its sequencer together draw about 4.3 uA in sleep, on two supplies.
 
@@ -283,38 +284,41 @@ because the bias then settles through its filters. READY from jw_seq never rises
 set, for any CNT, because the floor of 7 cycles lies above the settle time.
 
 The model reads its values from a parameter file (Verilog parameter PARAMS), one name and value a
-line, which `scripts/model_bench.py` writes from transistor runs at the same corner. Its other
+line, which `scripts/model_bench.py` writes from transistor runs at the same corner. Two benches
+write it: `model` takes the gain and linearity parameters from tone runs and `model_wake` the noise,
+supply and timing parameters from .noise, supply and wake runs; each sets the parameters that its
+own model runs do not use to 0. Its other
 Verilog parameters are STEP_NS (sample step, 0.05 ns), NOISE (noise on or off) and SEED.
 
 | parameter | meaning | taken from | value at tt |
 |---|---|---|---|
 | a1 | gain from IN to OUT at 500 MHz | ac bench | 10.346 V/V (20.295 dB) |
 | a3 | small-signal third-order coefficient | twotone bench, IM3 below the tones at the two lowest levels that rise 2 dB per dB, with the sign from the products' phase | 2574 V/V^3 (a3 / a1 = 248.8 1/V^2, expansive) |
-| v_lim_v | output level of the soft limit | compression bench, the limit whose model loses 1 dB at the transistors' settled input P1dB | 0.232 V (the transistors' settled P1dB -22.44 dBm, 27.48 mV at IN) |
+| v_lim_v | output level of the soft limit | compression bench, the limit whose model loses 1 dB at the transistors' settled input P1dB | 0.231 V (the transistors' settled P1dB -22.46 dBm) |
 | vn_in_v_rthz | added noise density referred to the IN pin, port excluded | noise bench (.noise) at 500 MHz | 0.4854 nV/rtHz |
 | i_on_a | supply current, on | supply bench | 9.145 mA |
 | i_off_a | supply current, BIAS_EN low | supply bench | 0.0149 uA |
-| t_settle_ns | shortest hold from BIAS_EN to the fall of CLAMP that gives settled gain, in whole clock cycles | wake runs with holds of 1, 2, 7, 10 and 15 cycles | 218.75 ns |
+| t_settle_ns | shortest hold from BIAS_EN to the fall of CLAMP that gives settled gain, in whole clock cycles | wake runs with holds of 1, 2, 7 and 10 cycles | 218.75 ns |
 | t_release_ns | from the fall of CLAMP until the tone is within 1 dB | the same wake runs | 2.0 ns |
 | t_early_ns | from BIAS_EN until the tone is within 1 dB after an early release | the wake runs released early (the 1- and 2-cycle holds at tt) | 519.2 ns |
 
-Every transistor run of the model bench has jw_core extracted and the other leaves as schematics.
-The model bench at tt gave the following (CI on 69f4324):
+Every transistor run of the model benches has jw_core extracted and the other leaves as schematics.
+The model benches at tt gave the following (CI on cd59682):
 
 | figure | model | transistors | difference |
 |---|---|---|---|
-| gain of a -40 dBm tone at 500 MHz | 20.317 dB | 20.171 dB (transient) | 0.146 dB |
-| IIP3 at -40 dBm a tone, tones at 500 and 510 MHz | -13.82 dBm | -13.93 dBm (twotone bench) | 0.116 dB |
-| input P1dB at 500 MHz | -22.72 dBm | -22.44 dBm (compression bench, settled) | 0.282 dB |
-| output noise at 500 MHz, port at 290 K | 7.313 nV/rtHz | 7.314 nV/rtHz (.noise) | 0.001 dB |
-| wake at CNT = 0 through jw_seq | 282.95 ns | 283.39 ns | 0.435 ns |
+| gain of a -40 dBm tone at 500 MHz | 20.317 dB | 20.295 dB (settled, lowest level of the compression bench) | 0.021 dB |
+| IIP3 at -40 dBm a tone, tones at 500 and 510 MHz | -13.82 dBm | -13.93 dBm (twotone bench) | 0.118 dB |
+| input P1dB at 500 MHz | -22.74 dBm | -22.46 dBm (compression bench, settled) | 0.280 dB |
+| output noise at 500 MHz, port at 290 K | 7.313 nV/rtHz | 7.314 nV/rtHz (.noise) | 0.0012 dB |
+| wake at CNT = 0 through jw_seq | 282.95 ns | 283.40 ns | 0.445 ns |
 | settle time | 218.75 ns | | within the floor of 218.75 ns |
 | release time | 2.0 ns | | |
 
 The settle time now equals the sequencer's floor of 7 cycles: holds of 1 and 2 cycles leave the
 gain unsettled at READY on this core, and no shorter hold was run. The sequencer's bench around the
 model uses the model with a3 at 0 and no limit, because it drives a -40 dBm tone only; its transistor
-runs leave out the two-tone and compression benches.
+runs are ac and the wake runs with a 2-cycle hold and at CNT = 0.
 
 ## Sequencer flow
 
@@ -332,7 +336,7 @@ asynchronously or are read only while BIAS_EN is low.
 | routing DRC and antenna violations | 0 |
 | die | 70 x 70 um, 17 % utilisation |
 
-These come from the flow bench of CI on 69f4324.
+These come from the flow bench of CI on cd59682.
 
 ## Figures not met
 
