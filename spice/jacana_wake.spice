@@ -8,8 +8,8 @@
 .subckt jacana_wake VDD VSS IN OUT BIAS_EN CLAMP
 
 * Control buffers, bias and clamp
-xctl VDD VSS BIAS_EN CLAMP en enb clp clpb jw_ctl
-xbias VDD VSS en enb clp clpb vb1 vbq vb5 vbc g7 outi vbp jw_bias
+xctl VDD VSS BIAS_EN CLAMP en enb clp clpb wk jw_ctl
+xbias VDD VSS en enb clp clpb vb1 vbq vb5 vbc g7 outi vbp wk jw_bias
 xclamp VDD VSS OUT clp clpb jw_clamp
 
 * Amplifier and its coupling network
@@ -47,5 +47,6 @@ cw_g7 g7 VSS 10f
 cw_gq gq VSS 10f
 cw_qg qg VSS 5f
 cw_vbp vbp VSS 15f
+cw_wk wk VSS 10f
 
 .ends jacana_wake

@@ -95,3 +95,61 @@ C {lab_pin.sym} 400 490 0 1 {name=l51 lab=CLI}
 C {lab_pin.sym} 400 550 0 1 {name=l52 lab=VSS}
 T {estimate: wire load} 440 480 0 0 0.2 0.2 {}
 T {jw_ctl} -300 -260 0 0 0.4 0.4 {}
+T {wake pulse} -60 670 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MWD1P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 750 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 780 0 0 {name=l102 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 810 0 1 {name=l103 sig_type=std_logic lab=WDA}
+C {lab_pin.sym} 20 780 0 1 {name=l104 sig_type=std_logic lab=VDD}
+T {EN inverted into the delay} 60 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=MWD1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 750 0 1 {name=l105 sig_type=std_logic lab=WDA}
+C {lab_pin.sym} 380 780 0 0 {name=l106 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 420 810 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 780 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 780 0 0 {name=RWD L=65 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 750 0 1 {name=l109 sig_type=std_logic lab=WDA}
+C {lab_pin.sym} 800 810 0 1 {name=l110 sig_type=std_logic lab=WDC}
+C {lab_pin.sym} 780 780 0 0 {name=l111 sig_type=std_logic lab=VSS}
+T {R_W 60 kohm with C_W: the pulse is set by poly and MIM, not by device drive, so it moves little over the corners} 860 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 780 0 0 {name=CWD model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 750 0 1 {name=l112 sig_type=std_logic lab=WDC}
+C {lab_pin.sym} 1200 810 0 1 {name=l113 sig_type=std_logic lab=VSS}
+T {C_W 0.2 pF, bottom plate on VSS} 1260 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 780 0 0 {name=MWD2P L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 750 0 1 {name=l114 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 780 0 0 {name=l115 sig_type=std_logic lab=WDC}
+C {lab_pin.sym} 1620 810 0 1 {name=l116 sig_type=std_logic lab=WDD}
+C {lab_pin.sym} 1620 780 0 1 {name=l117 sig_type=std_logic lab=VDD}
+T {EN delayed} 1660 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 780 0 0 {name=MWD2N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 750 0 1 {name=l118 sig_type=std_logic lab=WDD}
+C {lab_pin.sym} 1980 780 0 0 {name=l119 sig_type=std_logic lab=WDC}
+C {lab_pin.sym} 2020 810 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 780 0 1 {name=l121 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MWN1P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 1 {name=l122 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1040 0 0 {name=l123 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 20 1070 0 1 {name=l124 sig_type=std_logic lab=WKM}
+C {lab_pin.sym} 20 1040 0 1 {name=l125 sig_type=std_logic lab=VDD}
+T {NOR of ENB and the delayed EN: WK is high from EN rising until the delay ends, and never in power-down} 60 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1040 0 0 {name=MWN2P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1010 0 1 {name=l126 sig_type=std_logic lab=WKM}
+C {lab_pin.sym} 380 1040 0 0 {name=l127 sig_type=std_logic lab=WDD}
+C {lab_pin.sym} 420 1070 0 1 {name=l128 sig_type=std_logic lab=WK}
+C {lab_pin.sym} 420 1040 0 1 {name=l129 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1040 0 0 {name=MWNAN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1010 0 1 {name=l130 sig_type=std_logic lab=WK}
+C {lab_pin.sym} 780 1040 0 0 {name=l131 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 820 1070 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1040 0 1 {name=l133 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1040 0 0 {name=MWNBN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1010 0 1 {name=l134 sig_type=std_logic lab=WK}
+C {lab_pin.sym} 1180 1040 0 0 {name=l135 sig_type=std_logic lab=WDD}
+C {lab_pin.sym} 1220 1070 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 1040 0 1 {name=l137 sig_type=std_logic lab=VSS}
+C {capa.sym} 400 1300 0 0 {name=CWWDC m=1 value=5f}
+C {lab_pin.sym} 400 1270 0 1 {name=l140 sig_type=std_logic lab=WDC}
+C {lab_pin.sym} 400 1330 0 1 {name=l141 sig_type=std_logic lab=VSS}
+T {estimate: wire load} 440 1260 0 0 0.2 0.2 {}
+C {opin.sym} -300 -40 0 0 {name=p9 lab=WK}
