@@ -9,12 +9,12 @@
 
 * Control buffers, bias and clamp
 xctl VDD VSS BIAS_EN CLAMP en enb clp clpb wk jw_ctl
-xbias VDD VSS en enb clp clpb vb1 vbq vb5 vbc g7 outi vbp wk jw_bias
+xbias VDD VSS en enb clp clpb vb1 vbq vb5 vbc g7 outi vbp jw_bias
 xclamp VDD VSS OUT clp clpb jw_clamp
 
 * Amplifier and its coupling network
 xcore vdd_core vss_core IN p g1 g2 g3 g4 s2 q g5 outi gqc qg vbp vbc g7 jw_core
-xcouple VDD VSS IN p s2 s3 q g5 vb5 outi OUT clp clpb gq qg vbq jw_couple
+xcouple VDD VSS IN p s2 s3 q g5 vb5 outi OUT clp clpb gq qg vbq wk jw_couple
 
 * Estimate: gate resistance, poly 48 ohm/sq, 5 um fingers contacted at both ends (R = Rsh W / 12 L)
 * M1 10 fingers of L 0.15; M2 43, M3 12 and M4 50 fingers of L 0.2; MQ 62 fingers of L 0.15

@@ -115,6 +115,12 @@ C {lab_pin.sym} 1120 870 0 1 {name=l112 sig_type=std_logic lab=VBQ}
 C {lab_pin.sym} 1080 900 0 0 {name=l113 sig_type=std_logic lab=CLPB}
 C {lab_pin.sym} 1120 900 0 1 {name=l114 sig_type=std_logic lab=VDD}
 T {p side: GQ sits near 0.8 V} 1210 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 900 0 0 {name=MTQS W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 870 0 1 {name=l115 sig_type=std_logic lab=GQ}
+C {lab_pin.sym} 1420 930 0 1 {name=l116 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 1380 900 0 0 {name=l117 sig_type=std_logic lab=WK}
+C {lab_pin.sym} 1420 900 0 1 {name=l118 sig_type=std_logic lab=VSS}
+T {C_Q shorted for the wake pulse: GQ, and VBQ through the bypass, fall from VDD to S2's level with no kick into S2, and the replica then charges GQ from below; 5 um empties C_Q within the pulse and adds about 4 fF of junction and overlap at S2} 1460 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CQ1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 1 {name=l115 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 0 1230 0 0 {name=l116 sig_type=std_logic lab=QG}
@@ -146,3 +152,4 @@ C {lab_pin.sym} 1420 1200 0 1 {name=l131 sig_type=std_logic lab=VDD}
 C {iopin.sym} -300 390 0 0 {name=p14 lab=GQ}
 C {iopin.sym} -300 420 0 0 {name=p15 lab=QG}
 C {ipin.sym} -300 450 0 0 {name=p16 lab=VBQ}
+C {ipin.sym} -300 480 0 0 {name=p17 lab=WK}
