@@ -95,6 +95,15 @@ ss_cold (bias-block runs outside CI).
 opened and the gain stayed 0.6 to 0.9 dB low at ss for about 0.7 us (bias-block runs outside CI). R5
 now has a transmission-gate bypass driven by CLP and CLPB.
 
+**Wake slowed by a kick into S2.** With VBQ and GQ at VDD in power-down, so that MQ is off as well as
+MQC, the first cut pulled VBQ to VSS during the wake pulse with a 10/0.15 nMOS, and GQ followed
+through the bypass. The 1.7 V step of GQ pushed S2 from 0.29 V to about 0 through C_Q, and the
+Q stack had to recharge C_S while VBP was still falling. The sleep current met its budget (0.36 uA
+at ff_hot), but in the wake sweep at ss_cold a hold of 5 cycles missed by one tone period (2 ns) and
+a hold of 4 by 196 ns, against 0 and 42 ns before, so the floor of 7 cycles kept one cycle of margin
+instead of two (`make wake-sweep`, COUNTS 3 4 5 and 6). The pulse now shorts C_Q instead (MTQS in
+jw_couple), so GQ falls to S2's level with no kick.
+
 ## Benches
 
 **Source noise at 290 K through `dtemp`.** An expression `dtemp={16.85-temper}` on the port resistor
