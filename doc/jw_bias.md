@@ -65,14 +65,51 @@ current per finger, which speeds the lines without moving their levels by more t
 
 The start-up node is precharged high in power-down; the injector feeds only the mirror's gate line
 and is in series with an nMOS gated by EN, so it draws nothing while off. Once the loop runs, the
-start-up leg draws 0.23 to 0.44 uA over the corners (startup bench, sign-off run on 61c3c55). With EN low VB1, VB5 and VBC are
-pulled to VSS, VBP, G7 and VR to VDD, and VBQ to VSS (MDQ): MQC, off on VBP, holds MQ off, and at
-wake the replica drives VBQ up from VSS with its full VSG. The servo's mirror load has a footer (MELF, 2/0.15) that
-opens in power-down: with G7 at VDD the drain of MEB forward-biases the pair's well, and without the
-footer 65 uA ran from G7 through the pair to VSS. The footer is 2 um wide, because at 10 um its VDS
-was so small that the model gave a noise density of nan at ff_cold. The whole macro draws about 3.9 uA at
-ff_hot in power-down, most of it the off leakage of MQC and MQ at L = 0.15 um (supply bench; the
-README gives the figure of the last sign-off run).
+start-up leg draws 0.23 to 0.44 uA over the corners (startup bench, sign-off run on 61c3c55). With
+EN low VB1, VB5 and VBC are pulled to VSS, and VBP, G7 and VR to VDD. VBQ is pulled to VDD (MUQ),
+and GQ follows it through the R_Q bypass, which is closed because CLAMP is high in power-down
+(through R_Q alone if CLAMP is held low). MQ is then off by its gate and MQC by VBP, so two devices
+in series hold the Q stack off. The servo's mirror load has a footer (MELF, 2/0.15) that opens in
+power-down: with G7 at VDD the drain of MEB forward-biases the pair's well, and without the footer
+65 uA ran from G7 through the pair to VSS. The footer is 2 um wide, because at 10 um its VDS was so
+small that the model gave a noise density of nan at ff_cold.
+
+In power-down the macro draws 0.36 uA at ff_hot and at most 9 nA at the other corners (supply
+bench). At ff_hot the core leaks 0.16 uA and the wake pulse's off pMOS 25 nA, and the rest is mostly
+the control buffers (a scratch copy of the supply bench that reads each part). With VBQ held at
+VSS, so that MQC alone held the stack off, the macro drew 3.93 uA at ff_hot.
+
+## Wake of VBQ
+
+The replica charges VBQ from below, where MRQ has its full VSG and drives C_Q hard. From VDD the
+sinks alone would have to discharge C_Q, at 7 Iref/4 and as much again from the twin while
+clamped, so GQ and VBQ are first brought down. When BIAS_EN rises, jw_ctl gives a wake pulse (WK),
+and MTQS in jw_couple shorts C_Q for as long as it lasts. GQ, and VBQ through the closed bypass,
+fall to S2's power-down level (about 0.3 V), below their operating level at every corner. The
+charge of C_Q stays between its plates, so S2 is not kicked. WK is the NOR of ENB and EN delayed
+through R_W (res_high_po, 60 kohm) into C_W (0.2 pF MIM), so its width follows poly and MIM rather
+than device drive, and it never rises in power-down or when BIAS_EN falls. On a supply ramp every
+node starts at VSS, so no pulse is needed. The pulse reaches VBQ only through the bypass, so CLAMP
+must be high when BIAS_EN rises, as the sequencer drives it.
+
+| corner | WK width | GQ when WK falls | S2 before WK, when WK falls | GQ at operating point |
+|---|---|---|---|---|
+| ss_cold | 15.9 ns | 0.37 V | 0.29 V, 0.37 V | 0.56 V |
+| ff_hot | 9.5 ns | 0.38 V | 0.28 V, 0.37 V | 0.98 V |
+
+The figures come from copies of the wake bench at CNT 10 that save these nodes. The clamp holds
+that settle are the same as with VBQ held at VSS in power-down: 5 cycles at ss_cold and 4 at ss_hot
+(`make wake-sweep`, COUNTS 3 4 5). Holds shorter than those settle 16 to 30 ns later.
+
+| clamp hold | ss_cold margin, VBQ at VSS in power-down | ss_cold margin, now | ss_hot margin, VBQ at VSS in power-down | ss_hot margin, now |
+|---|---|---|---|---|
+| 3 | -260 ns | -290 ns | -76 ns | -92 ns |
+| 4 | -42 ns | -72 ns | 0 | 0 |
+| 5 | 0 | 0 | 0 | 0 |
+
+Pulling VBQ to VSS instead (an nMOS on VBQ driven by WK) pushed S2 down by about 0.3 V through C_Q,
+and the core had to recharge C_S from the Q stack while VBP was still falling. The shortest clamp
+hold that settles at ss_cold rose from 5 to 6 cycles (`doc/failures.md`).
 
 ## Current
 

@@ -18,6 +18,7 @@ bottom-plate estimate (12 aF/um2 plus fringe) on the node that can take it.
 | C_Q | 3 units, 5.4 pF | S2, GQ | drives MQ's gate, 16 times its gate load; bottom plate on GQ |
 | R_Q | res_high_po 0.35 um x 18.3 um, 20 kohm | VBQ, GQ | GQ takes VBQ, 108 ns into C_Q |
 | MTQN, MTQP | 10/0.15 each | VBQ, GQ | transmission gate across R_Q, closed while CLAMP is high |
+| MTQS | 5/0.15 | GQ, S2 | shorts C_Q during the wake pulse WK from jw_ctl |
 | C_Q1, C_Q2 | 8 x 8 um (0.13 pF), 10 x 10 um (0.2 pF) | Q, QG, VSS | tap of a third of Q's swing at MQD's gate |
 | R_QG | res_high_po 0.35 um x 183 um, 200 kohm | Q, QG | QG takes Q's DC, 80 ns into the tap |
 | MTGN, MTGP | 2/0.15 each | Q, QG | transmission gate across R_QG, closed while CLAMP is high |
@@ -33,6 +34,11 @@ across each resistor, so that S2 and S3 reach their levels in a few ns and G5 fo
 VB5 line. RF and R_T carry no DC current, so opening the gates moves no operating point. The switch
 across R_T is 4 um wide, because S3 is the node whose capacitance costs the most noise figure at
 1 GHz (about 0.37 dB for 50 fF at ss_hot); it adds a few fF there.
+
+In power-down GQ sits at VDD, taken from VBQ through MTQP, so MQ is off by its gate. When BIAS_EN
+rises MTQS shorts C_Q for the wake pulse (10 to 16 ns), so GQ falls to S2's level of about 0.3 V
+and the replica then charges it from below through the bypass (`doc/jw_bias.md`). Shorting C_Q
+keeps its charge off S2, where pulling GQ to VSS pushed S2 down by about 0.3 V.
 
 On the first cut, which had no gates across RF and R_T, a -40 dBm tone at CNT 10 was still more than 1 dB low 96 ns
 after READY at ss_cold: the clamp opened while S2 and S3 were still charging, and the operating
