@@ -180,10 +180,25 @@ def main(argv=None):
     parser.add_argument("--flicker", action="store_true",
                         help="also the noise figure at 100 MHz with every device's 1/f part left out")
     parser.add_argument("--nf-only", action="store_true", help="only the noise figure of noise_out.raw")
+    parser.add_argument("--label", action="append", default=[],
+                        help="only the noise figure of noise_LABEL.raw, its names ending in _LABEL; may repeat")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
 
     try:
+        # Noise figure of each labelled run
+        for label in args.label:
+            path = folder / f"noise_{label}.raw"
+            print(f"noise: reading {path} at {args.temp:g} C", file=sys.stderr)
+            raw = read_raw(path)
+            inside = band_indices(raw["frequency"])
+            figure = noise_figure_db(raw, args.port_ohms)
+            worst = max(inside, key=lambda i: figure[i])
+            print(f"nf_max_db_{label} = {figure[worst]:.4f}")
+            print(f"nf_worst_mhz_{label} = {raw['frequency'][worst] / 1e6:.1f}")
+        if args.label:
+            return 0
+
         # Noise figure over the band
         print(f"noise: reading {folder / 'noise_out.raw'} at {args.temp:g} C", file=sys.stderr)
         out = read_raw(folder / "noise_out.raw")

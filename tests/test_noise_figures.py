@@ -196,3 +196,44 @@ def test_short_sweep_fails(tmp_path):
     raw = {"frequency": [1e8, 2e8, 3e8, 4e8, 5e8, 6e8]}
     with pytest.raises(noise_figures.NoiseError):
         noise_figures.band_indices(raw["frequency"])
+
+
+def labelled_run(folder, label, added):
+    """A run whose input-referred noise is `added` times the 50 ohm port's own, at each frequency."""
+    frequency = [1e8 + 1e7 * k for k in range(91)]
+    port = math.sqrt(4 * noise_figures.BOLTZMANN * noise_figures.T0 * 50)
+    vectors = {"inoise_spectrum": [port * math.sqrt(a) for a in added],
+               "onoise_spectrum": [10 * port * math.sqrt(a) for a in added]}
+    write_raw(folder / f"noise_{label}.raw", frequency, vectors)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_labelled_runs(tmp_path, capsys, rising):
+    print(f"labelled runs, worst at the {'top' if rising else 'bottom'} of the band")
+    ramp = [1 + k / 90 for k in range(91)]
+    labelled_run(tmp_path, "minesd", ramp if rising else ramp[::-1])
+    labelled_run(tmp_path, "esd", [3.0] * 91)
+    code, values = figures(capsys, "--dir", tmp_path, "--netlist", "none", "--temp", 27,
+                           "--label", "minesd", "--label", "esd")
+    assert code == 0
+    assert values["nf_max_db_minesd"] == pytest.approx(10 * math.log10(3), abs=1e-3)
+    assert values["nf_worst_mhz_minesd"] == (1000 if rising else 100)
+    assert values["nf_max_db_esd"] == pytest.approx(6.0206, abs=1e-3)
+    assert "nf_max_db" not in values
+
+
+def test_missing_labelled_run_fails(tmp_path, capsys):
+    print("a labelled run that is not there")
+    labelled_run(tmp_path, "minesd", [1.0] * 91)
+    code, _ = figures(capsys, "--dir", tmp_path, "--netlist", "none", "--temp", 27,
+                      "--label", "minesd", "--label", "esd")
+    assert code == 1
+
+
+def test_garbled_labelled_run_fails(tmp_path, capsys):
+    print("a labelled run cut off")
+    labelled_run(tmp_path, "esd", [1.0] * 91)
+    text = (tmp_path / "noise_esd.raw").read_text()
+    (tmp_path / "noise_esd.raw").write_text(text[: len(text) // 2])
+    code, _ = figures(capsys, "--dir", tmp_path, "--netlist", "none", "--temp", 27, "--label", "esd")
+    assert code == 1
