@@ -45,11 +45,11 @@ C {lab_pin.sym} 1200 50 0 1 {name=l22 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1200 110 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 80 0 0 {name=l24 sig_type=std_logic lab=QG}
 T {MQD 18 x 5/0.2, gate on a third of the swing at Q: 2 fewer fingers than the first cut raise A' for gain, and M2's fall holds 2 dB at ss_hot} 1290 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 740 -90 0 0 {name=RF L=27.9 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 740 -90 0 0 {name=RF L=10 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 740 -120 0 1 {name=l25 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 740 -60 0 0 {name=l26 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 720 -90 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {RF 7.2 kohm: Q DC = VGS2; Miller part about 350 ohm at the input} 780 -50 0 0 0.2 0.2 {}
+T {RF 2.6 kohm: Q DC = VGS2; its Miller part lifts the input conductance at 1 GHz for the match behind the pad} 780 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1740 240 0 0 {name=M4 W=250 L=0.2 nf=50 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 210 0 1 {name=l28 sig_type=std_logic lab=OUTI}
 C {lab_pin.sym} 1760 270 0 1 {name=l29 sig_type=std_logic lab=VSS}

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CS model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CS model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=IN}
-T {C_S 20 pF: 10x the Miller resistance corner below 100 MHz; bottom plate on IN} 40 40 0 0 0.2 0.2 {}
-C {capa.sym} 260 0 0 0 {name=CBS value=170f}
+T {C_S 28.8 pF: S2 keeps the swing at 100 MHz against the lower Miller resistance of RF; bottom plate on IN} 40 40 0 0 0.2 0.2 {}
+C {capa.sym} 260 0 0 0 {name=CBS value=247f}
 C {lab_pin.sym} 260 -30 0 1 {name=l3 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 260 30 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {estimate: C_S bottom plate, 12 aF/um2 plus fringe} 300 40 0 0 0.2 0.2 {}
