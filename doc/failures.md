@@ -163,3 +163,20 @@ sizing and not kept.
 With the core extracted (`signoff sim` on commit d4938cf) IIP3 reads -18.39 dBm at ss_cold, so the
 project row at -18 dBm stays open with that figure. No attempt was made at the input P1dB budget of
 -20 dBm, which every corner misses by 1.8 to 4.6 dB on the schematic.
+
+## Match behind the pad
+
+The match behind the kit's minimum-ESD pad took three recorded attempts before the one kept. The
+figures are scratch runs of the ac, noise and pad benches on copies of the schematic netlists, made
+while sizing and not kept; their S11 behind the pad reads about 0.2 dB better than the extracted
+core's.
+
+| attempt | design | figure | cause |
+|---|---|---|---|
+| 1 | RF 14 um (3.6 kohm) | S11 behind the pad -8.26 dB at ff_hot | too little margin for the extracted core |
+| 2 | RF 10 um (2.6 kohm) | S11 behind the pad -8.93 dB at ff_hot; NF 3.57 dB at tt, 4.23 dB at ff_hot, both at 100 MHz | the input resistance at 100 MHz fell towards 50 ohm, so the port's voltage gain fell and M4's noise counted for more |
+| 3 | RF 10 um with RD1 8.6 or 7.8 um | S11 behind the pad -9.20 and -9.38 dB at ff_hot; NF 4.44 and 4.62 dB at ff_hot | M1's null moved with RD1, and the real part rose little |
+| 4 | RF 10 um, C_S 16 units (28.8 pF) | S11 behind the pad -8.72 dB at ff_hot; NF 3.42 dB at tt | kept: with jw_core extracted -8.37 dB at ff_hot |
+
+RF at 7 um gave -9.81 dB behind the pad at ff_hot but 4.55 dB of NF there, read with one diode pair
+at IN, so that length was not pursued.

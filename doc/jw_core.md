@@ -21,7 +21,7 @@ and 12 of them, each its own instance, so their ratio holds by construction and 
 The Q load is MQD, a diode whose gate QG takes a third of Q's swing through a capacitive tap (C_Q1,
 C_Q2 in jw_couple) and Q's DC through R_QG. On the old core the plain diode at Q set IM3: its
 current compresses, and a load that compresses expands the gain. At a third of the swing its cubic
-current falls by about 19 dB for the same load conductance. RF (7.2 kohm) ties S2 to Q, so VQ = VGS2
+current falls by about 19 dB for the same load conductance. RF (2.6 kohm) ties S2 to Q, so VQ = VGS2
 in DC and Q cannot drift.
 
 The second pair adds the signal at OUTI. M4 (50 unit fingers of 5/0.2 from S2) carries it around Q
@@ -41,13 +41,79 @@ whatever M4 draws beyond M5. M7 carries no signal.
 | MQ | 62 x 5/0.15 pfet on GQ | 4.3 mA at its replica's density, 28 mS of canceller gm |
 | MQC | 62 x 5/0.15 pfet on VBP | cascode at MQ's density: MQ's Cgd sees no Miller gain, and the replica copies MQ's VSD |
 | MQD | 18 x 5/0.2 on QG | the Q load at a third of Q's swing; 18 fingers hold M2's share fall over 2 dB at ss_hot |
-| RF | res_high_po 1.41 um x 27.9 um, 7.2 kohm | DC of Q; Miller part at the input |
+| RF | res_high_po 1.41 um x 10 um, 2.6 kohm | DC of Q; its Miller part raises the input conductance at 1 GHz, so the match holds behind the pad |
 | M4 | 50 x 5/0.2 | 2.9 mA at M2's density; M2's share fall against the larger A' |
 | M5 | 9 x 5.5/0.45 | weak follower, current from its own reference |
 | M7 | 18 x 5/0.3 pfet | on G7, the servo's line |
 
 L of M2, M3, M4 and MQD is 0.2 um. MQ and MQC are at 0.15 um, where their off leakage sets the
 sleep current at ff_hot (3.93 uA against 5 uA, extracted, CI run on 69f4324).
+
+## Input admittance at 1 GHz
+
+S11 is worst at 1 GHz at every corner, and worst of all at ff_hot. The table splits the admittance
+into IN at 1 GHz at ff_hot, jw_core extracted, by branch. Each branch was given a 0 V sense source in
+a copy of the `signoff sim ... ac --corner ff_hot` netlist (M1's source, RF's S2 end, the S2 ends of
+C_Q, R_T and the bypass switches, the gate resistors rg2 and rg4, C_S and its bottom-plate estimate),
+IN was driven by a 1 V source, and each branch current was divided by V(IN). Branches that hang on
+S2 are therefore referred to IN through C_S. The wiring is the difference between the full extraction
+and a copy without the core's extracted capacitors on IN, S2, G2, G4 and GQ, plus the labelled
+estimates on IN and S2. The parts add up to the total within 0.1 fF. The runs were scratch copies,
+made while sizing and not kept.
+
+| part | G before (mS) | C before (fF) | G after (mS) | C after (fF) |
+|---|---|---|---|---|
+| M1 (source at IN) | 10.49 | 411 | 10.49 | 411 |
+| RF's Miller part | 1.80 | -192 | 4.70 | -484 |
+| M2 (43 gates) | 0.62 | 516 | 0.59 | 530 |
+| M4 (gate) | 2.35 | 704 | 2.31 | 727 |
+| MQ's gate through C_Q | -0.08 | 343 | -0.09 | 356 |
+| C_S's bottom plate (estimate) | 0 | 170 | 0 | 247 |
+| R_T to S3, bypass switches at S2 | -0.21 | 29 | -0.21 | 30 |
+| wiring: core extraction, IN and S2 estimates | 0.43 | 192 | 0.40 | 202 |
+| total | 15.39 | 2174 | 18.19 | 2019 |
+
+Before the change the input was 65 ohm in parallel with 2.17 pF, after it 55 ohm with 2.02 pF.
+The lower RF took 0.15 pF off the input as well, through its negative Miller capacitance.
+
+## Match behind the pad
+
+The kit's analog pads sit between the board and IN (`jw_pad` in `bench/board.spice`). The
+minimum-ESD pad adds one diode pair (92 to 115 fF over the corners) and 416 fF of pad metal, about
+0.5 pF in all. With 2.17 pF at IN and 65 ohm at ff_hot the input matched to -8.47 dB without the pad
+and -7.11 dB behind it. A 2.7 pF input needs a parallel conductance between 19 and 36 mS at 1 GHz to
+reach -8 dB, so the real part was raised.
+
+RF sets that real part through its Miller conductance. At 2.6 kohm (10 um instead of 27.9 um) RF
+adds 2.9 mS at 1 GHz at ff_hot. The lower RF also lowers the input resistance at 100 MHz, where the
+port's voltage gain then falls and M4's noise, which is not cancelled, counts for more. C_S was
+raised from 11 to 16 units (28.8 pF) to recover that, because S2 then keeps 0.92 of IN at 100 MHz
+against 0.88 before, and that costs 77 fF more bottom plate at IN. A lower RD1 raised the real part
+less than it cost in noise figure and was not kept (`failures.md`).
+
+| figure, jw_core extracted | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| S11 without a pad, before (dB) | -9.90 | -9.92 | -10.01 | -9.92 | -8.47 |
+| S11 without a pad, after (dB) | -11.72 | -11.68 | -11.87 | -10.98 | -10.02 |
+| S11 behind the minimum-ESD pad, before (dB) | -8.22 | -8.21 | -8.26 | -8.38 | -7.11 |
+| S11 behind the minimum-ESD pad, after (dB) | -9.64 | -9.55 | -9.67 | -9.36 | -8.37 |
+| S11 behind the five-pair ESD pad, after (dB) | -7.37 | -7.17 | -7.20 | -7.54 | -6.55 |
+| noise figure without a pad, before (dB) | 3.41 | 3.28 | 4.40 | 3.09 | 3.77 |
+| noise figure without a pad, after (dB) | 3.42 | 3.24 | 4.35 | 3.31 | 3.99 |
+| noise figure behind the minimum-ESD pad, after (dB) | 3.49 | 3.31 | 4.43 | 3.32 | 3.99 |
+| noise figure behind the five-pair ESD pad, after (dB) | 3.72 | 3.55 | 4.73 | 3.33 | 4.00 |
+| M1's share fall, after (dB) | 19.21 | 16.52 | 14.71 | 18.82 | 20.54 |
+| M2's share fall, before (dB) | 2.42 | 2.15 | 2.10 | 2.63 | 3.22 |
+| M2's share fall, after (dB) | 2.95 | 2.58 | 2.55 | 3.23 | 3.91 |
+| gain, least, after (dB) | 18.18 | 17.08 | 17.14 | 19.20 | 17.64 |
+| mu behind the minimum-ESD pad, after | 1.0047 | 1.0070 | 1.0071 | 1.0030 | 1.0028 |
+
+The figures come from `signoff sim signoff/jacana_wake.toml ac noise pad --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` and `... stab supply ...` with jw_core extracted, before
+and after the change. Power, mu without the pad and the kick did not move (16.46 mW at tt, mu least
+1.0028 at ff_hot). The noise figure behind the five-pair pad reaches 4.73 dB at ss_hot, so that pad
+does not meet the noise row. The noise figure at ff_cold and ff_hot rose by 0.22 dB, at 100 MHz,
+where the lower input resistance costs the port's voltage gain.
 
 ## What sets IM3
 
