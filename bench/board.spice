@@ -17,7 +17,9 @@ cmixer OUT VSS 0.5p
 * writes them in units that the scale turns into farads, so it is not included. The pad ties the
 * diodes to VDDIO and VSSIO; here they go to the macro's own rails, which is the pessimistic case
 * for the pd2nw diode, whose reverse bias is smaller.
-.subckt jw_pad IN VDD VSS pairs=1 metal=416f
+* Pass the perimeter as perim: the kit's diode subcircuits ignore pj without a word, and the pair
+* then reads 82 fF at tt instead of 100 fF (84 to 115 fF over the corners, from the pad bench).
+.subckt jw_pad IN VDD VSS pairs=1 metal=416.3f
 xdn1 VSS IN sky130_fd_pr__diode_pw2nd_11v0 area={50 * pairs} perim={102 * pairs}
 xdp1 IN VDD sky130_fd_pr__diode_pd2nw_11v0 area={50 * pairs} perim={102 * pairs}
 cmetal IN VSS {metal}

@@ -70,7 +70,7 @@ made while sizing and not kept.
 | MQ's gate through C_Q | -0.08 | 343 | -0.09 | 356 |
 | C_S's bottom plate (estimate) | 0 | 170 | 0 | 247 |
 | R_T to S3, bypass switches at S2 | -0.21 | 29 | -0.21 | 30 |
-| wiring: core extraction, IN and S2 estimates | 0.43 | 192 | 0.40 | 202 |
+| wiring: core extraction, IN and S2 estimates | 0.43 | 192 | 0.39 | 202 |
 | total | 15.39 | 2174 | 18.19 | 2019 |
 
 Before the change the input was 65 ohm in parallel with 2.17 pF, after it 55 ohm with 2.02 pF.
