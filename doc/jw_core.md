@@ -151,11 +151,20 @@ next. The new core puts a third of Q's swing on MQD's gate.
 ## Limits
 
 - Gain is 0.4 to 0.9 dB below the old core's over the corners (extracted, CI run on 69f4324), because
-  the tapped load lowers A';
-  M2's share fall at ss_hot sits about 0.1 dB over its 2 dB row, so A' cannot be raised further by a
-  weaker load.
-- IIP3 misses -18 dBm at ss_cold, where every core current is about half of tt's, and input P1dB
-  misses -20 dBm at every corner. The README and the datasheet give both per corner.
+  the tapped load lowers A'. With RF at 2.6 kohm M2's share fall at ss_hot is 2.55 dB against its
+  2 dB row (2.10 dB with RF at 7.2 kohm).
+- Input P1dB misses -20 dBm at every corner. The lower RF moved both linearity figures, as the table
+  below gives (jw_core extracted, `signoff sim signoff/jacana_wake.toml twotone --corner C` and
+  `... compression --corner C` after the change). The README and the datasheet still give the
+  figures with RF at 7.2 kohm.
+
+| corner | IIP3 (dBm) | IM3 slope (dB/dB) | input P1dB, settled (dBm) |
+|---|---|---|---|
+| tt | -10.33 | 2.04 | -21.43 |
+| ss_cold | -15.43 | 1.99 | -24.53 |
+| ss_hot | -10.77 | 2.21 | -23.12 |
+| ff_cold | -10.43 | 2.01 | -20.79 |
+| ff_hot | -9.33 | 2.24 | -20.74 |
 - The OUTI pole is near 1.1 GHz, so the gain falls by about 2 dB from 500 MHz to 1 GHz.
 
 ## Linearity of the core before current reuse
