@@ -155,8 +155,7 @@ next. The new core puts a third of Q's swing on MQD's gate.
   2 dB row (2.10 dB with RF at 7.2 kohm).
 - Input P1dB misses -20 dBm at every corner. The lower RF moved both linearity figures, as the table
   below gives (jw_core extracted, `signoff sim signoff/jacana_wake.toml twotone --corner C` and
-  `... compression --corner C` after the change). The README and the datasheet still give the
-  figures with RF at 7.2 kohm.
+  `... compression --corner C` after the change).
 
 | corner | IIP3 (dBm) | IM3 slope (dB/dB) | input P1dB, settled (dBm) |
 |---|---|---|---|
