@@ -146,3 +146,30 @@ C {lab_pin.sym} 1420 1200 0 1 {name=l131 sig_type=std_logic lab=VDD}
 C {iopin.sym} -300 390 0 0 {name=p14 lab=GQ}
 C {iopin.sym} -300 420 0 0 {name=p15 lab=QG}
 C {ipin.sym} -300 450 0 0 {name=p16 lab=VBQ}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=C7 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {lab_pin.sym} 0 1470 0 1 {name=l7001 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 0 1530 0 0 {name=l7002 sig_type=std_logic lab=G7A}
+T {C7 5.4 pF: about 15x M7's gate and Miller load, so M7 keeps most of the S2 swing; bottom plate on G7A, off the input} 40 1540 0 0 0.2 0.2 {}
+C {capa.sym} 260 1500 0 0 {name=CB7 value=47f}
+C {lab_pin.sym} 260 1470 0 1 {name=l7003 sig_type=std_logic lab=G7A}
+C {lab_pin.sym} 260 1530 0 0 {name=l7004 sig_type=std_logic lab=VSS}
+T {estimate: C7 bottom plate} 300 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 1500 0 0 {name=R7 L=18.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 520 1470 0 1 {name=l7005 sig_type=std_logic lab=G7}
+C {lab_pin.sym} 520 1530 0 0 {name=l7006 sig_type=std_logic lab=G7A}
+C {lab_pin.sym} 500 1500 0 0 {name=l7007 sig_type=std_logic lab=VSS}
+T {R7 20 kohm: G7A takes the servo's G7; its noise current into S2 is 0.25 % of the source's} 560 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MT7N W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 1 {name=l7008 sig_type=std_logic lab=G7}
+C {lab_pin.sym} 780 1500 0 0 {name=l7009 sig_type=std_logic lab=CLP}
+C {lab_pin.sym} 820 1530 0 1 {name=l7010 sig_type=std_logic lab=G7A}
+C {lab_pin.sym} 820 1500 0 1 {name=l7011 sig_type=std_logic lab=VSS}
+T {R7 bypass, n side: G7A follows the servo's slew while clamped} 840 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1500 0 0 {name=MT7P W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 1470 0 1 {name=l7012 sig_type=std_logic lab=G7}
+C {lab_pin.sym} 1080 1500 0 0 {name=l7013 sig_type=std_logic lab=CLPB}
+C {lab_pin.sym} 1120 1530 0 1 {name=l7014 sig_type=std_logic lab=G7A}
+C {lab_pin.sym} 1120 1500 0 1 {name=l7015 sig_type=std_logic lab=VDD}
+T {p side: G7 runs from 0.3 V to VDD over the wake} 1140 1540 0 0 0.2 0.2 {}
+C {iopin.sym} -300 480 0 0 {name=p17 lab=G7}
+C {iopin.sym} -300 510 0 0 {name=p18 lab=G7A}
