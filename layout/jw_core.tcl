@@ -24,7 +24,7 @@ set mq_l 0.15
 set mqc_l 0.15
 set m7_nf 18
 set m7_w 5
-set m7_l 0.2
+set m7_l 0.3
 set m5_nf 9
 set m5_w 5.5
 set m5_l 0.45

@@ -17,13 +17,13 @@ xcore vdd_core vss_core IN p g1 g2 g3 g4 s2 q g5 outi gqc qg vbp vbc g7c jw_core
 xcouple VDD VSS IN p s2 s3 q g5 vb5 outi OUT clp clpb gq qg vbq g7 g7a jw_couple
 
 * Estimate: gate resistance, poly 48 ohm/sq, 5 um fingers contacted at both ends (R = Rsh W / 12 L)
-* M1 10 fingers of L 0.15; M2 43, M3 12 and M4 50 fingers of L 0.2; MQ 62 fingers of L 0.15; M7 18 fingers of L 0.2
+* M1 10 fingers of L 0.15; M2 43, M3 12 and M4 50 fingers of L 0.2; MQ 62 fingers of L 0.15; M7 18 fingers of L 0.3
 rg1 vb1 g1 13.3
 rg2 s2 g2 2.33
 rg4 s2 g4 2.00
 rg3 s3 g3 8.33
 rgq gq gqc 2.15
-rg7 g7a g7c 5.56
+rg7 g7a g7c 3.70
 
 * Estimate: core rails, metal3 and metal4 at 47 mohm/sq each, fed at both labelled ends; a twelfth
 * of the end-to-end resistance for a load spread along the rail

@@ -60,11 +60,11 @@ C {lab_pin.sym} 1760 -150 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1760 -90 0 1 {name=l32 sig_type=std_logic lab=OUTI}
 C {lab_pin.sym} 1720 -120 0 0 {name=l33 sig_type=std_logic lab=G5}
 T {M5 follower 9 x 5.5/0.45 at 9 Iref/4 a finger (0.8 mA): gm5 A' sets the Q path's gain with A' lower} 1850 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1480 -300 0 0 {name=M7 W=90 L=0.2 nf=18 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1480 -300 0 0 {name=M7 W=90 L=0.3 nf=18 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1500 -270 0 1 {name=l34 sig_type=std_logic lab=OUTI}
 C {lab_pin.sym} 1500 -330 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1460 -300 0 0 {name=l36 sig_type=std_logic lab=G7}
-T {M7 18 x 5/0.2, gate AC-coupled from S2 with its DC from the servo: supplies what M4 draws beyond M5, and its gm joins M4's, so the trough of OUTI no longer waits on M5 alone; at L 0.2 it has 30 % more gm than at 0.3 for two thirds of the gate area at S2, and 0.15 leaked 2.3 uA more in power-down at ff_hot} 1590 -330 0 0 0.2 0.2 {}
+T {M7 18 x 5/0.3, gate AC-coupled from S2 with its DC from the servo: supplies what M4 draws beyond M5, and its gm joins M4's, so the trough of OUTI no longer waits on M5 alone; shorter M7 moved G7 and the servo's offset took M5's current} 1590 -330 0 0 0.2 0.2 {}
 T {C_S, C_T, C5, C_OUT, the MQ coupling and the MQD divider are in jw_couple. G2 and G4 are S2, and G3 is S3, through the gate resistance in the macro.} 40 560 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=VSS}
