@@ -146,11 +146,11 @@ C {lab_pin.sym} 1420 1200 0 1 {name=l131 sig_type=std_logic lab=VDD}
 C {iopin.sym} -300 390 0 0 {name=p14 lab=GQ}
 C {iopin.sym} -300 420 0 0 {name=p15 lab=QG}
 C {ipin.sym} -300 450 0 0 {name=p16 lab=VBQ}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=C7 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=C7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 1 {name=l7001 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 0 1530 0 0 {name=l7002 sig_type=std_logic lab=G7A}
-T {C7 5.4 pF: about 15x M7's gate and Miller load, so M7 keeps most of the S2 swing; bottom plate on G7A, off the input} 40 1540 0 0 0.2 0.2 {}
-C {capa.sym} 260 1500 0 0 {name=CB7 value=47f}
+T {C7 1.8 pF: several times M7's gate load; through R7 it loads the servo like part of CC, and at 5.4 pF it slowed G7 past the clamp hold at ss_cold; bottom plate on G7A, off the input} 40 1540 0 0 0.2 0.2 {}
+C {capa.sym} 260 1500 0 0 {name=CB7 value=16f}
 C {lab_pin.sym} 260 1470 0 1 {name=l7003 sig_type=std_logic lab=G7A}
 C {lab_pin.sym} 260 1530 0 0 {name=l7004 sig_type=std_logic lab=VSS}
 T {estimate: C7 bottom plate} 300 1540 0 0 0.2 0.2 {}

@@ -163,3 +163,23 @@ sizing and not kept.
 With the core extracted (`signoff sim` on commit d4938cf) IIP3 reads -18.39 dBm at ss_cold, so the
 project row at -18 dBm stays open with that figure. No attempt was made at the input P1dB budget of
 -20 dBm, which every corner misses by 1.8 to 4.6 dB on the schematic.
+
+## Output stage and input P1dB
+
+The settled input P1dB misses the plan's -20 dBm at every corner. The output stage compresses
+first, because M5 cuts off at the trough of OUTI (`doc/jw_core.md`). Figures are from scratch copies
+of the compression, noise, ac and supply decks of `signoff sim ... --schematic`, made while sizing
+and not kept, unless a commit is named.
+
+| attempt | design | figure | cause |
+|---|---|---|---|
+| 1 | M5 13 fingers at its own density, M7 on G7 | P1dB -22.41 dBm at tt, -25.23 at ss_cold (-22.57 and -25.27 before) | M4 still leaves saturation at the trough at tt, and M5's 44 % more current is not enough at ss_cold |
+| 2 | M5 13, M7 5/0.3 with its gate AC-coupled from S2 | P1dB -21.45 dBm at tt, -23.88 at ss_cold; M2 share fall 1.41 dB at ss_hot | gm5 rose by 44 %, and the fall is 20 log10(1 + gm4 / (gm5 A')) |
+| 3 | M5 9, M7 5/0.15 from S2 | P1dB -22.33 dBm at tt, -24.83 at ss_cold; fall 2.56 dB at ss_hot; sleep 6.16 uA at ff_hot (signoff sim on 099b7b1) | M7's off leakage at L = 0.15 um; the servo settled G7 at 0.78 V, where its offset took 12 % of M5's current |
+| 4 | M5 11, M7 5/0.15 from S2 | fall 1.97 dB at ss_hot | each M5 finger costs about 0.3 dB of the fall |
+| 5 | M5 9, M7 5/0.2 from S2 | P1dB -24.24 to -20.93 dBm, fall 2.44 dB at ss_hot, S11 -8.16 dB at ff_hot (signoff sim on 11325d8) | the drawn M7 row straps only the top gate pads, and at L under 0.26 um the pads alternate, so LVS failed; wake_cnt0 at ss_cold gave no value, because the tone at OUT still rose 0.9 dB from 550 to 1050 ns |
+| 6 | M5 9, M7 5/0.3 from S2, C7 5.4 pF, R7 20 kohm | see `doc/jw_core.md` | kept as the first cut |
+
+A VB5 raised by fewer MR4 fingers, to lift OUTI for M4, moved it by only 28 mV at tt with 5 of the 8
+fingers (operating points, scratch), so it was not pursued. R7 at 5 kohm left the drift of attempt 5
+at ss_cold as it was (wake_cnt0, scratch).

@@ -26,8 +26,10 @@ in DC and Q cannot drift.
 
 The second pair adds the signal at OUTI. M4 (50 unit fingers of 5/0.2 from S2) carries it around Q
 with none of Q's noise; the follower M5 (9 x 5.5/0.45 from G5) carries it from Q. M5's current is set
-by its own reference through the servo in jw_bias, which drives M7's gate G7 so that M7 supplies
-whatever M4 draws beyond M5. M7 carries no signal.
+by its own reference through the servo in jw_bias, which drives G7 so that M7 supplies whatever M4
+draws beyond M5. M7's gate G7A takes G7's DC through R7 and S2's signal through C7 (both in
+jw_couple), so M7 and M4 form a complementary pair on S2. At the trough of OUTI, where M5 runs out of
+current, M7 then gives up current and pulls OUTI down with M4.
 
 ## Sizes
 
@@ -44,7 +46,7 @@ whatever M4 draws beyond M5. M7 carries no signal.
 | RF | res_high_po 1.41 um x 27.9 um, 7.2 kohm | DC of Q; Miller part at the input |
 | M4 | 50 x 5/0.2 | 2.9 mA at M2's density; M2's share fall against the larger A' |
 | M5 | 9 x 5.5/0.45 | weak follower, current from its own reference |
-| M7 | 18 x 5/0.3 pfet | on G7, the servo's line |
+| M7 | 18 x 5/0.3 pfet | on G7A, DC from the servo and AC from S2; shorter M7 moved G7, where the servo's offset took M5's current |
 
 L of M2, M3, M4 and MQD is 0.2 um. MQ and MQC are at 0.15 um, where their off leakage sets the
 sleep current at ff_hot (3.93 uA against 5 uA, extracted, CI run on 69f4324).
@@ -81,6 +83,66 @@ twotone --corner tt` on the extracted core, made while planning and not kept.
 Every device's own current is compressive at its operating point (M2 and M3 run at gm/ID 12, past
 the zero of g3). The expansion came from the diode load at Q, whose gate swung 16 times IN; M3 was
 next. The new core puts a third of Q's swing on MQD's gate.
+
+## What sets the input P1dB
+
+The output stage compresses first, and within it M5. Two kinds of run showed it, both copies of the
+compression deck of `signoff sim signoff/jacana_wake.toml compression --schematic --corner
+tt,ss_cold` on commit cd59682, edited and not kept. In the first, one gate's swing was removed as in
+the IM3 table (the gate fed from its node through 1 Mohm with 1 nF to VSS at the gate side), with the
+sweep carried on to -9 dBm. In the second, the tone's fundamental was read at each node, and 0 V
+sources in the drains of M4, M5 and M7 gave their currents over the last 20 ns of a 400 ns run.
+
+| run (schematic, 500 MHz tone) | gain, tt (dB) | P1dB, tt (dBm) | gain, ss_cold (dB) | P1dB, ss_cold (dBm) |
+|---|---|---|---|---|
+| whole core, before the change | 20.40 | -22.57 | 20.12 | -25.27 |
+| M5's gate held (M4's path alone, M5 a 1/gm load at OUTI) | 9.01 | -21.66 | 8.52 | -26.49 |
+| M4's gate held (the Q path alone) | 18.05 | -24.84 | 17.88 | -27.02 |
+
+Gain at each node at -24 dBm against -40 dBm:
+
+| node | tt (dB) | ss_cold (dB) |
+|---|---|---|
+| Q | +0.12 | +0.69 |
+| G5 | +0.11 | +0.67 |
+| OUTI | -0.56 | -1.35 |
+
+Q and G5 still expand at -24 dBm, while OUTI has lost 0.7 dB (tt) and 2.0 dB (ss_cold) against G5.
+At that level M5's current falls to 0.08 mA at the trough of OUTI at tt (0.84 mA at rest) and to
+zero at ss_cold (0.55 mA at rest), so M5 is cut off for part of each period. M4 cannot take over,
+because its current rises only to 2.99 mA at tt (2.89 mA at rest) while OUTI falls to 0.25 V, 0.14 V
+above its VDSsat. With M5's gate held, M5 still cuts off as a 1/gm load at OUTI, which is why that
+run compresses early at ss_cold. Q is next: at -21 dBm (tt) it swings from 0.24 to 1.16 V, where MC
+and MQC leave saturation, and has lost 0.5 dB.
+
+## Output stage
+
+M7's gate is AC-coupled from S2 (C7, 5.4 pF) and takes the servo's G7 through R7 (20 kohm, bypassed
+while CLAMP is high), so M7 and M4 form a complementary pair on S2 and M7 gives up current at the
+trough. M5 keeps its nine fingers. A stronger M5 is not possible here. With OUTI at 0.25 V over
+M4's VDSsat plus the swing of a -20 dBm tone (about 0.67 V) and M5's VGS of 0.95 V at ss_cold
+(before its body effect grows), G5 would sit at 1.62 V or more, above the 1.56 V that leaves 0.15 V
+to VDD. Every finger added to M5 also lowers M2's share fall by
+about 0.3 dB at ss_hot, because the fall is 20 log10(1 + gm4 / (gm5 A')). Figures are from scratch
+copies of the benches on the schematic (compression at tt and ss_cold, noise at ss_hot, supply and
+ac at ff_hot), except the rows for L = 0.2 um (`signoff sim signoff/jacana_wake.toml BENCH
+--schematic` on commit 11325d8) and the last row (the same on the commit that carries this page).
+
+| output stage | P1dB tt (dBm) | P1dB ss_cold (dBm) | M2 fall ss_hot (dB) | other |
+|---|---|---|---|---|
+| before: M5 9, M7 18 x 5/0.3 on G7 | -22.57 | -25.27 | 2.09 | S11 -8.73 dB at ff_hot |
+| M5 13 fingers, M7 on G7 | -22.41 | -25.23 | | |
+| M5 13, M7 5/0.3 from S2 | -21.45 | -23.88 | 1.41 | S11 -8.06 dB at ff_hot |
+| M5 9, M7 5/0.15 from S2 | -22.33 | -24.83 | 2.56 | sleep 6.16 uA at ff_hot |
+| M5 11, M7 5/0.15 from S2 | | | 1.97 | |
+| M5 9, M7 5/0.2 from S2 | -21.68 | -24.24 | 2.44 | S11 -8.16 dB at ff_hot; the drawn row fails LVS |
+| M5 9, M7 5/0.3 from S2 (kept) | -21.52 | -24.07 | M2FALL | S11 S11FF dB at ff_hot |
+
+M7 stays at 5/0.3. At L = 0.15 um the servo settles G7 at 0.78 V instead of 0.42 V (tt), where
+its systematic offset lifts OUTI by 13 mV and takes 12 % of M5's current, and M7's off leakage
+raised the sleep current at ff_hot by 2.3 uA. At 0.2 um (gm7 10.5 mS at tt against 8.5 mS) the
+offset still took 5 % of M5's current, so the P1dB was no better than at 0.3 um, and the drawn row,
+which straps only the top gate pads, fails LVS once the pads alternate below 0.26 um.
 
 ## Limits
 
