@@ -178,7 +178,8 @@ and not kept, unless a commit is named.
 | 3 | M5 9, M7 5/0.15 from S2 | P1dB -22.33 dBm at tt, -24.83 at ss_cold; fall 2.56 dB at ss_hot; sleep 6.16 uA at ff_hot (signoff sim on 099b7b1) | M7's off leakage at L = 0.15 um; the servo settled G7 at 0.78 V, where its offset took 12 % of M5's current |
 | 4 | M5 11, M7 5/0.15 from S2 | fall 1.97 dB at ss_hot | each M5 finger costs about 0.3 dB of the fall |
 | 5 | M5 9, M7 5/0.2 from S2 | P1dB -24.24 to -20.93 dBm, fall 2.44 dB at ss_hot, S11 -8.16 dB at ff_hot (signoff sim on 11325d8) | the drawn M7 row straps only the top gate pads, and at L under 0.26 um the pads alternate, so LVS failed; wake_cnt0 at ss_cold gave no value, because the tone at OUT still rose 0.9 dB from 550 to 1050 ns |
-| 6 | M5 9, M7 5/0.3 from S2, C7 5.4 pF, R7 20 kohm | see `doc/jw_core.md` | kept as the first cut |
+| 6 | M5 9, M7 5/0.3 from S2, C7 5.4 pF, R7 20 kohm | P1dB -24.07 to -21.05 dBm; wake_cnt0 at ss_cold gave no value, the tone still rising (signoff sim on ec1857a) | through R7 the servo drove CC and C7 together, 12 pF, so G7 was still 0.12 V high at the end of the 1.1 us run at ss_cold, and M7's gm, now part of the gain, followed it |
+| 7 | as 6 with C7 1.8 pF and CC 4.7 pF | see `doc/jw_core.md` | kept as the first cut |
 
 A VB5 raised by fewer MR4 fingers, to lift OUTI for M4, moved it by only 28 mV at tt with 5 of the 8
 fingers (operating points, scratch), so it was not pursued. R7 at 5 kohm left the drift of attempt 5

@@ -117,7 +117,7 @@ and MQC leave saturation, and has lost 0.5 dB.
 
 ## Output stage
 
-M7's gate is AC-coupled from S2 (C7, 5.4 pF) and takes the servo's G7 through R7 (20 kohm, bypassed
+M7's gate is AC-coupled from S2 (C7, 1.8 pF) and takes the servo's G7 through R7 (20 kohm, bypassed
 while CLAMP is high), so M7 and M4 form a complementary pair on S2 and M7 gives up current at the
 trough. M5 keeps its nine fingers. A stronger M5 is not possible here. With OUTI at 0.25 V over
 M4's VDSsat plus the swing of a -20 dBm tone (about 0.67 V) and M5's VGS of 0.95 V at ss_cold
@@ -136,13 +136,17 @@ ac at ff_hot), except the rows for L = 0.2 um (`signoff sim signoff/jacana_wake.
 | M5 9, M7 5/0.15 from S2 | -22.33 | -24.83 | 2.56 | sleep 6.16 uA at ff_hot |
 | M5 11, M7 5/0.15 from S2 | | | 1.97 | |
 | M5 9, M7 5/0.2 from S2 | -21.68 | -24.24 | 2.44 | S11 -8.16 dB at ff_hot; the drawn row fails LVS |
-| M5 9, M7 5/0.3 from S2 (kept) | -21.52 | -24.07 | M2FALL | S11 S11FF dB at ff_hot |
+| M5 9, M7 5/0.3 from S2, C7 5.4 pF | -21.52 | -24.07 | 2.29 | S11 -8.06 dB at ff_hot; the wake at ss_cold creeps |
+| M5 9, M7 5/0.3 from S2, C7 1.8 pF (kept) | -21.68 | -24.35 | 2.29 | S11 -8.17 dB at ff_hot |
 
 M7 stays at 5/0.3. At L = 0.15 um the servo settles G7 at 0.78 V instead of 0.42 V (tt), where
 its systematic offset lifts OUTI by 13 mV and takes 12 % of M5's current, and M7's off leakage
 raised the sleep current at ff_hot by 2.3 uA. At 0.2 um (gm7 10.5 mS at tt against 8.5 mS) the
 offset still took 5 % of M5's current, so the P1dB was no better than at 0.3 um, and the drawn row,
-which straps only the top gate pads, fails LVS once the pads alternate below 0.26 um.
+which straps only the top gate pads, fails LVS once the pads alternate below 0.26 um. C7 is 1.8 pF and the
+servo's CC 4.7 pF, so that the servo still drives 6.5 pF. Through R7 the servo charges C7 as part of
+its own compensation, and with C7 at 5.4 pF G7 was still 0.12 V from its level at the end of the
+wake_cnt0 run at ss_cold, where M7's gm, now part of the gain, made the tone creep by 0.9 dB.
 
 ## Limits
 
