@@ -148,8 +148,7 @@ servo's CC 4.7 pF, so that the servo still drives 6.5 pF. Through R7 the servo c
 its own compensation, and with C7 at 5.4 pF G7 was still 0.12 V from its level at the end of the
 wake_cnt0 run at ss_cold, where M7's gm, now part of the gain, made the tone creep by 0.9 dB.
 
-The stage that no longer compresses as early does not cost IIP3, because M7's added gm from S2 does
-not pass through Q: the two-tone IIP3 on the schematic is -14.04 dBm at tt, -18.46 dBm at ss_cold
+The new stage does not cost IIP3. The two-tone IIP3 on the schematic is -14.04 dBm at tt, -18.46 dBm at ss_cold
 and -10.28 dBm at ff_hot, against -14.27 and -18.57 dBm at tt and ss_cold before the change
 (`signoff sim signoff/jacana_wake.toml twotone --schematic`).
 
