@@ -134,7 +134,10 @@ def read_wake(folder, vdd):
 
 
 def limits(*paths):
-    """Limits of the single-run rows by figure, from the sign-off configuration and its limits."""
+    """Limits of the single-run rows by figure, from the sign-off configuration and its limits.
+
+    Where two rows bound one figure, the tighter bound is drawn.
+    """
     found = {}
     for path in paths:
         with open(path, "rb") as handle:
@@ -142,7 +145,11 @@ def limits(*paths):
         for row in rows:
             if row.get("stretch") or row.get("samples"):
                 continue
-            found.setdefault(row["figure"], {}).update({key: row[key] for key in ("min", "max") if key in row})
+            bars = found.setdefault(row["figure"], {})
+            if "min" in row:
+                bars["min"] = max(bars.get("min", row["min"]), row["min"])
+            if "max" in row:
+                bars["max"] = min(bars.get("max", row["max"]), row["max"])
     return found
 
 

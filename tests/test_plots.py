@@ -233,10 +233,20 @@ def test_limits_of_the_project():
     assert bars["ac.s11_max_db"] == {"max": -8}
     # The stretch row of 3.5 dB is not drawn
     assert bars["noise.nf_max_db"] == {"max": 4.5}
-    assert bars["compression.p1db_in_dbm"] == {"min": -34}
+    # The project's -20 dBm row is tighter than the -34 dBm one
+    assert bars["compression.p1db_in_dbm"] == {"min": -20}
     every = plots.corners(ROOT / "signoff/jacana_wake.limits.toml")
     assert list(every) == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
     assert every["tt"]["vdd"] == 1.8
+
+
+@pytest.mark.parametrize("first, second", [(-34, -20), (-20, -34)])
+def test_tighter_limit_either_order(tmp_path, first, second):
+    print(f"plots: rows at {first} and {second} dBm draw the tighter")
+    path = tmp_path / "rows.toml"
+    path.write_text(f'[[spec]]\nfigure = "x.p1db"\nmin = {first}\nmax = 5\n\n'
+                    f'[[spec]]\nfigure = "x.p1db"\nmin = {second}\nmax = 3\n')
+    assert plots.limits(path)["x.p1db"] == {"min": -20, "max": 3}
 
 
 def test_run_record(tmp_path):
