@@ -32,7 +32,7 @@ set m5_l 0.45
 set rd1_w 5.73
 set rd1_l 9.84
 set rf_w 1.41
-set rf_l 10
+set rf_l 8
 
 # Floorplan, in um: ring-to-ring gap, which holds two gate joins, and the rows' centre lines
 set gap 2.5
