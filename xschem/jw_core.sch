@@ -24,33 +24,33 @@ finger ratio; keeps the swing of Q off S2} 950 -220 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 880 100 0 0 {name=M2[42:0] W=5 L=0.2 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {M2 43 unit fingers: with MQ, the S2 side of the
 M1 null; 37 fewer than before free 0.2 pF at S2} 950 80 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1180 100 0 0 {name=M3[11:0] W=5 L=0.2 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1380 100 0 0 {name=M3[11:0] W=5 L=0.2 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {M3 12 unit fingers: (gm2 + gmQ) / gm3 near 6.7
-sets the M1 null at OUT} 1250 80 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1380 -310 0 0 {name=MQD W=90 L=0.2 nf=18 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+sets the M1 null at OUT} 1450 80 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1580 -310 0 0 {name=MQD W=90 L=0.2 nf=18 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {MQD 18 x 5/0.2, gate on a third of the swing at
 Q: 2 fewer fingers than the first cut raise A'
-for gain, and M2's fall holds 2 dB at ss_hot} 1450 -330 0 0 0.18 0.18 {}
+for gain, and M2's fall holds 2 dB at ss_hot} 1650 -330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 700 -370 0 0 {name=RF L=8 model=res_high_po_1p41 spiceprefix=X mult=1}
 T {RF 2.1 kohm (8 um): Q DC = VGS2; its Miller part
 lifts the input conductance at 1 GHz for the
 match behind the pad} 770 -390 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1680 -600 0 0 {name=M7 W=90 L=0.3 nf=18 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1880 -600 0 0 {name=M7 W=90 L=0.3 nf=18 mult=1 body=VDD ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {M7 18 x 5/0.3, gate AC-coupled from S2 with its
 DC from the servo: supplies what M4 draws beyond
 M5, and its gm joins M4's, so the trough of OUTI
 no longer waits on M5 alone; shorter M7 moved G7
-and the servo's offset took M5's current} 1750 -620 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1980 -600 0 0 {name=M5 W=49.5 L=0.45 nf=9 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+and the servo's offset took M5's current} 1950 -620 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2380 -600 0 0 {name=M5 W=49.5 L=0.45 nf=9 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {M5 follower 9 x 5.5/0.45 at 9 Iref/4 a finger
 (0.8 mA): gm5 A' sets the Q path's gain with A'
-lower} 2050 -620 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1980 100 0 0 {name=M4 W=250 L=0.2 nf=50 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+lower} 2450 -620 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2380 100 0 0 {name=M4 W=250 L=0.2 nf=50 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {M4 50 x 5/0.2 at M2's density: 3.0 mA; gm4 near
-a third of gm5 A' keeps M2's fall above 2 dB} 2050 80 0 0 0.18 0.18 {}
-N 100 -720 2100 -720 {lab=VDD}
+a third of gm5 A' keeps M2's fall above 2 dB} 2450 80 0 0 0.18 0.18 {}
+N 100 -720 2400 -720 {lab=VDD}
 C {lab_pin.sym} 100 -720 0 0 {name=l1 sig_type=std_logic lab=VDD}
-N 100 560 2100 560 {lab=VSS}
+N 100 560 2400 560 {lab=VSS}
 C {lab_pin.sym} 100 560 0 0 {name=l2 sig_type=std_logic lab=VSS}
 N 200 -720 200 -550 {lab=VDD}
 C {lab_pin.sym} 220 -520 0 1 {name=l3 sig_type=std_logic lab=VSS}
@@ -70,28 +70,28 @@ N 900 -170 900 70 {lab=X}
 C {lab_pin.sym} 900 -40 0 1 {name=l11 sig_type=std_logic lab=X}
 C {lab_pin.sym} 860 100 0 0 {name=l12 sig_type=std_logic lab=G2}
 N 900 130 900 560 {lab=VSS}
-N 900 0 1200 0 {lab=X}
-N 1200 0 1200 70 {lab=X}
-C {lab_pin.sym} 1160 100 0 0 {name=l13 sig_type=std_logic lab=G3}
-N 1200 130 1200 560 {lab=VSS}
+N 900 0 1400 0 {lab=X}
+N 1400 0 1400 70 {lab=X}
+C {lab_pin.sym} 1360 100 0 0 {name=l13 sig_type=std_logic lab=G3}
+N 1400 130 1400 560 {lab=VSS}
 N 700 -340 900 -340 {lab=Q}
 C {lab_pin.sym} 900 -340 0 1 {name=l14 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 700 -400 0 0 {name=l15 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 680 -370 0 0 {name=l16 sig_type=std_logic lab=VSS}
-N 900 -400 1400 -400 {lab=Q}
-N 1400 -400 1400 -340 {lab=Q}
-C {lab_pin.sym} 1360 -310 0 0 {name=l17 sig_type=std_logic lab=QG}
-N 1400 -280 1400 560 {lab=VSS}
-N 1700 -720 1700 -630 {lab=VDD}
-C {lab_pin.sym} 1660 -600 0 0 {name=l18 sig_type=std_logic lab=G7}
-N 2000 -720 2000 -630 {lab=VDD}
-C {lab_pin.sym} 1960 -600 0 0 {name=l19 sig_type=std_logic lab=G5}
-N 1700 -570 1700 -500 {lab=OUTI}
-N 1700 -500 2000 -500 {lab=OUTI}
-N 2000 -570 2000 70 {lab=OUTI}
-C {lab_pin.sym} 2000 -200 0 1 {name=l20 sig_type=std_logic lab=OUTI}
-C {lab_pin.sym} 1960 100 0 0 {name=l21 sig_type=std_logic lab=G4}
-N 2000 130 2000 560 {lab=VSS}
+N 900 -400 1600 -400 {lab=Q}
+N 1600 -400 1600 -340 {lab=Q}
+C {lab_pin.sym} 1560 -310 0 0 {name=l17 sig_type=std_logic lab=QG}
+N 1600 -280 1600 560 {lab=VSS}
+N 1900 -720 1900 -630 {lab=VDD}
+C {lab_pin.sym} 1860 -600 0 0 {name=l18 sig_type=std_logic lab=G7}
+N 2400 -720 2400 -630 {lab=VDD}
+C {lab_pin.sym} 2360 -600 0 0 {name=l19 sig_type=std_logic lab=G5}
+N 1900 -570 1900 -500 {lab=OUTI}
+N 1900 -500 2400 -500 {lab=OUTI}
+N 2400 -570 2400 70 {lab=OUTI}
+C {lab_pin.sym} 2400 -200 0 1 {name=l20 sig_type=std_logic lab=OUTI}
+C {lab_pin.sym} 2360 100 0 0 {name=l21 sig_type=std_logic lab=G4}
+N 2400 130 2400 560 {lab=VSS}
 T {C_S, C_T, C5, C_OUT, the MQ coupling and the MQD divider are in jw_couple. G2 and G4 are S2, and G3 is S3, through the gate resistance in the macro.} 40 680 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=VSS}
