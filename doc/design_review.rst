@@ -703,3 +703,88 @@ The sign-off of the current-reuse core was reviewed on two clean-clone runs of `
        ``.ci/run`` runs every configuration even after one fails, prints its wall and CPU time, and
        prints every bench's time from the runs' own records.
      - ``.ci/run`` on a clean clone (README, "Sign-off time"); ``tests/test_bench_times.py``
+
+Margins before the gain step
+----------------------------
+
+The current-reuse core was reviewed on its sign-off (findings F15 to F19), and the plan for its
+margins by a reviewer who had no part in it (findings K1 to K5). The fixes below were built on the
+schematic and then with jw_core extracted; the figures are the README's, from the CI run it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 5 30 32 25
+
+   * - id
+     - sev.
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - F15
+     - A
+     - The match did not survive any of the kit's analog pads: behind the minimum-ESD pad S11 read
+       -7.11 dB at ff_hot.
+     - The board model holds both of the kit's analog pads (diodes with area and perimeter in um,
+       the pad metal extracted from the kit's layout). RF went from 27.9 to 8 um (2.1 kohm), so its
+       Miller conductance raises the input's real part at 1 GHz, and C_S from 11 to 16 units to keep
+       S2's swing at 100 MHz. The input admittance's parts at 1 GHz are in ``doc/jw_core.md``.
+     - rows s11_pad, stability_pad (pad bench, every corner); the bench prints S11 and NF behind
+       the five-pair pad; fault rf_layout_length
+   * - F16
+     - B
+     - The output stage set the input P1dB, -21.6 to -25.4 dBm against the plan's -20 dBm.
+     - M5 cuts off first, at the trough of OUTI (``doc/jw_core.md``). No M5 fits the headroom and the
+       M2 fall (K1), so M7's gate is AC-coupled from S2 (C7, R7 from the servo), which puts M7's gm
+       beside M4's. P1dB rose by 1 to 2 dB with the lower RF, but ss_cold still misses -20 dBm.
+     - row p1db_margin, pending with its attempts in ``doc/failures.md``
+   * - F17
+     - B
+     - Sleep current 3.93 uA at ff_hot, with MQC alone holding the stack off.
+     - VBQ and GQ sit at VDD in power-down, so MQ is off by its gate as well. A wake pulse (WK, from
+       jw_ctl) shorts C_Q as BIAS_EN rises, so the replica still charges GQ from below.
+     - row sleep_project (at most 1 uA at ff_hot); wake and wake_cnt0 benches; ``make wake-sweep``
+   * - F18
+     - B
+     - Every worst-corner margin was under 0.5 dB.
+     - NF, M2's share fall, S11 and the IIP3 row gained margin from the lower RF and the driven M7.
+       The power budgets (16.2 mW at tt, under 27 mW at ff_hot) are not met: no branch current
+       changed, so power reads as before.
+     - rows nf, m2_cancel, s11, iip3_transistors, power
+   * - F19
+     - B
+     - jw_core.sch lost its wires, and a scratch log was committed at the root.
+     - jw_core.sch is drawn with wires, the stack from VDD to VSS in one column and the signal left to
+       right, with its picture made again; the log is removed. jw_bias.sch keeps its label-joined
+       groups.
+     - ``make schematic-png``; LVS of jw_core (its netlist is unchanged)
+   * - K1
+     - A
+     - A stronger M5 lowers M2's share fall and leaves G5 no headroom at ss_cold.
+     - M5 keeps 9 fingers; the load's peak current comes from M7 driven from S2. Each M5 finger
+       was found to cost about 0.3 dB of the fall.
+     - row m2_cancel; noise bench, every corner
+   * - K2
+     - B
+     - A longer MQC takes MQ or MQC out of saturation.
+     - MQC keeps its length; MQ is the second device off, by its gate.
+     - rows sleep_project, wake; ``make wake-sweep`` at ss_cold and ss_hot
+   * - K3
+     - B
+     - ff_hot draws 1.67 times tt's power, so tt must stay at or under 16.2 mW.
+     - Not met: the margins work adds no current and takes none, so power is 16.46 mW at tt and
+       27.42 mW at ff_hot, as before. No branch was cut, and the one to give up 0.14 mA first is
+       not yet named.
+     - row power; supply bench
+   * - K4
+     - A
+     - A drain switch on M3 moves Q and M4's current, so the gain step is not DC-neutral.
+     - Belongs with the gain-step mode, which is not built yet; its operating points in both modes
+       will cover it.
+     - open
+   * - K5
+     - B
+     - P1dB bought with IIP3.
+     - The two-tone IIP3 was read before and after each output-stage size; with the lower RF it rose
+       at every corner, to -15.4 dBm at ss_cold, so the IIP3 row is met and leaves the pending list.
+       MQD's tap was not changed.
+     - rows iip3_transistors, p1db_margin

@@ -9,7 +9,9 @@ inductor at its input on the board.
 
 The amplifier core jw_core reuses its current: the pMOS source that feeds its cascoded canceller
 stack is itself a canceller, driven from the input, and the diode load at its summing node sees a
-third of that node's swing, which was what set the third-order intermodulation. The core is drawn
+third of that node's swing, which was what set the third-order intermodulation. The output
+stage's pMOS M7 takes the input's signal too, beside M4, and in power-down MQ is off by its gate as
+well as by its cascode. The match holds behind the kit's minimum-ESD analog pad. The core is drawn
 (a Magic script) and signed off on its own; every row of the macro simulates its extracted netlist, with the bias, coupling, clamp and control cells as
 schematics. A real-number SystemVerilog model of the macro (`rtl/jw_lna_rnm.sv`) takes its
 parameters from transistor runs at the same corner, and the sequencer goes through the stock
@@ -33,41 +35,43 @@ is [doc/datasheet.md](doc/datasheet.md). Open items are listed in `signoff/pendi
           |        |    |        +-- C5 -- G5 (DC from VB5 through R5)
           |        |    |                   |
           |        |    +-- M4 (CS, gate S2) -- OUTI -- M5 (follower, gate G5)
-          |        |                            |   + M7 (pMOS source, gate G7 from the servo)
+          |        |                            |   + M7 (pMOS, gate G7A: S2 through C7, DC from G7)
           |        |                          C_OUT -- OUT --+-- clamp nMOS ---- 500 ohm || 0.5 pF
  jw_bias: beta multiplier, start-up, power-down -> VB1, VBQ (cascoded MQ replica), VBP, VB5, VBC
           (RC filtered, bypassed while CLAMP); servo holding OUTI at an M5 replica's source -> G7
  jw_couple: RF, R_T, R5, R_Q and R_QG bypassed while CLAMP is high, so the operating point settles
           in the clamp
- jw_ctl: buffers for BIAS_EN and CLAMP, both polarities
+ jw_ctl: buffers for BIAS_EN and CLAMP, both polarities, and the wake pulse WK that empties C_Q
  jw_seq (sky130_fd_sc_hd, SoC supply): CLK 32 MHz, RST_N, EN, CNT[3:0] -> BIAS_EN, CLAMP, READY
 ```
 ## Results
 
 The table is `build/signoff/jacana_wake/spec/table.md` of the whole `signoff run
-signoff/jacana_wake.toml` that `.ci/run` made on a fresh clone of commit cd59682 (2026-12-24, with
-an empty HOME on 8 cores, 902 s and 91.5 CPU minutes for the whole of CI, `SIGNOFF OPEN` for the
+signoff/jacana_wake.toml` that `.ci/run` made on a fresh clone of commit 826cb49 (2026-12-24, with
+an empty HOME on 8 cores, 1101 s and 111.7 CPU minutes for the whole of CI, `SIGNOFF OPEN` for the
 macro with only the pending row open, and `SIGNOFF PASS` for the core), copied here with a column that names the netlist. Every analog row simulates jw_core extracted from
 its layout (capacitance only, with the labelled gate-resistance and rail estimates) and the other
 leaves as schematics with their labelled estimates; signoff's status column says "on the schematic"
 because those leaves are schematics. The model's rows run the real-number model with parameters
 taken in the same bench from transistor runs at tt (`doc/benches.md`). The noise figure, the M1 and M2 share falls and
-the model's noise reference come from `.noise`. jw_core measures 91.85 x 30.3 um (2783 um2).
-`signoff/pending` holds one row: the transistors' IIP3 misses the project's -18 dBm at ss_cold
-(-18.39 dBm), after four recorded attempts (`doc/failures.md`). The specification's stretch IIP3
-(-10 dBm, on the model) is unmet at -13.8 dBm.
+the model's noise reference come from `.noise`. jw_core measures 85.53 x 30.3 um (2592 um2).
+`signoff/pending` holds one row: the settled input P1dB misses the project's -20 dBm at four corners
+(-23.35 dBm at ss_cold), after seven recorded attempts at the output stage (`doc/failures.md`). The
+specification's stretch IIP3 (-10 dBm, on the model) is met at -8.90 dBm, and so is the project's
+stretch IIP3 on the transistors (-8.93 dBm at tt). The commits after 826cb49 change the jw_core
+schematic's drawing (its netlist is the same), pictures and docs only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| noise figure at OUT, worst from 100 MHz to 1 GHz, source at 290 K, from .noise | at most 4.5 | 4.4034 | dB | ss_hot | 3.0901 | 4.4034 | met on the schematic | jw_core extracted, other leaves schematic |
-| noise figure under mismatch (cancellation ratio of the M2 and M3 fingers), from .noise | at most 4.5 | 3.7442 | dB | tt sample 10 | 3.2243 | 3.7442 | met on the schematic | jw_core extracted, other leaves schematic |
-| voltage gain from the IN pin to the 500 ohm \|\| 0.5 pF mixer load, least from 100 MHz to 1 GHz | at least 14 | 17.066 | dB | ss_cold | 17.066 | 19.168 | met on the schematic | jw_core extracted, other leaves schematic |
-| input reflection at IN (50 ohm, external 1.3 uH shunt in place), worst from 100 MHz to 1 GHz | at most -8 | -8.4693 | dB | ff_hot | -10.007 | -8.4693 | met on the schematic | jw_core extracted, other leaves schematic |
+| noise figure at OUT, worst from 100 MHz to 1 GHz, source at 290 K, from .noise | at most 4.5 | 4.1005 | dB | ss_hot | 3.0345 | 4.1005 | met on the schematic | jw_core extracted, other leaves schematic |
+| noise figure under mismatch (cancellation ratio of the M2 and M3 fingers), from .noise | at most 4.5 | 3.5818 | dB | tt sample 20 | 3.1734 | 3.5818 | met on the schematic | jw_core extracted, other leaves schematic |
+| voltage gain from the IN pin to the 500 ohm \|\| 0.5 pF mixer load, least from 100 MHz to 1 GHz | at least 14 | 17.494 | dB | ss_cold | 17.494 | 19.534 | met on the schematic | jw_core extracted, other leaves schematic |
+| input reflection at IN (50 ohm, external 1.3 uH shunt in place), worst from 100 MHz to 1 GHz | at most -8 | -9.7033 | dB | ff_hot | -11.659 | -9.7033 | met on the schematic | jw_core extracted, other leaves schematic |
 | supply power with the amplifier on and settled, from a transient | at most 22 | 16.461 | mW | tt | 16.461 | 16.461 | met on the schematic | jw_core extracted, other leaves schematic |
-| M1's share of the noise integrated over 100 MHz to 1 GHz, at P (no cancellation) over its share at OUT, from .noise: a null | at least 6 | 12.788 | dB | ss_hot | 12.788 | 19.751 | met on the schematic | jw_core extracted, other leaves schematic |
-| the same drop of M1's share under mismatch of the M2 and M3 fingers | at least 6 | 16.183 | dB | tt sample 19 | 16.183 | 17.085 | met on the schematic | jw_core extracted, other leaves schematic |
-| M2's share of the noise integrated over 100 MHz to 1 GHz, at Q (before the second pair) over its share at OUT, from .noise: the second pair's fall | at least 2 | 2.1009 | dB | ss_hot | 2.1009 | 3.2225 | met on the schematic | jw_core extracted, other leaves schematic |
-| supply current with BIAS_EN low, from a transient | at most 5 | 3.9286 | uA | ff_hot | 3.9286 | 3.9286 | met on the schematic | jw_core extracted, other leaves schematic |
+| M1's share of the noise integrated over 100 MHz to 1 GHz, at P (no cancellation) over its share at OUT, from .noise: a null | at least 6 | 15.813 | dB | ff_cold | 15.813 | 19.876 | met on the schematic | jw_core extracted, other leaves schematic |
+| the same drop of M1's share under mismatch of the M2 and M3 fingers | at least 6 | 18.546 | dB | tt sample 20 | 18.546 | 20.548 | met on the schematic | jw_core extracted, other leaves schematic |
+| M2's share of the noise integrated over 100 MHz to 1 GHz, at Q (before the second pair) over its share at OUT, from .noise: the second pair's fall | at least 2 | 2.9934 | dB | ss_hot | 2.9934 | 4.5759 | met on the schematic | jw_core extracted, other leaves schematic |
+| supply current with BIAS_EN low, from a transient | at most 5 | 0.35662 | uA | ff_hot | 0.35662 | 0.35662 | met on the schematic | jw_core extracted, other leaves schematic |
 | bias reference current 10 us after a 100 us supply ramp with BIAS_EN following the supply (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic | jw_core extracted, other leaves schematic |
 | bias reference current 1 us after BIAS_EN rises on a steady supply, after 20 us of power-down (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic | jw_core extracted, other leaves schematic |
 | start-up branch current once the bias runs, worst of the ramp and the enable case: the start-up turns itself off | at least 0, at most 1 | 0.22947 | uA | ss_cold | 0.22947 | 0.44108 | met on the schematic | jw_core extracted, other leaves schematic |
@@ -77,91 +81,112 @@ the model's noise reference come from `.noise`. jw_core measures 91.85 x 30.3 um
 | worst setup slack of the routed sequencer, sky130_fd_sc_hd, slow and fast corners, 5% derate | at least 0 | 28.154 | ns | tt | 28.154 | 28.154 | met | routed jw_seq, sky130_fd_sc_hd |
 | worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.2152 | ns | tt | 0.2152 | 0.2152 | met | routed jw_seq, sky130_fd_sc_hd |
 | routing DRC and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed jw_seq, sky130_fd_sc_hd |
-| real-number model's gain at 500 MHz against the transistors, parameters from the same run | at most 1 | 0.0212 | dB | tt | 0.0212 | 0.0212 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| whole circuit with the sequencer: transient gain of a 500 MHz tone from IN to OUT after wake | at least 14 | 20.226 | dB | tt | 20.226 | 20.226 | met on the schematic | jw_core extracted, other leaves schematic |
-| the same at every corner | at least 14 | 18.951 | dB | ff_hot | 18.951 | 20.576 | met on the schematic | jw_core extracted, other leaves schematic |
-| Edwards-Sinsky mu, least from 10 MHz to 10 GHz, IN (with the 1.3 uH shunt) and OUT as 50 ohm ports: unconditionally stable | at least 1 | 1.0028 |  | ff_hot | 1.0028 | 1.0071 | met on the schematic | jw_core extracted, other leaves schematic |
-| peak-to-peak at OUTI, Q and G5 over 1.8 to 2 us after a current kick into Q and into G5 with no input, worst of the clamped and the on state: no sustained ringing | at most 1 | 0.51478 | mV | ss_hot | 0.36967 | 0.51478 | met on the schematic | jw_core extracted, other leaves schematic |
-| IIP3 on the model, tones at 500 and 510 MHz | at least -10 | -13.815 | dBm | tt | -13.815 | -13.815 | missed on the schematic (stretch) | model, parameters from jw_core extracted, other leaves schematic |
-| noise figure at typical, worst from 100 MHz to 1 GHz, from .noise | at most 3.5 | 3.4134 | dB | tt | 3.4134 | 3.4134 | met on the schematic (stretch) | jw_core extracted, other leaves schematic |
+| real-number model's gain at 500 MHz against the transistors, parameters from the same run | at most 1 | 0.0075 | dB | tt | 0.0075 | 0.0075 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| whole circuit with the sequencer: transient gain of a 500 MHz tone from IN to OUT after wake | at least 14 | 20.545 | dB | tt | 20.545 | 20.545 | met on the schematic | jw_core extracted, other leaves schematic |
+| the same at every corner | at least 14 | 19.381 | dB | ff_hot | 19.381 | 20.876 | met on the schematic | jw_core extracted, other leaves schematic |
+| Edwards-Sinsky mu, least from 10 MHz to 10 GHz, IN (with the 1.3 uH shunt) and OUT as 50 ohm ports: unconditionally stable | at least 1 | 1.0039 |  | ff_cold | 1.0039 | 1.0079 | met on the schematic | jw_core extracted, other leaves schematic |
+| peak-to-peak at OUTI, Q and G5 over 1.8 to 2 us after a current kick into Q and into G5 with no input, worst of the clamped and the on state: no sustained ringing | at most 1 | 0.51455 | mV | ss_hot | 0.36919 | 0.51455 | met on the schematic | jw_core extracted, other leaves schematic |
+| IIP3 on the model, tones at 500 and 510 MHz | at least -10 | -8.8968 | dBm | tt | -8.8968 | -8.8968 | met on the schematic (stretch) | model, parameters from jw_core extracted, other leaves schematic |
+| noise figure at typical, worst from 100 MHz to 1 GHz, from .noise | at most 3.5 | 3.2926 | dB | tt | 3.2926 | 3.2926 | met on the schematic (stretch) | jw_core extracted, other leaves schematic |
 | READY against the settling of the 500 MHz tone at OUT, CNT = 10, on whole tone periods: 0 or more when the tone is within 1 dB of its final amplitude from the second period after READY, so READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 0 | met on the schematic | jw_core extracted, other leaves schematic |
 | READY against the settling of the 500 MHz tone at OUT at the shortest count, CNT = 0, where the sequencer's floor sets the clamp hold, on whole tone periods: 0 or more when READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 0 | met on the schematic | jw_core extracted, other leaves schematic |
-| current through the bias's clamp speed-up switches with the amplifier on and the clamp released: the speed-up branches of VBQ, VB5 and the servo's tail are off in operation | at least 0, at most 1 | 9.5004e-10 | uA | ss_cold | 9.5004e-10 | 0.14281 | met on the schematic | jw_core extracted, other leaves schematic |
-| input P1dB of a 500 MHz tone available from the 50 ohm port: at least 6 dB above the -40 dBm tone of the wake and function rows, so that their gain is small-signal | at least -34 | -25.456 | dBm | ss_cold | -25.456 | -21.583 | met on the schematic | jw_core extracted, other leaves schematic |
+| current through the bias's clamp speed-up switches with the amplifier on and the clamp released: the speed-up branches of VBQ, VB5 and the servo's tail are off in operation | at least 0, at most 1 | 9.5e-10 | uA | ss_cold | 9.5e-10 | 0.14281 | met on the schematic | jw_core extracted, other leaves schematic |
+| supply current with BIAS_EN low, from a transient, with MQ and MQC both off in power-down: the project's budget inside the locked 5 uA | at most 1 | 0.35662 | uA | ff_hot | 0.35662 | 0.35662 | met on the schematic | jw_core extracted, other leaves schematic |
+| input P1dB of a 500 MHz tone available from the 50 ohm port: at least 6 dB above the -40 dBm tone of the wake and function rows, so that their gain is small-signal | at least -34 | -23.349 | dBm | ss_cold | -23.349 | -19.246 | met on the schematic | jw_core extracted, other leaves schematic |
+| settled input P1dB of a 500 MHz tone available from the 50 ohm port, the margin kept before the gain step: at least -20 dBm at every corner | at least -20 | -23.349 | dBm | ss_cold | -23.349 | -19.246 | missed on the schematic | jw_core extracted, other leaves schematic |
 | the model's settle time, the shortest hold from BIAS_EN to the fall of CLAMP that gives settled gain, from a CNT sweep on the transistors: within the sequencer's floor of 7 cycles | at most 218.75 | 218.75 | ns | tt | 218.75 | 218.75 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| the model's output noise at 500 MHz, its input noise defined at the IN pin and the port at 290 K, against .noise's, either way round | at most 0.5 | 0.0012 | dB | tt | 0.0012 | 0.0012 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| the model's output noise at 500 MHz, its input noise defined at the IN pin and the port at 290 K, against .noise's, either way round | at most 0.5 | 0.0017 | dB | tt | 0.0017 | 0.0017 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
 | the model's wake at CNT = 0 through the sequencer against the transistors' (READY or the settled tone, the later), either way round: within one period of the 500 MHz tone | at most 2 | 0.445 | ns | tt | 0.445 | 0.445 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
 | transistor wake runs of the CNT sweep where the model, given the same BIAS_EN and CLAMP edges, disagrees: an unsettled tone at READY not flagged as an early release, a settled one flagged, or the model's gain more than one tone period before the transistors' settled tone | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| IIP3 of the transistors, two equal tones at 500 and 510 MHz available from the 50 ohm port, read where IM3 rises 2 dB per dB against the tones | at least -18 | -18.387 | dBm | ss_cold | -18.387 | -10.396 | missed on the schematic | jw_core extracted, other leaves schematic |
-| the specification's stretch IIP3 on the transistors, tones at 500 and 510 MHz | at least -10 | -13.904 | dBm | tt | -13.904 | -13.904 | missed on the schematic (stretch) | jw_core extracted, other leaves schematic |
-| the model's IIP3 against the transistors' at -40 dBm a tone, a level above the two that give the model its a3, either way round | at most 1 | 0.1177 | dB | tt | 0.1177 | 0.1177 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| the model's input P1dB at 500 MHz against the transistors' settled one, either way round | at most 1 | 0.2802 | dB | tt | 0.2802 | 0.2802 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| IIP3 of the transistors, two equal tones at 500 and 510 MHz available from the 50 ohm port, read where IM3 rises 2 dB per dB against the tones | at least -18 | -14.329 | dBm | ss_cold | -14.329 | -8.3788 | met on the schematic | jw_core extracted, other leaves schematic |
+| the specification's stretch IIP3 on the transistors, tones at 500 and 510 MHz | at least -10 | -8.9343 | dBm | tt | -8.9343 | -8.9343 | met on the schematic (stretch) | jw_core extracted, other leaves schematic |
+| the model's IIP3 against the transistors' at -40 dBm a tone, a level above the two that give the model its a3, either way round | at most 1 | 0.1065 | dB | tt | 0.1065 | 0.1065 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| the model's input P1dB at 500 MHz against the transistors' settled one, either way round | at most 1 | 0.1868 | dB | tt | 0.1868 | 0.1868 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| input reflection behind the kit's minimum-ESD analog pad (one diode pair and the pad metal at IN, 50 ohm, 1.3 uH shunt), worst from 100 MHz to 1 GHz | at most -8 | -8.1617 | dB | ff_hot | -9.5205 | -8.1617 | met on the schematic | jw_core extracted, other leaves schematic |
+| Edwards-Sinsky mu behind the minimum-ESD pad, least from 10 MHz to 10 GHz, IN (with the pad and the shunt) and OUT as 50 ohm ports | at least 1 | 1.0039 |  | ff_cold | 1.0039 | 1.0079 | met on the schematic | jw_core extracted, other leaves schematic |
 
 Per corner, from the same run (the benches' own logs under `build/signoff/jacana_wake/spec/`):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| noise figure, worst 100 MHz to 1 GHz (dB) | 3.41 | 3.28 | 4.40 | 3.09 | 3.77 |
-| noise figure at 100 MHz (dB) | 3.26 | 2.87 | 3.57 | 3.09 | 3.77 |
-| the same with every device's 1/f part left out (dB) | 2.55 | 2.13 | 2.95 | 2.18 | 3.05 |
-| gain, least (dB) | 18.15 | 17.07 | 17.11 | 19.17 | 17.55 |
-| S11, worst (dB) | -9.90 | -9.92 | -10.01 | -9.92 | -8.47 |
-| M1's share fall (dB) | 16.59 | 14.53 | 12.79 | 19.20 | 19.75 |
-| M2's share fall (dB) | 2.42 | 2.15 | 2.10 | 2.63 | 3.22 |
+| noise figure, worst 100 MHz to 1 GHz (dB) | 3.29 | 3.03 | 4.10 | 3.36 | 3.92 |
+| noise figure at 100 MHz (dB) | 3.29 | 2.79 | 3.48 | 3.36 | 3.92 |
+| the same with every device's 1/f part left out (dB) | 2.59 | 2.10 | 2.91 | 2.30 | 3.16 |
+| gain, least (dB) | 18.56 | 17.49 | 17.56 | 19.53 | 18.06 |
+| S11, worst (dB) | -11.32 | -11.45 | -11.66 | -10.38 | -9.70 |
+| S11 behind the minimum-ESD pad (dB) | -9.38 | -9.38 | -9.52 | -8.95 | -8.16 |
+| S11 behind the five-pair ESD pad (dB) | -7.25 | -7.08 | -7.13 | -7.30 | -6.45 |
+| noise figure behind the minimum-ESD pad (dB) | 3.31 | 3.11 | 4.18 | 3.37 | 3.93 |
+| noise figure behind the five-pair ESD pad (dB) | 3.53 | 3.34 | 4.47 | 3.39 | 3.94 |
+| mu behind the minimum-ESD pad | 1.0056 | 1.0076 | 1.0079 | 1.0039 | 1.0039 |
+| M1's share fall (dB) | 19.88 | 18.19 | 16.68 | 15.81 | 17.93 |
+| M2's share fall (dB) | 3.49 | 3.08 | 2.99 | 3.85 | 4.58 |
 | active power (mW) | 16.46 | 9.41 | 14.67 | 17.32 | 27.42 |
-| sleep current (uA) | 0.015 | 0.0003 | 0.047 | 0.0023 | 3.93 |
-| IIP3 of the transistors, tones at 500 and 510 MHz (dBm) | -13.90 | -18.39 | -14.04 | -14.12 | -10.40 |
-| IM3 slope against the tones (dB/dB) | 2.01 | 2.00 | 2.07 | 2.01 | 2.26 |
-| input P1dB at 500 MHz, settled (dBm) | -22.46 | -25.46 | -23.79 | -22.04 | -21.58 |
-| tone gain after wake (dB) | 20.23 | 19.90 | 20.10 | 20.58 | 18.95 |
-| mu, least | 1.0047 | 1.0070 | 1.0071 | 1.0030 | 1.0028 |
-| kick, peak-to-peak (mV) | 0.473 | 0.496 | 0.515 | 0.370 | 0.405 |
+| sleep current (uA) | 0.0019 | 0.0004 | 0.0087 | 0.0006 | 0.357 |
+| IIP3 of the transistors, tones at 500 and 510 MHz (dBm) | -8.93 | -14.33 | -9.65 | -9.39 | -8.38 |
+| IM3 slope against the tones (dB/dB) | 2.04 | 1.99 | 2.14 | 2.01 | 2.27 |
+| input P1dB at 500 MHz, settled (dBm) | -20.20 | -23.35 | -22.21 | -19.25 | -20.07 |
+| tone gain after wake (dB) | 20.55 | 20.19 | 20.41 | 20.88 | 19.38 |
+| mu, least | 1.0056 | 1.0076 | 1.0079 | 1.0039 | 1.0039 |
+| kick, peak-to-peak (mV) | 0.473 | 0.496 | 0.515 | 0.369 | 0.405 |
 | READY margin at CNT = 0 (ns) | 0 | 0 | 0 | 0 | 0 |
 | Iref after the supply ramp (uA) | 39.8 | 23.9 | 38.5 | 37.5 | 62.3 |
 
-IM3 expands at every corner but ff_hot, where it compresses and rises 2.26 dB per dB between -50
-and -45 dBm. The model bench at tt gave the model's IIP3 -13.82 dBm against the transistors' -13.93
-dBm at -40 dBm a tone, and its input P1dB -22.74 against -22.46 dBm. Against the core of the
+IM3 expands at every corner but ff_hot, where it compresses and rises 2.27 dB per dB between -50
+and -45 dBm; at ss_hot the lowest pair rose off its 2 dB per dB slope and IIP3 is read from -45 and
+-40 dBm. The model bench at tt gave the model's IIP3 -8.90 dBm against the transistors' -9.00 dBm at
+-40 dBm a tone, and its input P1dB -20.38 against -20.20 dBm.
+
+Against the core of cd59682 (the tables of its CI run are in the README of 514b8dd), the margins
+work lowered RF from 7.2 to 2.1 kohm and raised C_S from 20 to 28.8 pF for the match behind the pad,
+drove M7 from S2, and holds MQ off by its gate in power-down. Worst-corner S11 went from -8.47 to
+-9.70 dB (ff_hot) and -7.11 to -8.16 dB behind the minimum-ESD pad, NF from 4.40 to 4.10 dB at
+ss_hot and 3.41 to 3.29 dB at tt, M2's share fall from 2.10 to 2.99 dB, the transistors' IIP3 at
+ss_cold from -18.39 to -14.33 dBm, the settled P1dB from -25.46 to -23.35 dBm at ss_cold, and the
+sleep current at ff_hot from 3.93 to 0.36 uA. Power did not change. Against the core of the
 specification's first sign-off (README of ffc9d86; its IIP3 and settled P1dB in `doc/jw_core.md`),
 the current-reuse core draws 16.5 mW at tt instead of 21.5 and 27.4 mW at ff_hot instead of about
 34.7, and gains 7.9 dB of IIP3 at tt and 7.1 dB at ss_cold. It gives up 0.6 dB of least gain at
 tt and 0.7 to 0.9 dB at the slow corners, 0.22 dB of noise figure at ss_hot (4.40 against
-4.18 dB), 0.15 dB at tt, and 0.37 dB of M2's share fall at ss_hot (2.10 against 2.47 dB); its sleep
-current at ff_hot is 3.9 uA, against 0.18 uA, because MQ and MQC at L = 0.15 um leak. The crossings
+4.18 dB), 0.15 dB at tt, and 0.37 dB of M2's share fall at ss_hot (2.10 against 2.47 dB), all
+before the margins work above. The crossings
 of the corners are in `doc/crossings.md`.
 
 ## Sign-off time
 
 Every deck records its ngspice run's wall and CPU time, and every command bench its own and its
 children's, in `run_time.txt` of the run folder; `scripts/bench_times.py table` reads them all, and
-`.ci/run` prints the table after the sign-off. From the CI run on cd59682 (8 cores, signoff running
+`.ci/run` prints the table after the sign-off. From the CI run on 826cb49 (8 cores, signoff running
 up to eight runs at a time; post scripts not counted):
 
 | configuration | bench or fault rerun | runs | longest run (min) | wall, summed (min) | CPU (min) |
 |---|---|---|---|---|---|
-| jacana_wake | ac | 5 | 0.0 | 0.1 | 0.1 |
-| jacana_wake | compression | 5 | 4.5 | 21.9 | 19.3 |
-| jacana_wake | flow | 1 | 1.6 | 1.6 | 1.1 |
-| jacana_wake | model | 1 | 3.5 | 3.5 | 7.9 |
-| jacana_wake | model_wake | 1 | 2.7 | 2.7 | 6.4 |
-| jacana_wake | noise (5 corners and 20 mismatch samples) | 25 | 0.1 | 1.6 | 1.6 |
-| jacana_wake | seq | 1 | 2.3 | 2.3 | 3.3 |
-| jacana_wake | stab | 5 | 1.3 | 6.3 | 5.1 |
-| jacana_wake | startup | 5 | 0.1 | 0.6 | 0.6 |
-| jacana_wake | supply | 5 | 0.3 | 1.4 | 1.4 |
-| jacana_wake | twotone | 5 | 3.8 | 17.5 | 16.8 |
-| jacana_wake | wake | 5 | 2.7 | 12.9 | 9.5 |
-| jacana_wake | wake_cnt0 | 5 | 2.3 | 10.4 | 9.4 |
+| jacana_wake | ac | 5 | 0.0 | 0.2 | 0.1 |
+| jacana_wake | compression | 5 | 5.5 | 26.6 | 23.0 |
+| jacana_wake | flow | 1 | 1.8 | 1.8 | 1.4 |
+| jacana_wake | model | 1 | 4.2 | 4.2 | 9.5 |
+| jacana_wake | model_wake | 1 | 3.5 | 3.5 | 8.6 |
+| jacana_wake | noise (5 corners and 20 mismatch samples) | 25 | 0.1 | 1.7 | 1.6 |
+| jacana_wake | pad | 5 | 0.1 | 0.3 | 0.3 |
+| jacana_wake | seq | 1 | 3.3 | 3.3 | 4.3 |
+| jacana_wake | stab | 5 | 1.8 | 7.8 | 6.2 |
+| jacana_wake | startup | 5 | 0.2 | 0.8 | 0.7 |
+| jacana_wake | supply | 5 | 0.3 | 1.6 | 1.5 |
+| jacana_wake | twotone | 5 | 4.8 | 21.7 | 20.9 |
+| jacana_wake | wake | 5 | 3.3 | 15.3 | 11.6 |
+| jacana_wake | wake_cnt0 | 5 | 2.9 | 11.6 | 10.2 |
 | jacana_wake | fault m3_coupled_from_input (noise) | 5 | 0.1 | 0.3 | 0.3 |
-| jacana_wake | fault model_vbc_bypass_polarity (model_wake) | 1 | 1.9 | 1.9 | 5.5 |
-| jw_core | noise | 5 | 0.1 | 0.3 | 0.3 |
-| all benches | | | | | 88.6 |
+| jacana_wake | fault model_vbc_bypass_polarity (model_wake) | 1 | 2.6 | 2.6 | 7.2 |
+| jacana_wake | fault rf_layout_length (pad) | 5 | 0.1 | 0.3 | 0.3 |
+| jw_core | noise | 5 | 0.1 | 0.4 | 0.4 |
+| all benches | | | | | 108.2 |
 
-The macro's spec group took 743 s and its faults 120 s; the whole of CI took 902 s of wall time and
-91.5 CPU minutes (user and system of its children, bash `times`). The sequencer's two faults run
-its own testbenches (`make seq-test`) and jw_core's layout fault runs LVS; neither simulates a
-transistor, so they have no row here. Before the benches were cut, two clean-clone runs ended in
-ERROR after 61 minutes and 352 CPU minutes, because the single model bench passed signoff's
+The macro's spec group took 891 s and its faults 160 s; the whole of CI took 1101 s of wall time and
+111.7 CPU minutes (user and system of its children, bash `times`). The CI run on cd59682, before the
+margins work and with no other load on the machine, took 902 s and 91.5 CPU minutes. The sequencer's
+two faults run its own testbenches (`make seq-test`) and jw_core's layout fault runs LVS; neither
+simulates a transistor, so they have no row here. Before the benches were cut, two clean-clone runs
+ended in ERROR after 61 minutes and 352 CPU minutes, because the single model bench passed signoff's
 30-minute limit for a command. The cuts and the figures before and after them are in
 `doc/benches.md`.
 
@@ -229,7 +254,7 @@ configuration failed.
 | `spice/jacana_wake.spice` | the macro above the leaves, with the labelled estimates |
 | `spice/jw_seq_cosim.inc` | the sequencer in ngspice through d_cosim |
 | `rtl/` | jw_seq and its d_cosim wrapper, and the macro's real-number model jw_lna_rnm |
-| `bench/` | ngspice benches: ac, noise, stab, supply, startup, compression, twotone, wake at CNT 10 and at CNT 0; board and mixer models; `benches.toml`, the bench list that the configurations include (with the command benches model, model_wake, seq and flow); `plots/`, the decks of `make plots` |
+| `bench/` | ngspice benches: ac, noise, stab, supply, startup, compression, twotone, wake at CNT 10 and at CNT 0, pad (match, mu and noise behind the kit's analog pads); board, pad and mixer models; `benches.toml`, the bench list that the configurations include (with the command benches model, model_wake, seq and flow); `plots/`, the decks of `make plots` |
 | `tb/seq/` | the sequencer's Verilator bench, its Icarus bench around the model and its Icarus reset test |
 | `tb/model/` | the model's runs for the model benches (gain, two tones, noise, wake, given edges) |
 | `flow/` | the sequencer's ORFS configuration, constraints and report scripts |

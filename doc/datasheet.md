@@ -4,8 +4,8 @@ jacana-wake is a low-noise amplifier macro for a duty-cycled sub-GHz receiver on
 100 MHz to 1 GHz with no inductor on chip and drives a passive-mixer input directly. The input is a
 common-gate device M1 with its load RD1, which sets the 50 ohm match. M2 and the pMOS MQ from the
 input and M3 from M1's drain cancel M1's channel noise; MQ is the current source of the M2 and M3
-stack, so its current does double duty. A second pair (M4 from the input, M5 as a follower from Q)
-lowers the noise of M2. A constant-gm bias keeps the match over process and temperature, and a clamp
+stack, so its current does double duty. A second pair (M4 and the pMOS M7 from the input, M5 as a follower
+from Q) lowers the noise of M2. A constant-gm bias keeps the match over process and temperature, and a clamp
 holds OUT while the amplifier wakes. The small sequencer jw_seq, on the receiver's digital supply,
 turns the bias on, holds the clamp for a counted time and raises READY when the gain has settled.
 You place the macro beside the mixer, put a 1.3 uH shunt inductor from IN to ground on the board and
@@ -26,13 +26,13 @@ run the sequencer from a 32 MHz clock.
           |        |    |        +-- C5 -- G5 (DC from VB5 through R5)
           |        |    |                   |
           |        |    +-- M4 (CS, gate S2) -- OUTI -- M5 (follower, gate G5)
-          |        |                            |   + M7 (pMOS source, gate G7 from the servo)
+          |        |                            |   + M7 (pMOS, gate G7A: S2 through C7, DC from G7)
           |        |                          C_OUT -- OUT --+-- clamp nMOS ---- 500 ohm || 0.5 pF
  jw_bias: beta multiplier, start-up, power-down -> VB1, VBQ (cascoded MQ replica), VBP, VB5, VBC
           (RC filtered, bypassed while CLAMP); servo holding OUTI at an M5 replica's source -> G7
  jw_couple: RF, R_T, R5, R_Q and R_QG bypassed while CLAMP is high, so the operating point settles
           in the clamp
- jw_ctl: buffers for BIAS_EN and CLAMP, both polarities
+ jw_ctl: buffers for BIAS_EN and CLAMP, both polarities, and the wake pulse WK that empties C_Q
  jw_seq (sky130_fd_sc_hd, SoC supply): CLK 32 MHz, RST_N, EN, CNT[3:0] -> BIAS_EN, CLAMP, READY
 ```
 
@@ -127,21 +127,21 @@ schematics with their labelled wire and bottom-plate estimates. signoff prints s
 the schematic" because those leaves are schematics; the Netlist column says what was simulated. The
 noise figure, the share falls and the model's noise reference come from ngspice's .noise analysis.
 The table is signoff's own (`build/signoff/jacana_wake/spec/table.md`) from `.ci/run` on a clean
-clone of cd59682, 2026-12-24 (902 s and 91.5 CPU minutes for the whole of CI on 8 cores, `SIGNOFF
-OPEN` with only the pending row open); the rows whose limit
+clone of 826cb49, 2026-12-24 (1101 s and 111.7 CPU minutes for the whole of CI on 8 cores,
+`SIGNOFF OPEN` with only the pending row open); the rows whose limit
 names no specification figure are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| noise figure at OUT, worst from 100 MHz to 1 GHz, source at 290 K, from .noise | at most 4.5 | 4.4034 | dB | ss_hot | 3.0901 | 4.4034 | met on the schematic | jw_core extracted, other leaves schematic |
-| noise figure under mismatch (cancellation ratio of the M2 and M3 fingers), from .noise | at most 4.5 | 3.7442 | dB | tt sample 10 | 3.2243 | 3.7442 | met on the schematic | jw_core extracted, other leaves schematic |
-| voltage gain from the IN pin to the 500 ohm \|\| 0.5 pF mixer load, least from 100 MHz to 1 GHz | at least 14 | 17.066 | dB | ss_cold | 17.066 | 19.168 | met on the schematic | jw_core extracted, other leaves schematic |
-| input reflection at IN (50 ohm, external 1.3 uH shunt in place), worst from 100 MHz to 1 GHz | at most -8 | -8.4693 | dB | ff_hot | -10.007 | -8.4693 | met on the schematic | jw_core extracted, other leaves schematic |
+| noise figure at OUT, worst from 100 MHz to 1 GHz, source at 290 K, from .noise | at most 4.5 | 4.1005 | dB | ss_hot | 3.0345 | 4.1005 | met on the schematic | jw_core extracted, other leaves schematic |
+| noise figure under mismatch (cancellation ratio of the M2 and M3 fingers), from .noise | at most 4.5 | 3.5818 | dB | tt sample 20 | 3.1734 | 3.5818 | met on the schematic | jw_core extracted, other leaves schematic |
+| voltage gain from the IN pin to the 500 ohm \|\| 0.5 pF mixer load, least from 100 MHz to 1 GHz | at least 14 | 17.494 | dB | ss_cold | 17.494 | 19.534 | met on the schematic | jw_core extracted, other leaves schematic |
+| input reflection at IN (50 ohm, external 1.3 uH shunt in place), worst from 100 MHz to 1 GHz | at most -8 | -9.7033 | dB | ff_hot | -11.659 | -9.7033 | met on the schematic | jw_core extracted, other leaves schematic |
 | supply power with the amplifier on and settled, from a transient | at most 22 | 16.461 | mW | tt | 16.461 | 16.461 | met on the schematic | jw_core extracted, other leaves schematic |
-| M1's share of the noise integrated over 100 MHz to 1 GHz, at P (no cancellation) over its share at OUT, from .noise: a null | at least 6 | 12.788 | dB | ss_hot | 12.788 | 19.751 | met on the schematic | jw_core extracted, other leaves schematic |
-| the same drop of M1's share under mismatch of the M2 and M3 fingers | at least 6 | 16.183 | dB | tt sample 19 | 16.183 | 17.085 | met on the schematic | jw_core extracted, other leaves schematic |
-| M2's share of the noise integrated over 100 MHz to 1 GHz, at Q (before the second pair) over its share at OUT, from .noise: the second pair's fall | at least 2 | 2.1009 | dB | ss_hot | 2.1009 | 3.2225 | met on the schematic | jw_core extracted, other leaves schematic |
-| supply current with BIAS_EN low, from a transient | at most 5 | 3.9286 | uA | ff_hot | 3.9286 | 3.9286 | met on the schematic | jw_core extracted, other leaves schematic |
+| M1's share of the noise integrated over 100 MHz to 1 GHz, at P (no cancellation) over its share at OUT, from .noise: a null | at least 6 | 15.813 | dB | ff_cold | 15.813 | 19.876 | met on the schematic | jw_core extracted, other leaves schematic |
+| the same drop of M1's share under mismatch of the M2 and M3 fingers | at least 6 | 18.546 | dB | tt sample 20 | 18.546 | 20.548 | met on the schematic | jw_core extracted, other leaves schematic |
+| M2's share of the noise integrated over 100 MHz to 1 GHz, at Q (before the second pair) over its share at OUT, from .noise: the second pair's fall | at least 2 | 2.9934 | dB | ss_hot | 2.9934 | 4.5759 | met on the schematic | jw_core extracted, other leaves schematic |
+| supply current with BIAS_EN low, from a transient | at most 5 | 0.35662 | uA | ff_hot | 0.35662 | 0.35662 | met on the schematic | jw_core extracted, other leaves schematic |
 | bias reference current 10 us after a 100 us supply ramp with BIAS_EN following the supply (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic | jw_core extracted, other leaves schematic |
 | bias reference current 1 us after BIAS_EN rises on a steady supply, after 20 us of power-down (a dead bias reads near 0) | at least 10 | 23.942 | uA | ss_cold | 23.942 | 62.258 | met on the schematic | jw_core extracted, other leaves schematic |
 | start-up branch current once the bias runs, worst of the ramp and the enable case: the start-up turns itself off | at least 0, at most 1 | 0.22947 | uA | ss_cold | 0.22947 | 0.44108 | met on the schematic | jw_core extracted, other leaves schematic |
@@ -151,25 +151,29 @@ names no specification figure are the project's own.
 | worst setup slack of the routed sequencer, sky130_fd_sc_hd, slow and fast corners, 5% derate | at least 0 | 28.154 | ns | tt | 28.154 | 28.154 | met | routed jw_seq, sky130_fd_sc_hd |
 | worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.2152 | ns | tt | 0.2152 | 0.2152 | met | routed jw_seq, sky130_fd_sc_hd |
 | routing DRC and antenna violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed jw_seq, sky130_fd_sc_hd |
-| real-number model's gain at 500 MHz against the transistors, parameters from the same run | at most 1 | 0.0212 | dB | tt | 0.0212 | 0.0212 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| whole circuit with the sequencer: transient gain of a 500 MHz tone from IN to OUT after wake | at least 14 | 20.226 | dB | tt | 20.226 | 20.226 | met on the schematic | jw_core extracted, other leaves schematic |
-| the same at every corner | at least 14 | 18.951 | dB | ff_hot | 18.951 | 20.576 | met on the schematic | jw_core extracted, other leaves schematic |
-| Edwards-Sinsky mu, least from 10 MHz to 10 GHz, IN (with the 1.3 uH shunt) and OUT as 50 ohm ports: unconditionally stable | at least 1 | 1.0028 |  | ff_hot | 1.0028 | 1.0071 | met on the schematic | jw_core extracted, other leaves schematic |
-| peak-to-peak at OUTI, Q and G5 over 1.8 to 2 us after a current kick into Q and into G5 with no input, worst of the clamped and the on state: no sustained ringing | at most 1 | 0.51478 | mV | ss_hot | 0.36967 | 0.51478 | met on the schematic | jw_core extracted, other leaves schematic |
-| IIP3 on the model, tones at 500 and 510 MHz | at least -10 | -13.815 | dBm | tt | -13.815 | -13.815 | missed on the schematic (stretch) | model, parameters from jw_core extracted, other leaves schematic |
-| noise figure at typical, worst from 100 MHz to 1 GHz, from .noise | at most 3.5 | 3.4134 | dB | tt | 3.4134 | 3.4134 | met on the schematic (stretch) | jw_core extracted, other leaves schematic |
+| real-number model's gain at 500 MHz against the transistors, parameters from the same run | at most 1 | 0.0075 | dB | tt | 0.0075 | 0.0075 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| whole circuit with the sequencer: transient gain of a 500 MHz tone from IN to OUT after wake | at least 14 | 20.545 | dB | tt | 20.545 | 20.545 | met on the schematic | jw_core extracted, other leaves schematic |
+| the same at every corner | at least 14 | 19.381 | dB | ff_hot | 19.381 | 20.876 | met on the schematic | jw_core extracted, other leaves schematic |
+| Edwards-Sinsky mu, least from 10 MHz to 10 GHz, IN (with the 1.3 uH shunt) and OUT as 50 ohm ports: unconditionally stable | at least 1 | 1.0039 |  | ff_cold | 1.0039 | 1.0079 | met on the schematic | jw_core extracted, other leaves schematic |
+| peak-to-peak at OUTI, Q and G5 over 1.8 to 2 us after a current kick into Q and into G5 with no input, worst of the clamped and the on state: no sustained ringing | at most 1 | 0.51455 | mV | ss_hot | 0.36919 | 0.51455 | met on the schematic | jw_core extracted, other leaves schematic |
+| IIP3 on the model, tones at 500 and 510 MHz | at least -10 | -8.8968 | dBm | tt | -8.8968 | -8.8968 | met on the schematic (stretch) | model, parameters from jw_core extracted, other leaves schematic |
+| noise figure at typical, worst from 100 MHz to 1 GHz, from .noise | at most 3.5 | 3.2926 | dB | tt | 3.2926 | 3.2926 | met on the schematic (stretch) | jw_core extracted, other leaves schematic |
 | READY against the settling of the 500 MHz tone at OUT, CNT = 10, on whole tone periods: 0 or more when the tone is within 1 dB of its final amplitude from the second period after READY, so READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 0 | met on the schematic | jw_core extracted, other leaves schematic |
 | READY against the settling of the 500 MHz tone at OUT at the shortest count, CNT = 0, where the sequencer's floor sets the clamp hold, on whole tone periods: 0 or more when READY never comes before the gain has settled | at least 0 | 0 | ns | tt | 0 | 0 | met on the schematic | jw_core extracted, other leaves schematic |
-| current through the bias's clamp speed-up switches with the amplifier on and the clamp released: the speed-up branches of VBQ, VB5 and the servo's tail are off in operation | at least 0, at most 1 | 9.5004e-10 | uA | ss_cold | 9.5004e-10 | 0.14281 | met on the schematic | jw_core extracted, other leaves schematic |
-| input P1dB of a 500 MHz tone available from the 50 ohm port: at least 6 dB above the -40 dBm tone of the wake and function rows, so that their gain is small-signal | at least -34 | -25.456 | dBm | ss_cold | -25.456 | -21.583 | met on the schematic | jw_core extracted, other leaves schematic |
+| current through the bias's clamp speed-up switches with the amplifier on and the clamp released: the speed-up branches of VBQ, VB5 and the servo's tail are off in operation | at least 0, at most 1 | 9.5e-10 | uA | ss_cold | 9.5e-10 | 0.14281 | met on the schematic | jw_core extracted, other leaves schematic |
+| supply current with BIAS_EN low, from a transient, with MQ and MQC both off in power-down: the project's budget inside the locked 5 uA | at most 1 | 0.35662 | uA | ff_hot | 0.35662 | 0.35662 | met on the schematic | jw_core extracted, other leaves schematic |
+| input P1dB of a 500 MHz tone available from the 50 ohm port: at least 6 dB above the -40 dBm tone of the wake and function rows, so that their gain is small-signal | at least -34 | -23.349 | dBm | ss_cold | -23.349 | -19.246 | met on the schematic | jw_core extracted, other leaves schematic |
+| settled input P1dB of a 500 MHz tone available from the 50 ohm port, the margin kept before the gain step: at least -20 dBm at every corner | at least -20 | -23.349 | dBm | ss_cold | -23.349 | -19.246 | missed on the schematic | jw_core extracted, other leaves schematic |
 | the model's settle time, the shortest hold from BIAS_EN to the fall of CLAMP that gives settled gain, from a CNT sweep on the transistors: within the sequencer's floor of 7 cycles | at most 218.75 | 218.75 | ns | tt | 218.75 | 218.75 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| the model's output noise at 500 MHz, its input noise defined at the IN pin and the port at 290 K, against .noise's, either way round | at most 0.5 | 0.0012 | dB | tt | 0.0012 | 0.0012 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| the model's output noise at 500 MHz, its input noise defined at the IN pin and the port at 290 K, against .noise's, either way round | at most 0.5 | 0.0017 | dB | tt | 0.0017 | 0.0017 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
 | the model's wake at CNT = 0 through the sequencer against the transistors' (READY or the settled tone, the later), either way round: within one period of the 500 MHz tone | at most 2 | 0.445 | ns | tt | 0.445 | 0.445 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
 | transistor wake runs of the CNT sweep where the model, given the same BIAS_EN and CLAMP edges, disagrees: an unsettled tone at READY not flagged as an early release, a settled one flagged, or the model's gain more than one tone period before the transistors' settled tone | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| IIP3 of the transistors, two equal tones at 500 and 510 MHz available from the 50 ohm port, read where IM3 rises 2 dB per dB against the tones | at least -18 | -18.387 | dBm | ss_cold | -18.387 | -10.396 | missed on the schematic | jw_core extracted, other leaves schematic |
-| the specification's stretch IIP3 on the transistors, tones at 500 and 510 MHz | at least -10 | -13.904 | dBm | tt | -13.904 | -13.904 | missed on the schematic (stretch) | jw_core extracted, other leaves schematic |
-| the model's IIP3 against the transistors' at -40 dBm a tone, a level above the two that give the model its a3, either way round | at most 1 | 0.1177 | dB | tt | 0.1177 | 0.1177 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
-| the model's input P1dB at 500 MHz against the transistors' settled one, either way round | at most 1 | 0.2802 | dB | tt | 0.2802 | 0.2802 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| IIP3 of the transistors, two equal tones at 500 and 510 MHz available from the 50 ohm port, read where IM3 rises 2 dB per dB against the tones | at least -18 | -14.329 | dBm | ss_cold | -14.329 | -8.3788 | met on the schematic | jw_core extracted, other leaves schematic |
+| the specification's stretch IIP3 on the transistors, tones at 500 and 510 MHz | at least -10 | -8.9343 | dBm | tt | -8.9343 | -8.9343 | met on the schematic (stretch) | jw_core extracted, other leaves schematic |
+| the model's IIP3 against the transistors' at -40 dBm a tone, a level above the two that give the model its a3, either way round | at most 1 | 0.1065 | dB | tt | 0.1065 | 0.1065 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| the model's input P1dB at 500 MHz against the transistors' settled one, either way round | at most 1 | 0.1868 | dB | tt | 0.1868 | 0.1868 | met on the schematic | model, parameters from jw_core extracted, other leaves schematic |
+| input reflection behind the kit's minimum-ESD analog pad (one diode pair and the pad metal at IN, 50 ohm, 1.3 uH shunt), worst from 100 MHz to 1 GHz | at most -8 | -8.1617 | dB | ff_hot | -9.5205 | -8.1617 | met on the schematic | jw_core extracted, other leaves schematic |
+| Edwards-Sinsky mu behind the minimum-ESD pad, least from 10 MHz to 10 GHz, IN (with the pad and the shunt) and OUT as 50 ohm ports | at least 1 | 1.0039 |  | ff_cold | 1.0039 | 1.0079 | met on the schematic | jw_core extracted, other leaves schematic |
 
 ### Every corner
 
@@ -177,35 +181,52 @@ The same run, from each bench's log:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| noise figure, worst 100 MHz to 1 GHz (dB) | 3.41 | 3.28 | 4.40 | 3.09 | 3.77 |
-| noise figure at 100 MHz (dB) | 3.26 | 2.87 | 3.57 | 3.09 | 3.77 |
-| the same with every device's 1/f part left out (dB) | 2.55 | 2.13 | 2.95 | 2.18 | 3.05 |
-| gain, least (dB) | 18.15 | 17.07 | 17.11 | 19.17 | 17.55 |
-| S11, worst (dB) | -9.90 | -9.92 | -10.01 | -9.92 | -8.47 |
-| M1's share fall (dB) | 16.59 | 14.53 | 12.79 | 19.20 | 19.75 |
-| M2's share fall (dB) | 2.42 | 2.15 | 2.10 | 2.63 | 3.22 |
+| noise figure, worst 100 MHz to 1 GHz (dB) | 3.29 | 3.03 | 4.10 | 3.36 | 3.92 |
+| noise figure at 100 MHz (dB) | 3.29 | 2.79 | 3.48 | 3.36 | 3.92 |
+| the same with every device's 1/f part left out (dB) | 2.59 | 2.10 | 2.91 | 2.30 | 3.16 |
+| gain, least (dB) | 18.56 | 17.49 | 17.56 | 19.53 | 18.06 |
+| S11, worst (dB) | -11.32 | -11.45 | -11.66 | -10.38 | -9.70 |
+| S11 behind the minimum-ESD pad (dB) | -9.38 | -9.38 | -9.52 | -8.95 | -8.16 |
+| S11 behind the five-pair ESD pad (dB) | -7.25 | -7.08 | -7.13 | -7.30 | -6.45 |
+| noise figure behind the minimum-ESD pad (dB) | 3.31 | 3.11 | 4.18 | 3.37 | 3.93 |
+| noise figure behind the five-pair ESD pad (dB) | 3.53 | 3.34 | 4.47 | 3.39 | 3.94 |
+| mu behind the minimum-ESD pad | 1.0056 | 1.0076 | 1.0079 | 1.0039 | 1.0039 |
+| M1's share fall (dB) | 19.88 | 18.19 | 16.68 | 15.81 | 17.93 |
+| M2's share fall (dB) | 3.49 | 3.08 | 2.99 | 3.85 | 4.58 |
 | active power (mW) | 16.46 | 9.41 | 14.67 | 17.32 | 27.42 |
-| sleep current (uA) | 0.015 | 0.0003 | 0.047 | 0.0023 | 3.93 |
-| IIP3 of the transistors, tones at 500 and 510 MHz (dBm) | -13.90 | -18.39 | -14.04 | -14.12 | -10.40 |
-| IM3 slope against the tones (dB/dB) | 2.01 | 2.00 | 2.07 | 2.01 | 2.26 |
-| input P1dB at 500 MHz, settled (dBm) | -22.46 | -25.46 | -23.79 | -22.04 | -21.58 |
-| tone gain after wake (dB) | 20.23 | 19.90 | 20.10 | 20.58 | 18.95 |
-| mu, least | 1.0047 | 1.0070 | 1.0071 | 1.0030 | 1.0028 |
-| kick, peak-to-peak (mV) | 0.473 | 0.496 | 0.515 | 0.370 | 0.405 |
+| sleep current (uA) | 0.0019 | 0.0004 | 0.0087 | 0.0006 | 0.357 |
+| IIP3 of the transistors, tones at 500 and 510 MHz (dBm) | -8.93 | -14.33 | -9.65 | -9.39 | -8.38 |
+| IM3 slope against the tones (dB/dB) | 2.04 | 1.99 | 2.14 | 2.01 | 2.27 |
+| input P1dB at 500 MHz, settled (dBm) | -20.20 | -23.35 | -22.21 | -19.25 | -20.07 |
+| tone gain after wake (dB) | 20.55 | 20.19 | 20.41 | 20.88 | 19.38 |
+| mu, least | 1.0056 | 1.0076 | 1.0079 | 1.0039 | 1.0039 |
+| kick, peak-to-peak (mV) | 0.473 | 0.496 | 0.515 | 0.369 | 0.405 |
 | READY margin at CNT = 0 (ns) | 0 | 0 | 0 | 0 | 0 |
 | Iref after the supply ramp (uA) | 39.8 | 23.9 | 38.5 | 37.5 | 62.3 |
 
 
 IM3 has a1's sign (the gain expands) at every corner but ff_hot, where it compresses; between -50 and
--45 dBm a tone it rises 2.00 to 2.26 dB per dB against the tones. The input P1dB is read over ten
-tone periods after 380 ns, when the slow DC paths that even-order products drive have settled to
-within 0.1 dB of gain at ss_cold. The transistors' IIP3 misses the project's -18 dBm at ss_cold,
-where every current is about half of tt's; it is listed in `signoff/pending`.
+-45 dBm a tone it rises 1.99 to 2.27 dB per dB against the tones (at ss_hot IIP3 is read from -45 and
+-40 dBm). The input P1dB is read over ten tone periods after 380 ns (130 ns for the three lowest
+levels), when the slow DC paths that even-order products drive have settled to within 0.1 dB of gain
+at ss_cold. The input P1dB misses the project's -20 dBm at four corners; it is listed in
+`signoff/pending`.
+
+### Behind the kit's analog pads
+
+The pad is the chip's, so the benches place it on the board side of IN (`jw_pad` in
+`bench/board.spice`): the kit's ESD diodes with their area and perimeter, and the pad metal's
+capacitance extracted from the kit's pad layout, 416 fF for the minimum-ESD pad and 850 fF for the
+five-pair ESD pad. The table above gives S11, mu and the noise figure behind each. Use the
+minimum-ESD pad: behind it S11 is at most -8.16 dB (ff_hot) and the noise figure at most 4.18 dB
+(ss_hot). Behind the five-pair pad S11 reaches -6.45 dB at ff_hot, so the match does not hold there.
+At ff_hot the match keeps -8 dB with the minimum-ESD pad's 0.51 pF at IN (diodes and metal) and
+0.16 dB to spare; the capacitance it tolerates at each corner has not been swept.
 
 ### Noise at 100 MHz
 
-The flicker noise of the core's devices costs 0.7 dB of noise figure at 100 MHz at tt (3.26 dB, and
-2.55 dB with every device's 1/f part left out) and 0.6 to 0.9 dB at the other corners. Above about
+The flicker noise of the core's devices costs 0.7 dB of noise figure at 100 MHz at tt (3.29 dB, and
+2.59 dB with every device's 1/f part left out) and 0.6 to 1.1 dB at the other corners. Above about
 4 MHz of flicker corner at tt the output noise is white (noise plot below).
 
 ## Power and sleep current
@@ -216,21 +237,18 @@ and M4 runs at M2's density, so every core current follows the MQ replica.
 
 | corner | active power (mW) | sleep current (uA) |
 |---|---|---|
-| tt | 16.46 | 0.015 |
-| ss_cold | 9.41 | 0.0003 |
-| ss_hot | 14.67 | 0.047 |
-| ff_cold | 17.32 | 0.0023 |
-| ff_hot | 27.42 | 3.93 |
-| ss_cold_rlow | 12.79 | 0.0003 |
-| ss_hot_rlow | 19.73 | 0.047 |
-| ff_hot_lowv | 20.34 | 2.80 |
-| tt_hot_lowv | 20.01 | 0.40 |
-| ff_cold_rhigh | 13.08 | 0.0023 |
+| tt | 16.46 | 0.0019 |
+| ss_cold | 9.41 | 0.0004 |
+| ss_hot | 14.67 | 0.0087 |
+| ff_cold | 17.32 | 0.0006 |
+| ff_hot | 27.42 | 0.357 |
 
-The five corners come from the supply bench of the CI run above, the crossings from `signoff sim
-crossings/crossings.toml supply` on 69f4324 (`doc/crossings.md`). The sleep current at ff_hot is the
-off leakage of MQ and MQC, which are 0.15 um long; it is under the 5 uA limit but about 20 times the
-core before current reuse.
+The five corners come from the supply bench of the CI run above. In power-down VBQ and MQ's gate GQ
+sit at VDD, so MQ and its cascode MQC are both off; most of what remains at ff_hot is the leakage of
+the control buffers in jw_ctl. The crossings of the corners (`doc/crossings.md`, on 69f4324) were
+run before this change and not again: there the active power read 12.79 mW (ss_cold_rlow) to
+20.34 mW (ff_hot_lowv), which the margins work did not change, and the sleep current up to 2.80 uA
+(ff_hot_lowv), which it did.
 
 The sequencer's Off leakage is read from the routed netlist's power report with EN low, CLK stopped
 low and every register cleared, on its own digital supply:
@@ -242,16 +260,16 @@ low and every register cleared, on its own digital supply:
 
 These come from the flow bench of CI on cd59682. The fast figure is
 pessimistic, because the kit has no ff file at 85 C and 1.89 V, and leakage rises with both. In the
-worst case the macro and its sequencer together draw about 4.3 uA in sleep, on two supplies.
+worst case the macro and its sequencer together draw about 0.7 uA in sleep, on two supplies.
 
 ## Area
 
-The drawn core jw_core measures 91.85 x 30.3 um (2783 um2). The rest of the macro is not drawn, so its
+The drawn core jw_core measures 85.53 x 30.3 um (2592 um2). The rest of the macro is not drawn, so its
 area is an estimate, made for the core before current reuse:
 
 | part | basis | area (um2) |
 |---|---|---|
-| jw_core | drawn | 2783 |
+| jw_core | drawn | 2592 |
 | MIM capacitors (jw_couple and jw_bias) | 26425 um2 of plate, times 1.2 | 31710 |
 | transistors and resistors of jw_bias, jw_couple, jw_clamp and jw_ctl | 1522 um2 of footprint, times 3.7 | 5633 |
 | total, without the routes between the leaves | | about 40 100 (0.040 mm2) |
@@ -262,7 +280,9 @@ the units and their plate contacts. Each transistor's footprint is its total wid
 0.29 um), the finger pitch of the drawn core, and each resistor's is its body width times its
 length. The factor of 3.7 is the drawn core's own ratio of its area to the same footprint sum of its
 schematic (2903 um2 against 792 um2), so it carries guard rings, wells, dummies and local wiring at the
-density of the core. The MIM plates are assumed not to lie over any device.
+density of the core. The MIM plates are assumed not to lie over any device. The MIMs added
+by the margins work (C_S from 11 to 16 units, C7 and the wake pulse's 0.2 pF) add about 5500 um2 of
+plate, about 6600 um2 at the same factor, which the total above leaves out.
 
 The sequencer's die from the flow is 70 x 70 um, at 17 % utilisation of its core area.
 
@@ -292,25 +312,25 @@ Verilog parameters are STEP_NS (sample step, 0.05 ns), NOISE (noise on or off) a
 
 | parameter | meaning | taken from | value at tt |
 |---|---|---|---|
-| a1 | gain from IN to OUT at 500 MHz | ac bench | 10.346 V/V (20.295 dB) |
-| a3 | small-signal third-order coefficient | twotone bench, IM3 below the tones at the two lowest levels that rise 2 dB per dB, with the sign from the products' phase | 2574 V/V^3 (a3 / a1 = 248.8 1/V^2, expansive) |
-| v_lim_v | output level of the soft limit | compression bench, the limit whose model loses 1 dB at the transistors' settled input P1dB | 0.231 V (the transistors' settled P1dB -22.46 dBm) |
-| vn_in_v_rthz | added noise density referred to the IN pin, port excluded | noise bench (.noise) at 500 MHz | 0.4854 nV/rtHz |
+| a1 | gain from IN to OUT at 500 MHz | ac bench | 10.70 V/V (20.591 dB) |
+| a3 | small-signal third-order coefficient | twotone bench, IM3 below the tones at the two lowest levels that rise 2 dB per dB, with the sign from the products' phase | 1077 V/V^3 (a3 / a1 = 100.6 1/V^2, expansive) |
+| v_lim_v | output level of the soft limit | compression bench, the limit whose model loses 1 dB at the transistors' settled input P1dB | 0.285 V (the transistors' settled P1dB -20.20 dBm) |
+| vn_in_v_rthz | added noise density referred to the IN pin, port excluded | noise bench (.noise) at 500 MHz | 0.4251 nV/rtHz |
 | i_on_a | supply current, on | supply bench | 9.145 mA |
-| i_off_a | supply current, BIAS_EN low | supply bench | 0.0149 uA |
+| i_off_a | supply current, BIAS_EN low | supply bench | 0.0019 uA |
 | t_settle_ns | shortest hold from BIAS_EN to the fall of CLAMP that gives settled gain, in whole clock cycles | wake runs with holds of 1, 2, 7 and 10 cycles | 218.75 ns |
 | t_release_ns | from the fall of CLAMP until the tone is within 1 dB | the same wake runs | 2.0 ns |
-| t_early_ns | from BIAS_EN until the tone is within 1 dB after an early release | the wake runs released early (the 1- and 2-cycle holds at tt) | 519.2 ns |
+| t_early_ns | from BIAS_EN until the tone is within 1 dB after an early release | the wake runs released early (the 1- and 2-cycle holds at tt) | 497.2 ns |
 
 Every transistor run of the model benches has jw_core extracted and the other leaves as schematics.
-The model benches at tt gave the following (CI on cd59682):
+The model benches at tt gave the following (CI on 826cb49):
 
 | figure | model | transistors | difference |
 |---|---|---|---|
-| gain of a -40 dBm tone at 500 MHz | 20.317 dB | 20.295 dB (settled, lowest level of the compression bench) | 0.021 dB |
-| IIP3 at -40 dBm a tone, tones at 500 and 510 MHz | -13.82 dBm | -13.93 dBm (twotone bench) | 0.118 dB |
-| input P1dB at 500 MHz | -22.74 dBm | -22.46 dBm (compression bench, settled) | 0.280 dB |
-| output noise at 500 MHz, port at 290 K | 7.313 nV/rtHz | 7.314 nV/rtHz (.noise) | 0.0012 dB |
+| gain of a -40 dBm tone at 500 MHz | 20.598 dB | 20.590 dB (settled, lowest level of the compression bench) | 0.008 dB |
+| IIP3 at -40 dBm a tone, tones at 500 and 510 MHz | -8.90 dBm | -9.00 dBm (twotone bench) | 0.107 dB |
+| input P1dB at 500 MHz | -20.38 dBm | -20.20 dBm (compression bench, settled) | 0.187 dB |
+| output noise at 500 MHz, port at 290 K | 6.671 nV/rtHz | 6.672 nV/rtHz (.noise) | 0.0017 dB |
 | wake at CNT = 0 through jw_seq | 282.95 ns | 283.40 ns | 0.445 ns |
 | settle time | 218.75 ns | | within the floor of 218.75 ns |
 | release time | 2.0 ns | | |
@@ -340,21 +360,19 @@ These come from the flow bench of CI on cd59682.
 
 ## Figures not met
 
-**The transistors' IIP3 at ss_cold.** -18.39 dBm against the project's -18 dBm; every other corner
-reads -14.1 dBm or better. The core's currents at ss_cold are about half of tt's (9.4 mW), and the
-stack that sets IM3 cannot carry more without breaking the M2 share fall at ss_hot. Four attempts
-are in `doc/failures.md`; the row stays in `signoff/pending`.
+**Input P1dB.** The settled input P1dB misses the project's -20 dBm at four corners: -23.35 dBm at
+ss_cold, -22.21 at ss_hot, -20.20 at tt and -20.07 at ff_hot; ff_cold reads -19.25 dBm. The output
+stage compresses first, because M5 cuts off at the trough of OUTI, and a stronger M5 costs the M2
+share fall. Seven attempts are in `doc/failures.md`; the row stays in `signoff/pending`.
 
-**IIP3 on the model (stretch).** The model reads -13.82 dBm against the stretch limit of -10 dBm, as
-the transistors do (-13.93 dBm at -40 dBm a tone). A stretch row gates nothing.
-
-**Budgets of the current-reuse core.** The input P1dB misses -20 dBm at every corner (-21.6 to
--25.4 dBm), the noise figure reads 3.41 dB at tt and 4.40 dB at ss_hot against 3.3 and 4.2 dB, and
-the least gain is 0.4 to 0.9 dB below that of the core before current reuse. These are the
-project's plan, not rows; the specification's rows are met.
+**Budgets of the margins work.** Power is 16.46 mW at tt and 27.42 mW at ff_hot against 16.2 and
+27 mW. These are the project's plan, not rows; the specification's rows are met. Behind the kit's
+five-pair ESD pad S11 reads -6.45 to -7.30 dB and the noise figure up to 4.47 dB (ss_hot), so only the
+minimum-ESD pad keeps the match.
 
 **Not measured.** The area of the whole macro (it is not drawn, see Area), the sequencer's leakage
-at exactly 85 C and 1.89 V, and the wake bench at the crossings on this core.
+at exactly 85 C and 1.89 V, the wake bench at the crossings, and every crossing since the margins
+work. The plots below were made before the margins work and have not been made again.
 
 ## Plots
 

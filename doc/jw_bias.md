@@ -20,7 +20,7 @@ MB4, which the start-up never feeds. Iref is 39.8 uA at tt and 23.9 to 62.3 uA o
 | VBP | MPD, a 5/0.15 pfet diode, and R_P (res_high_po 0.35 x 4.9 um) at 10 Iref/4 | 0.25 V | 107 kohm into 1.6 pF to VDD |
 | VB5 | eight stacks of an M5 finger over an M4 finger at 5 uA a finger | 1.39 V | 107 kohm into 1.6 pF |
 | VBC | 8 mirror units (2 Iref) into MCR, a 2.5/0.15 nfet diode, over R_X | 1.32 V | 107 kohm into 1.6 pF |
-| G7 | the servo's output | 0.36 V | 6.5 pF to VDD |
+| G7 | the servo's output | 0.36 V | CC 4.7 pF to VDD, and C7 (1.8 pF) through R7 |
 
 The M1 current per finger is (number of VB1 mirror units / 4) x Iref; that ratio is the one to change.
 
@@ -46,7 +46,7 @@ drives G7, M7's gate, so that OUTI settles at VR and each of M5's nine fingers c
 current. M4 and M7 no longer decide M5's current between them, so a few mV between the sources of
 M4 and M2 move it by a few percent only. OUTI high raises G7 and lowers M7's current.
 
-CC (6.5 pF from G7 to VDD) sets the loop's dominant pole. The loop's unity gain lies at a few MHz,
+CC (4.7 pF from G7 to VDD, with C7 of 1.8 pF through R7, about 6.5 pF in all) sets the loop's dominant pole. The loop's unity gain lies at a few MHz,
 two decades below the band, and the pair's noise at G7 is half what a 3.2 pF capacitor gave (at
 100 MHz, 3.60 dB against 3.75 dB of noise figure at ff_hot, on the schematic in scratch runs made
 while sizing).

@@ -2,8 +2,10 @@
 
 jw_ctl buffers BIAS_EN and CLAMP, which arrive from standard cells through about 1 kohm, with three
 L = 0.15 um inverters each, and gives both polarities of each (EN, ENB, CLP, CLPB) to the bias
-switches, the R5 bypass and the clamp. Its delays are 0.15 to 0.64 ns. In power-down it leaks about
-0.17 uA at ff_hot, most of the macro's sleep current.
+switches, the R5 bypass and the clamp. Its delays are 0.15 to 0.64 ns. It also gives the wake pulse
+WK, the NOR of ENB and EN delayed through 60 kohm into 0.2 pF, 9.5 ns (ff_hot) to 15.9 ns (ss_cold)
+wide after BIAS_EN rises, which shorts C_Q in jw_couple. In power-down its leakage is most of the
+macro's 0.36 uA at ff_hot.
 
 jw_clamp is one nMOS, 80/0.15 um in 16 fingers, from OUT to VSS with its own gate driver fed from
 CLPB. It holds OUT while the bias starts and the coupling capacitor C_OUT charges. Its on-resistance

@@ -6,7 +6,7 @@ bottom-plate estimate (12 aF/um2 plus fringe) on the node that can take it.
 
 | element | value | between | reason |
 |---|---|---|---|
-| C_S | 11 units, 20 pF | IN, S2 | with the Miller part of RF (about 350 ohm) the corner sits near 20 MHz |
+| C_S | 16 units, 28.8 pF | IN, S2 | S2 keeps 0.92 of IN at 100 MHz against RF's Miller part at RF = 2.1 kohm |
 | C_T | 2 units, 3.6 pF | P, S3 | about 25 times M3's gate load |
 | R_T | res_high_po 0.35 um x 18.3 um, 20 kohm | S2, S3 | S3 takes S2's DC, so M2 and M3 share one VGS |
 | C5 | 3 units, 5.4 pF | Q, G5 | drives the bootstrapped gate of M5 |
@@ -15,6 +15,9 @@ bottom-plate estimate (12 aF/um2 plus fringe) on the node that can take it.
 | MTFN, MTFP | 10/0.15 each | Q, S2 | transmission gate across RF, closed while CLAMP is high |
 | MTTN | 4/0.15 | S2, S3 | nMOS switch across R_T, closed while CLAMP is high |
 | C_OUT | 6 units, 10.9 pF | OUTI, OUT | 0.4 dB droop at 100 MHz into 500 ohm |
+| C7 | 1 unit, 1.8 pF | S2, G7A | drives M7's gate from S2, so M7 joins M4 as the pMOS half of the second pair |
+| R7 | res_high_po 0.35 um x 18.3 um, 20 kohm | G7, G7A | G7A takes the servo's G7; with C7 it is part of the servo's compensation |
+| MT7N, MT7P | 4/0.15 each | G7, G7A | transmission gate across R7, closed while CLAMP is high |
 | C_Q | 3 units, 5.4 pF | S2, GQ | drives MQ's gate, 16 times its gate load; bottom plate on GQ |
 | R_Q | res_high_po 0.35 um x 18.3 um, 20 kohm | VBQ, GQ | GQ takes VBQ, 108 ns into C_Q |
 | MTQN, MTQP | 10/0.15 each | VBQ, GQ | transmission gate across R_Q, closed while CLAMP is high |
@@ -23,12 +26,11 @@ bottom-plate estimate (12 aF/um2 plus fringe) on the node that can take it.
 | R_QG | res_high_po 0.35 um x 183 um, 200 kohm | Q, QG | QG takes Q's DC, 80 ns into the tap |
 | MTGN, MTGP | 2/0.15 each | Q, QG | transmission gate across R_QG, closed while CLAMP is high |
 
-The bottom plates sit on IN (0.17 pF estimate), P, G5, GQ and OUT.
+The bottom plates sit on IN (0.25 pF estimate), P, G5, G7A, GQ and OUT.
 
 ## Settling after power-down
 
-Five DC paths of the amplifier are slow RC products, GQ and QG (above) among them: S2 takes Q's level through RF (7.2 kohm, 8.2
-kohm with resistors high) into C_S, about 150 to 180 ns; S3 takes S2's through R_T into C_T, about
+Five DC paths of the amplifier are slow RC products, GQ and QG (above) among them: S2 takes Q's level through RF (2.1 kohm at tt) into C_S, about 60 ns (the RC product at tt); S3 takes S2's through R_T into C_T, about
 90 ns; G5 takes VB5's through R5 into C5, about 110 ns. While CLAMP is high a transmission gate closes
 across each resistor, so that S2 and S3 reach their levels in a few ns and G5 follows the bypassed
 VB5 line. RF and R_T carry no DC current, so opening the gates moves no operating point. The switch
