@@ -190,9 +190,14 @@ core's.
 RF at 7 um gave -9.81 dB behind the pad at ff_hot but 4.55 dB of NF there, read with one diode pair
 at IN, so that length was not pursued.
 
+With M7 driven from S2 (next section), attempt 4 read -7.74 dB behind the pad at ff_hot with the core
+extracted, so RF went to 8 um (2.1 kohm): -8.16 dB behind the pad, NF 4.10 dB at ss_hot (CI run on
+826cb49). C7 at 1.2 pF with RF at 10 um read -7.78 dB (signoff sim, scratch) and was not kept.
+
 ## Output stage and input P1dB
 
-The settled input P1dB misses the plan's -20 dBm at every corner. The output stage compresses
+The settled input P1dB misses the plan's -20 dBm at four corners (-23.35 dBm at ss_cold, CI run on
+826cb49, with RF at 8 um and attempt 7's stage); the project row stays open. The output stage compresses
 first, because M5 cuts off at the trough of OUTI (`doc/jw_core.md`). Figures are from scratch copies
 of the compression, noise, ac and supply decks of `signoff sim ... --schematic`, made while sizing
 and not kept, unless a commit is named.

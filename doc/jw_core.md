@@ -21,7 +21,7 @@ and 12 of them, each its own instance, so their ratio holds by construction and 
 The Q load is MQD, a diode whose gate QG takes a third of Q's swing through a capacitive tap (C_Q1,
 C_Q2 in jw_couple) and Q's DC through R_QG. On the old core the plain diode at Q set IM3: its
 current compresses, and a load that compresses expands the gain. At a third of the swing its cubic
-current falls by about 19 dB for the same load conductance. RF (2.6 kohm) ties S2 to Q, so VQ = VGS2
+current falls by about 19 dB for the same load conductance. RF (2.1 kohm) ties S2 to Q, so VQ = VGS2
 in DC and Q cannot drift.
 
 The second pair adds the signal at OUTI. M4 (50 unit fingers of 5/0.2 from S2) carries it around Q
@@ -43,13 +43,14 @@ current, M7 then gives up current and pulls OUTI down with M4.
 | MQ | 62 x 5/0.15 pfet on GQ | 4.3 mA at its replica's density, 28 mS of canceller gm |
 | MQC | 62 x 5/0.15 pfet on VBP | cascode at MQ's density: MQ's Cgd sees no Miller gain, and the replica copies MQ's VSD |
 | MQD | 18 x 5/0.2 on QG | the Q load at a third of Q's swing; 18 fingers hold M2's share fall over 2 dB at ss_hot |
-| RF | res_high_po 1.41 um x 10 um, 2.6 kohm | DC of Q; its Miller part raises the input conductance at 1 GHz, so the match holds behind the pad |
+| RF | res_high_po 1.41 um x 8 um, 2.1 kohm | DC of Q; its Miller part raises the input conductance at 1 GHz, so the match holds behind the pad |
 | M4 | 50 x 5/0.2 | 2.9 mA at M2's density; M2's share fall against the larger A' |
 | M5 | 9 x 5.5/0.45 | weak follower, current from its own reference |
 | M7 | 18 x 5/0.3 pfet | on G7A, DC from the servo and AC from S2; shorter M7 moved G7, where the servo's offset took M5's current |
 
-L of M2, M3, M4 and MQD is 0.2 um. MQ and MQC are at 0.15 um, where their off leakage sets the
-sleep current at ff_hot (3.93 uA against 5 uA, extracted, CI run on 69f4324).
+L of M2, M3, M4 and MQD is 0.2 um. MQ and MQC are at 0.15 um and would leak 3.9 uA at ff_hot in
+power-down, so both are held off there: MQC by VBP at VDD, MQ by GQ at VDD (`jw_bias.md`). The
+sleep current at ff_hot is 0.36 uA (CI run on 826cb49).
 
 ## Input admittance at 1 GHz
 
@@ -218,13 +219,37 @@ The new stage does not cost IIP3. The two-tone IIP3 on the schematic is -14.04 d
 and -10.28 dBm at ff_hot, against -14.27 and -18.57 dBm at tt and ss_cold before the change
 (`signoff sim signoff/jacana_wake.toml twotone --schematic`).
 
+## The margins core as built
+
+The pad match above was sized with RF at 10 um and M7 on G7; the output stage beside it was sized
+with RF at 27.9 um. Together, M7's gate and Miller capacitance through C7 cost S11 behind the pad
+0.4 dB at ff_hot (-7.74 dB with RF at 10 um, `signoff sim ... pad --corner ff_hot` with jw_core
+extracted, scratch), so RF went to 8 um (2.1 kohm), which read -8.16 dB there; C7 at 1.2 pF instead
+of RF's change gained only 0.04 dB. The whole sign-off of that core (CI run on 826cb49, jw_core
+extracted) gives:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| S11 without a pad (dB) | -11.32 | -11.45 | -11.66 | -10.38 | -9.70 |
+| S11 behind the minimum-ESD pad (dB) | -9.38 | -9.38 | -9.52 | -8.95 | -8.16 |
+| noise figure, worst in the band (dB) | 3.29 | 3.03 | 4.10 | 3.36 | 3.92 |
+| M2's share fall (dB) | 3.49 | 3.08 | 2.99 | 3.85 | 4.58 |
+| gain, least (dB) | 18.56 | 17.49 | 17.56 | 19.53 | 18.06 |
+| IIP3 of the transistors (dBm) | -8.93 | -14.33 | -9.65 | -9.39 | -8.38 |
+| input P1dB, settled (dBm) | -20.20 | -23.35 | -22.21 | -19.25 | -20.07 |
+
+IIP3 rose by 4 to 5 dB at every corner, most of it with the lower RF (the table below). The M2
+share fall rose with it, which points to a lower gain from S2 to Q (A'), so that Q and the tapped
+MQD swing less; no run isolated that cause. The settled P1dB still misses
+-20 dBm at four corners, because M5 cuts off at the trough of OUTI.
+
 ## Limits
 
 - Gain is 0.4 to 0.9 dB below the old core's over the corners (extracted, CI run on 69f4324), because
-  the tapped load lowers A'. With RF at 2.6 kohm M2's share fall at ss_hot is 2.55 dB against its
-  2 dB row (2.10 dB with RF at 7.2 kohm).
-- Input P1dB misses -20 dBm at every corner. The lower RF moved both linearity figures, as the table
-  below gives (jw_core extracted, `signoff sim signoff/jacana_wake.toml twotone --corner C` and
+  the tapped load lowers A'. With RF at 2.1 kohm and M7 driven, M2's share fall at ss_hot is 2.99 dB
+  against its 2 dB row (2.10 dB with RF at 7.2 kohm).
+- Input P1dB misses -20 dBm at four corners (the section above). With RF at 10 um and M7 on G7 the
+  linearity figures were as the table below gives (jw_core extracted, `signoff sim signoff/jacana_wake.toml twotone --corner C` and
   `... compression --corner C` after the change).
 
 | corner | IIP3 (dBm) | IM3 slope (dB/dB) | input P1dB, settled (dBm) |

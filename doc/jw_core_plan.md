@@ -93,6 +93,28 @@ MQ, M2, M3 and MQD form one stack, and M4 runs at M2's VGS, so every core curren
 M5's follows MQ's, which follows its replica (below). Power therefore follows Iref, which the
 constant-gm loop moves from 23.9 uA (ss_cold) to 62.3 uA (ff_hot): 9.42 mW to 26.33 mW.
 
+The margins work (RF at 2.1 kohm, C_S at 28.8 pF, M7 driven from S2, MQ off by its gate in
+power-down; `jw_core.md`) moved no branch current. The branch currents at tt and ff_hot are the
+same before and after it, from operating points of the schematic (`signoff sim
+signoff/jacana_wake.toml ac --schematic`, deck rerun with `op`, scratch):
+
+| branch | tt (mA) | ff_hot (mA) |
+|---|---|---|
+| M1 and RD1 | 1.14 | 1.70 |
+| MQ and MQC | 4.31 | 7.02 |
+| M2 | 2.40 | 4.03 |
+| M3 | 0.67 | 1.12 |
+| MQD | 1.23 | 1.87 |
+| M4 | 2.90 | 4.31 |
+| M5 | 0.84 | 1.25 |
+| M7 | 2.05 | 3.06 |
+| bias, servo, VBP line, speed-up legs | 0.57 | 0.90 |
+| total | 8.91 | 13.93 |
+
+The noise shares of the branches at 1 GHz at ss_hot were not taken before and after the margins
+work: in the extracted core the devices lose their names, and only M1 and M2 are found by their
+connections (`scripts/noise_figures.py`).
+
 ## Topology and sizes
 
 jw_core's ports and device names are those of e633175: VDD, VSS, IN, P, G1, G2, G3, G4, S2, Q, G5,
