@@ -109,7 +109,9 @@ signoff/jacana_wake.toml ac --schematic`, deck rerun with `op`, scratch):
 | M5 | 0.84 | 1.25 |
 | M7 | 2.05 | 3.06 |
 | bias, servo, VBP line, speed-up legs | 0.57 | 0.90 |
-| total | 8.91 | 13.93 |
+| supply, total | 8.91 | 13.93 |
+
+M2, M3 and MQD carry MQ's current, and M5 and M7 carry M4's, so the rows do not add up to the total.
 
 The noise shares of the branches at 1 GHz at ss_hot were not taken before and after the margins
 work: in the extracted core the devices lose their names, and only M1 and M2 are found by their
