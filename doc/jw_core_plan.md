@@ -113,9 +113,26 @@ signoff/jacana_wake.toml ac --schematic`, deck rerun with `op`, scratch):
 
 M2, M3 and MQD carry MQ's current, and M5 and M7 carry M4's, so the rows do not add up to the total.
 
-The noise shares of the branches at 1 GHz at ss_hot were not taken before and after the margins
-work: in the extracted core the devices lose their names, and only M1 and M2 are found by their
-connections (`scripts/noise_figures.py`).
+The noise shares at 1 GHz at ss_hot, before and after, are read on the schematic, where the devices
+keep their names (in the extracted core only M1 and M2 are found, by their connections). They are each
+device's share of the output noise of all devices, the source excluded, from `signoff sim
+signoff/jacana_wake.toml noise --corner ss_hot --schematic` on 0c5ef33 (the circuit of cd59682) and
+on 39c3211 (the circuit of 826cb49), summed by device from the noise raw file by a scratch script.
+The worst NF on the schematic at ss_hot went from 4.21 to 3.94 dB.
+
+| device | before (%) | after (%) |
+|---|---|---|
+| M4 | 34.4 | 38.6 |
+| M2 | 15.6 | 13.9 |
+| MQD | 9.1 | 8.1 |
+| M1 | 8.8 | 5.8 |
+| MQ | 7.4 | 6.6 |
+| RD1 | 6.9 | 6.4 |
+| M5 | 5.6 | 6.3 |
+| M3 | 4.4 | 3.9 |
+| M7 | 4.1 | 4.7 |
+| RF | 0.8 | 2.7 |
+| gate resistance estimates (rg1, rg4) | 1.4 | 1.3 |
 
 ## Topology and sizes
 
