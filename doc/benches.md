@@ -75,3 +75,9 @@ process's wall and CPU time to `run_time.txt` in the run folder. Command benches
 `bench_times.py run`, which records the command's wall time and the CPU time of all its children.
 `bench_times.py table` reads every run folder of a sign-off, fault reruns included, and fails on a
 run with no record or a garbled one. A deck's post script is not timed.
+
+## Pad bench
+
+The pad bench (`bench/pad.sp`) puts the kit's analog pads between the port and IN. It runs one `sp`
+sweep behind each pad, one for mu with both ports at 50 ohm, and one `.noise` behind each pad, and
+takes about 4 s a corner; it is timed like every other deck.
