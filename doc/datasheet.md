@@ -215,7 +215,7 @@ at ss_cold. The input P1dB misses the project's -20 dBm at four corners; it is l
 ### Behind the kit's analog pads
 
 The pad is the chip's, so the benches place it on the board side of IN (`jw_pad` in
-`bench/board.spice`): the kit's ESD diodes with their area and perimeter, and the pad metal's
+`bench/board.spice`, with `jw_pad_minesd` and `jw_pad_esd` for your own decks): the kit's ESD diodes with their area and perimeter, and the pad metal's
 capacitance extracted from the kit's pad layout, 416 fF for the minimum-ESD pad and 850 fF for the
 five-pair ESD pad. The table above gives S11, mu and the noise figure behind each. Use the
 minimum-ESD pad: behind it S11 is at most -8.16 dB (ff_hot) and the noise figure at most 4.18 dB
