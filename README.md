@@ -182,7 +182,9 @@ up to eight runs at a time; post scripts not counted):
 | all benches | | | | | 108.2 |
 
 The macro's spec group took 891 s and its faults 160 s; the whole of CI took 1101 s of wall time and
-111.7 CPU minutes (user and system of its children, bash `times`). The CI run on cd59682, before the
+111.7 CPU minutes (user and system of its children, bash `times`). A second clean-clone run on 9235b3a, whose circuit
+is the same, gave the same table of rows in 1229 s and 125.3 CPU minutes; its benches each took 5
+to 20 % longer. The CI run on cd59682, before the
 margins work and with no other load on the machine, took 902 s and 91.5 CPU minutes. The sequencer's
 two faults run its own testbenches (`make seq-test`) and jw_core's layout fault runs LVS; neither
 simulates a transistor, so they have no row here. Before the benches were cut, two clean-clone runs
