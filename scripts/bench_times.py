@@ -59,10 +59,10 @@ def run(command):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     status = subprocess.run(command).returncode
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = time.monotonic() - start
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    write_times(folder, time.monotonic() - start, cpu)
-    print(f"bench_times: {' '.join(command)}: {time.monotonic() - start:.1f} s wall, {cpu:.1f} s CPU",
-          file=sys.stderr)
+    write_times(folder, wall, cpu)
+    print(f"bench_times: {' '.join(command)}: {wall:.1f} s wall, {cpu:.1f} s CPU", file=sys.stderr)
     return status
 
 
@@ -119,7 +119,7 @@ def table(outputs):
         spec = output / "spec"
         if not spec.is_dir():
             raise TimeError(f"{spec}: no such folder: the configuration's spec check did not run")
-        rows = [(bench, *figures) for bench, *figures in bench_rows(spec)]
+        rows = bench_rows(spec)
         if not rows:
             raise TimeError(f"{spec}: no run folder")
         for fault in sorted((output / "faults").glob("*/run/spec")):
