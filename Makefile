@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/jacana_wake.toml
 
-CELLS := jw_core jw_couple jw_bias jw_clamp jw_ctl
+CELLS := jw_core jw_couple jw_bias jw_clamp jw_ctl jw_step
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCHES := ac noise stab supply startup wake
 

@@ -9,10 +9,14 @@ vbias_en bias_en 0 {vdd}
 vclamp clamp_d 0 pwl(0 0 2u 0 2.00015u {vdd})
 rclamp clamp_d clamp 1k
 
+* Gain mode: 0 high gain, 1 low gain
+.param gain_lo=0
+vgain_lo gain_lo 0 {gain_lo * vdd}
+
 * Two 50 ohm ports: IN with the shunt, OUT
 vport1 in 0 dc 0 ac 1 portnum 1 z0 50
 xshunt in 0 jw_shunt
-xdut vdd 0 in out bias_en clamp jacana_wake
+xdut vdd 0 in out bias_en clamp gain_lo jacana_wake
 vport2 out 0 dc 0 ac 0 portnum 2 z0 50
 
 * Current kicks into Q and G5: 0.1 mA for 1 ns at 0.1 us in each state

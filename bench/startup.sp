@@ -15,11 +15,15 @@ vclamp clamp_drv 0 pwl(0 0 100u {vdd} 100.4u {vdd} 100.40015u 0 120u 0 120.00015
 rbias_en bias_en_drv bias_en 1k
 rclamp clamp_drv clamp 1k
 
+* Gain mode: 0 high gain, 1 low gain
+.param gain_lo=0
+vgain_lo gain_lo 0 {gain_lo * vdd}
+
 * 50 ohm port, shunt, macro, mixer load
 vsrc src 0 dc 0
 rport src in 50
 xshunt in 0 jw_shunt
-xdut vdd 0 in out bias_en clamp jacana_wake
+xdut vdd 0 in out bias_en clamp gain_lo jacana_wake
 xload out 0 jw_mixer_load
 
 * Iref is the R_B branch (MB1 to MB4), which the start-up never feeds. The start-up leg is

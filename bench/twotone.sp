@@ -8,13 +8,17 @@ vdd vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
 vclamp clamp 0 0
 
+* Gain mode: 0 high gain, 1 low gain
+.param gain_lo=0
+vgain_lo gain_lo 0 {gain_lo * vdd}
+
 * Two equal tones from the 50 ohm port; amp is each tone's open-circuit peak, P = amp^2 / (8 * 50)
 .param amp=2m
 vtone1 src mid dc 0 sin(0 {amp} 500meg)
 vtone2 mid 0 dc 0 sin(0 {amp} 510meg)
 rport src in 50
 xshunt in 0 jw_shunt
-xdut vdd 0 in out bias_en clamp jacana_wake
+xdut vdd 0 in out bias_en clamp gain_lo jacana_wake
 xload out 0 jw_mixer_load
 
 .control

@@ -7,8 +7,9 @@ import math
 import sys
 from pathlib import Path
 
-# Levels of the sign-off's sweep, and the datasheet plot's, which goes on to -12 dBm
+# Levels of the sign-off's sweeps in high and low gain, and the datasheet plot's, which goes on to -12 dBm
 LEVELS = (-40, -34, -30, -27, -24, -21, -18, -15)
+LOW_GAIN_LEVELS = (-30, -18, -12, -9, -6, -3)
 PLOT_LEVELS = LEVELS + (-12,)
 
 
@@ -87,9 +88,11 @@ def main(argv=None):
     parser.add_argument("--dir", required=True)
     parser.add_argument("--tone-hz", type=float, default=500e6)
     parser.add_argument("--periods", type=int, default=10)
+    parser.add_argument("--low-gain", action="store_true", help="the low-gain sweep's levels")
     args = parser.parse_args(argv)
     try:
-        levels, amplitudes, gains = sweep(args.dir, args.tone_hz, args.periods)
+        levels = LOW_GAIN_LEVELS if args.low_gain else LEVELS
+        levels, amplitudes, gains = sweep(args.dir, args.tone_hz, args.periods, levels)
         for level, at_in, gain in zip(levels, amplitudes, gains):
             print(f"compression: {level} dBm, IN {at_in * 1e3:.3f} mV, gain {gain:.2f} dB", file=sys.stderr)
         level, small = p1db(levels, gains)

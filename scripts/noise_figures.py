@@ -168,6 +168,28 @@ def total_width(found, width, what):
     return [name for name, _ in found]
 
 
+def read_step(path):
+    """The gain step in dB from a file with exactly one line 'step_db = N', as ngspice prints it."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path}: no such file")
+    found = []
+    for line in path.read_text(errors="replace").split("\n"):
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() == "step_db":
+            try:
+                found.append(float(words[1]))
+            except ValueError:
+                raise NoiseError(f"{path}: step_db is not a number") from None
+        elif line.strip():
+            raise NoiseError(f"{path}: unexpected line {line.strip()!r}")
+    if len(found) != 1:
+        raise NoiseError(f"{path}: expected one step_db line, found {len(found)}")
+    if not 0 < found[0] < 40:
+        raise NoiseError(f"{path}: a step of {found[0]:g} dB is not a gain step")
+    return found[0]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="noise figure and M1, M2 shares from the noise bench")
     parser.add_argument("--dir", required=True, help="the run folder holding noise_out.raw, noise_p.raw, noise_q.raw")
@@ -182,6 +204,7 @@ def main(argv=None):
     parser.add_argument("--nf-only", action="store_true", help="only the noise figure of noise_out.raw")
     parser.add_argument("--label", action="append", default=[],
                         help="only the noise figure of noise_LABEL.raw, its names ending in _LABEL; may repeat")
+    parser.add_argument("--minus-step", help="a file holding 'step_db = N': each labelled figure less the step too")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
 
@@ -196,6 +219,10 @@ def main(argv=None):
             worst = max(inside, key=lambda i: figure[i])
             print(f"nf_max_db_{label} = {figure[worst]:.4f}")
             print(f"nf_worst_mhz_{label} = {raw['frequency'][worst] / 1e6:.1f}")
+            if args.minus_step:
+                step = read_step(args.minus_step)
+                print(f"noise: gain step {step:.3f} dB", file=sys.stderr)
+                print(f"nf_minus_step_db_{label} = {figure[worst] - step:.4f}")
         if args.label:
             return 0
 

@@ -5,16 +5,19 @@
 * 5 fF at least, 20 fF on IN and OUT), the resistance of the core's rails, and the gate resistance of
 * the core's input devices, which the kit's models and a capacitance-only extraction both leave out.
 * The gate resistors stay noisy on purpose, so every noise run sees them.
-.subckt jacana_wake VDD VSS IN OUT BIAS_EN CLAMP
+.subckt jacana_wake VDD VSS IN OUT BIAS_EN CLAMP GAIN_LO
 
 * Control buffers, bias and clamp
-xctl VDD VSS BIAS_EN CLAMP en enb clp clpb wk jw_ctl
+xctl VDD VSS BIAS_EN CLAMP en enb clp clpb wk GAIN_LO gl gh jw_ctl
 xbias VDD VSS en enb clp clpb vb1 vbq vb5 vbc g7 outi vbp jw_bias
 xclamp VDD VSS OUT clp clpb jw_clamp
 
 * Amplifier and its coupling network
-xcore vdd_core vss_core IN p g1 g2 g3 g4 s2 q g5 outi gqc qg vbp vbc g7c jw_core
+xcore vdd_core vss_core IN p g1 g2 g3 g4 s2 q g5 outi gqc qg vbp vbc g7c x x3 jw_core
 xcouple VDD VSS IN p s2 s3 q g5 vb5 outi OUT clp clpb gq qg vbq wk g7 g7a jw_couple
+
+* Gain-step switches
+xstep VDD VSS x x3 s2 q g5 OUT gl gh jw_step
 
 * Estimate: gate resistance, poly 48 ohm/sq, 5 um fingers contacted at both ends (R = Rsh W / 12 L)
 * M1 10 fingers of L 0.15; M2 43, M3 12 and M4 50 fingers of L 0.2; MQ 62 fingers of L 0.15; M7 18 fingers of L 0.3
@@ -50,5 +53,9 @@ cw_gq gq VSS 10f
 cw_qg qg VSS 5f
 cw_vbp vbp VSS 15f
 cw_wk wk VSS 10f
+cw_x x VSS 10f
+cw_x3 x3 VSS 10f
+cw_gl gl VSS 20f
+cw_gh gh VSS 10f
 
 .ends jacana_wake

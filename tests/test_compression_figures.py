@@ -31,8 +31,8 @@ def write_level(path, in_peak, out_peak, step=20e-12, end=40e-9, swap=False):
     path.write_text("\n".join(rows) + "\n")
 
 
-def sweep(tmp_path, gain=10.0, limit=0.3, swap=False):
-    for level in compression_figures.LEVELS:
+def sweep(tmp_path, gain=10.0, limit=0.3, swap=False, levels=compression_figures.LEVELS):
+    for level in levels:
         source = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
         at_in = source / 2
         write_level(tmp_path / f"compression_{level}.txt", at_in, soft_limiter(at_in, gain, limit), swap=swap)
@@ -110,3 +110,18 @@ def test_levels_in_either_order_of_gains():
     assert compression_figures.p1db(levels, [20.0, 19.9, 18.0, 21.0])[0] == pytest.approx(-30 + 10 * 0.9 / 1.9)
     with pytest.raises(compression_figures.CompressionError):
         compression_figures.p1db(levels[::-1], [20.0, 19.9, 18.0, 21.0])
+
+
+def test_low_gain_sweep_reads_its_own_levels(tmp_path, capsys):
+    print("compression: low-gain levels, gain 8 dB, limit 0.5 V")
+    sweep(tmp_path, gain=2.512, limit=0.5, levels=compression_figures.LOW_GAIN_LEVELS)
+    assert compression_figures.main(["--dir", str(tmp_path), "--low-gain"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(figures["gain_small_db"]) == pytest.approx(8.0, abs=0.05)
+    assert float(figures["p1db_in_dbm"]) == pytest.approx(expected_p1db(2.512, 0.5), abs=0.5)
+
+
+def test_low_gain_sweep_without_its_levels_fails(tmp_path):
+    print("compression: the high-gain files read as the low-gain sweep")
+    sweep(tmp_path)
+    assert compression_figures.main(["--dir", str(tmp_path), "--low-gain"]) == 1

@@ -237,3 +237,33 @@ def test_garbled_labelled_run_fails(tmp_path, capsys):
     (tmp_path / "noise_esd.raw").write_text(text[: len(text) // 2])
     code, _ = figures(capsys, "--dir", tmp_path, "--netlist", "none", "--temp", 27, "--label", "esd")
     assert code == 1
+
+
+def test_noise_figure_less_the_step(tmp_path, capsys):
+    print("low-gain run with a 12 dB step beside it")
+    labelled_run(tmp_path, "lo", [7.0] * 91)
+    (tmp_path / "step.txt").write_text("step_db = 1.200000e+01\n")
+    code, values = figures(capsys, "--dir", tmp_path, "--netlist", "none", "--temp", 27,
+                           "--label", "lo", "--minus-step", tmp_path / "step.txt")
+    assert code == 0
+    assert values["nf_max_db_lo"] == pytest.approx(9.0309, abs=1e-3)
+    assert values["nf_minus_step_db_lo"] == pytest.approx(9.0309 - 12.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("text", ["", "step_db = twelve\n", "step_db = 12\nstep_db = 11\n",
+                                  "gain_db = 12\n", "step_db = -12\n"])
+def test_step_file_garbled_fails(tmp_path, capsys, text):
+    print(f"garbled step file, case {len(text)}")
+    labelled_run(tmp_path, "lo", [7.0] * 91)
+    (tmp_path / "step.txt").write_text(text)
+    code, _ = figures(capsys, "--dir", tmp_path, "--netlist", "none", "--temp", 27,
+                      "--label", "lo", "--minus-step", tmp_path / "step.txt")
+    assert code == 1
+
+
+def test_step_file_missing_fails(tmp_path, capsys):
+    print("no step file")
+    labelled_run(tmp_path, "lo", [7.0] * 91)
+    code, _ = figures(capsys, "--dir", tmp_path, "--netlist", "none", "--temp", 27,
+                      "--label", "lo", "--minus-step", tmp_path / "step.txt")
+    assert code == 1

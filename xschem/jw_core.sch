@@ -26,7 +26,8 @@ T {M2 43 unit fingers: with MQ, the S2 side of the
 M1 null; 37 fewer than before free 0.2 pF at S2} 950 80 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1380 100 0 0 {name=M3[11:0] W=5 L=0.2 nf=1 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {M3 12 unit fingers: (gm2 + gmQ) / gm3 near 6.7
-sets the M1 null at OUT} 1450 80 0 0 0.18 0.18 {}
+sets the M1 null at OUT; drains on X3, joined
+to X in high gain by SA in jw_step} 1450 80 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1580 -310 0 0 {name=MQD W=90 L=0.2 nf=18 mult=1 body=VSS ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {MQD 18 x 5/0.2, gate on a third of the swing at
 Q: 2 fewer fingers than the first cut raise A'
@@ -70,8 +71,8 @@ N 900 -170 900 70 {lab=X}
 C {lab_pin.sym} 900 -40 0 1 {name=l11 sig_type=std_logic lab=X}
 C {lab_pin.sym} 860 100 0 0 {name=l12 sig_type=std_logic lab=G2}
 N 900 130 900 560 {lab=VSS}
-N 900 0 1400 0 {lab=X}
-N 1400 0 1400 70 {lab=X}
+N 1400 0 1400 70 {lab=X3}
+C {lab_pin.sym} 1400 0 0 1 {name=l22 sig_type=std_logic lab=X3}
 C {lab_pin.sym} 1360 100 0 0 {name=l13 sig_type=std_logic lab=G3}
 N 1400 130 1400 560 {lab=VSS}
 N 700 -340 900 -340 {lab=Q}
@@ -110,3 +111,5 @@ C {ipin.sym} -300 190 0 0 {name=p14 lab=QG}
 C {ipin.sym} -300 220 0 0 {name=p15 lab=VBP}
 C {ipin.sym} -300 250 0 0 {name=p16 lab=VBC}
 C {ipin.sym} -300 280 0 0 {name=p17 lab=G7}
+C {iopin.sym} -300 310 0 0 {name=p18 lab=X}
+C {iopin.sym} -300 340 0 0 {name=p19 lab=X3}

@@ -153,3 +153,44 @@ C {lab_pin.sym} 400 1270 0 1 {name=l140 sig_type=std_logic lab=WDC}
 C {lab_pin.sym} 400 1330 0 1 {name=l141 sig_type=std_logic lab=VSS}
 T {estimate: wire load} 440 1260 0 0 0.2 0.2 {}
 C {opin.sym} -300 -40 0 0 {name=p9 lab=WK}
+C {ipin.sym} -300 -20 0 0 {name=p10 lab=GAIN_LO}
+C {opin.sym} -300 0 0 0 {name=p11 lab=GL}
+C {opin.sym} -300 20 0 0 {name=p12 lab=GH}
+T {GAIN_LO buffer} -60 1390 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MIG1P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l142 lab=VDD}
+C {lab_pin.sym} -20 1500 0 0 {name=l143 lab=GAIN_LO}
+C {lab_pin.sym} 20 1530 0 1 {name=l144 lab=GLB}
+C {lab_pin.sym} 20 1500 0 1 {name=l145 lab=VDD}
+T {minimum input stage} 60 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MIG1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 1 {name=l146 lab=GLB}
+C {lab_pin.sym} 380 1500 0 0 {name=l147 lab=GAIN_LO}
+C {lab_pin.sym} 420 1530 0 1 {name=l148 lab=VSS}
+C {lab_pin.sym} 420 1500 0 1 {name=l149 lab=VSS}
+T {half the pMOS width} 460 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MIG2P L=0.15 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 1 {name=l150 lab=VDD}
+C {lab_pin.sym} 780 1500 0 0 {name=l151 lab=GLB}
+C {lab_pin.sym} 820 1530 0 1 {name=l152 lab=GL}
+C {lab_pin.sym} 820 1500 0 1 {name=l153 lab=VDD}
+T {GL drives about 0.2 pF of switch gates} 860 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MIG2N L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 1 {name=l154 lab=GL}
+C {lab_pin.sym} 1180 1500 0 0 {name=l155 lab=GLB}
+C {lab_pin.sym} 1220 1530 0 1 {name=l156 lab=VSS}
+C {lab_pin.sym} 1220 1500 0 1 {name=l157 lab=VSS}
+T {half the pMOS width} 1260 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=MIG3P L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1470 0 1 {name=l158 lab=VDD}
+C {lab_pin.sym} 1580 1500 0 0 {name=l159 lab=GL}
+C {lab_pin.sym} 1620 1530 0 1 {name=l160 lab=GH}
+C {lab_pin.sym} 1620 1500 0 1 {name=l161 lab=VDD}
+T {GH drives SA, 0.1 pF} 1660 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MIG3N L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1470 0 1 {name=l162 lab=GH}
+C {lab_pin.sym} 1980 1500 0 0 {name=l163 lab=GL}
+C {lab_pin.sym} 2020 1530 0 1 {name=l164 lab=VSS}
+C {lab_pin.sym} 2020 1500 0 1 {name=l165 lab=VSS}
+T {half the pMOS width} 2060 1460 0 0 0.2 0.2 {}
+T {GL is high in low gain. GH, its inverse, follows one stage later, so M3's replica joins X just before M3 leaves it.} -60 1620 0 0 0.2 0.2 {}

@@ -8,12 +8,16 @@ vdd vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
 vclamp clamp 0 0
 
+* Gain mode: 0 high gain, 1 low gain
+.param gain_lo=0
+vgain_lo gain_lo 0 {gain_lo * vdd}
+
 * Tone from the 50 ohm port; amp is the open-circuit peak, P = amp^2 / (8 * 50)
 .param amp=6.325m
 vsrc src 0 dc 0 sin(0 {amp} 500meg)
 rport src in 50
 xshunt in 0 jw_shunt
-xdut vdd 0 in out bias_en clamp jacana_wake
+xdut vdd 0 in out bias_en clamp gain_lo jacana_wake
 xload out 0 jw_mixer_load
 
 .control

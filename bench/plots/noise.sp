@@ -8,11 +8,15 @@ vdd vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
 vclamp clamp 0 0
 
+* Gain mode: 0 high gain, 1 low gain
+.param gain_lo=0
+vgain_lo gain_lo 0 {gain_lo * vdd}
+
 * The port resistor is noiseless: the plot script adds the source's noise at 290 K.
 vsrc src 0 dc 0 ac 1
 rport src in 50 noisy=0
 xshunt in 0 jw_shunt
-xdut vdd 0 in out bias_en clamp jacana_wake
+xdut vdd 0 in out bias_en clamp gain_lo jacana_wake
 xload out 0 jw_mixer_load
 
 .control
