@@ -65,7 +65,14 @@ let shift[4] = abs(v(xdut.g5) - op1.g5_v)
 let shift[5] = abs(v(xdut.outi) - op1.outi_v)
 let shift[6] = abs(v(xdut.g7) - op1.g7_v)
 let dc_shift_mv = 1000 * vecmax(shift)
-print dc_shift_mv
+let p_lo_v = v(xdut.p)
+let s2_lo_v = v(xdut.s2)
+let s3_lo_v = v(xdut.s3)
+let q_lo_v = v(xdut.q)
+let g5_lo_v = v(xdut.g5)
+let outi_lo_v = v(xdut.outi)
+let g7_lo_v = v(xdut.g7)
+print dc_shift_mv p_lo_v s2_lo_v s3_lo_v q_lo_v g5_lo_v outi_lo_v g7_lo_v
 ac lin 181 100meg 1g
 let gain = db(v(out) / v(in))
 let s11 = db((2 * v(in) - v(src)) / v(src))

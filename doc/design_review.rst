@@ -788,3 +788,93 @@ schematic and then with jw_core extracted; the figures are the README's, from th
        at every corner, to -15.4 dBm at ss_cold, so the IIP3 row is met and leaves the pending list.
        MQD's tap was not changed.
      - rows iip3_transistors, p1db_margin
+
+The gain-step mode
+------------------
+
+The plan of the gain-step mode (``doc/gain_step_plan.md``) was reviewed before it was built by a
+reviewer who had no part in it and read only the specification, that plan, ``doc/jw_core.md`` and the
+plan's findings G2, G3 and K4. The reviewer ran two small checks of their own (an off switch at OUT
+at ff and 85 C, and 40 mismatch samples of two 12-finger banks) and worked the rest by hand. K4,
+open since the margins plan, is closed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 5 30 32 25
+
+   * - id
+     - sev.
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - K4
+     - A
+     - A drain switch on M3 alone moves Q by about 1.2 mV a finger and M4's current with it.
+     - SA takes M3 off X in low gain and SB puts M3R, the same 12 unit fingers at M3's VGS (S2's DC
+       through a 35 ns filter) and VDS, on X at the same edge. Q moves 0.2 to 0.3 mV between the
+       modes on the schematic; P, S2, S3, Q, G5, OUTI and G7 are printed in both modes at every
+       corner.
+     - rows gain_step_dc (every corner) and gain_step_dc_mismatch (20 samples at tt)
+   * - M1
+     - A
+     - The row "power in low gain no higher than in high gain" is a sign test, and a 3.7 % (1
+       sigma) mismatch of M3R against M3 moves the power by about 0.036 mW either way.
+     - The row is kept as the mode asks, with no tolerance, because a tolerance would ease it. It is
+       judged at tt without mismatch, where low gain draws 0.02 % less. The mismatch's effect on the
+       operating point is held by its own row; the power under mismatch was not run.
+     - rows power_lo, gain_step_dc_mismatch
+   * - M2
+     - B
+     - Four new RC nodes (A, B, G5L and M3R's gate filter) have no CLAMP bypass, so S2 pays their
+       charge after the clamp opens and M3R reaches M3's current only after about 157 ns.
+     - The wake benches carry the network in both modes; the wake and READY rows are run with
+       GAIN_LO high as well as low.
+     - rows wake, ready_margin, ready_margin_cnt0, wake_gain_lo, ready_margin_gain_lo
+   * - M3
+     - B
+     - SO, off in high gain, conducts at OUT's negative peaks near the high-gain P1dB (-0.12 dB and
+       H2 -41 dBc at 0.64 V peak, ff and 85 C).
+     - The network sits in every high-gain deck, so P1dB, IIP3 and the model's a3 include it. SO
+       keeps 8 fingers: the output shunt's poly sets the step and SO only switches it.
+     - rows p1db_margin, iip3_transistors, model_iip3
+   * - M4
+     - B
+     - The kit's MIM model has no bottom plate, and the plan counted none for the new capacitors.
+     - Each new MIM has its bottom plate away from Q, S2 and G5 (on A, BP, G5L or VSS), with a
+       labelled 16 fF estimate where it is not on VSS.
+     - every deck (``xschem/jw_step.sch``)
+   * - M5
+     - B
+     - The switches leave about 0.15 dB of the 4.5 dB NF row at ss_hot, and SA, SB and M3R sit outside
+       the drawn core, matched to M3 only at random.
+     - jw_step stays a schematic leaf with labelled estimates, and is drawn with the other leaves.
+       X and X3 are ports of the drawn core, so its extraction carries M3's drain net.
+     - row nf (every corner, switches present and off), row gain_step_dc_mismatch
+   * - M6
+     - B
+     - The AGC lowers the gain near the high-gain P1dB, where M3's rectified current has moved Q and
+       S2, so the edge may take longer than at -30 dBm.
+     - The rows keep the mode's levels (-30 dBm down, -40 dBm up). A copy of the gain_edge deck with
+       a -22 dBm tone, run at ss_cold and ss_hot on the schematic, settled in one period (1.92 ns)
+       both ways.
+     - rows gain_edge_down, gain_edge_up
+   * - M7
+     - B
+     - CI's CPU time would reach about 191 of 200 minutes.
+     - The low-gain compression sweep starts at -30 dBm and reads five levels from -18 dBm; the
+       low-gain two-tone run uses 20 ps steps (1.6 CPU minutes a corner at tt). The low-gain IIP3
+       stays on the transistors, as the mode's row asks. CI's CPU time is in the README.
+     - ``.ci/run`` (README, "Sign-off time")
+   * - M8
+     - B
+     - The feedback path beside RF closes a loop from Q to S2 whose loop gain is near 1 at 500 MHz,
+       and mu from S-parameters cannot show an inner loop's margin.
+     - The kick bench kicks Q and G5 in low gain too; no ringing outlasts the kick (0.45 mV peak to
+       peak at tt on the schematic, the same as high gain). No loop-gain probe was added.
+     - rows kick_lo, stability_lo, stability_pad_lo (every corner)
+   * - M9
+     - B
+     - GL and GH are not defined in every sequencer state if they are logic outputs.
+     - GL and GH are a transistor buffer in jw_ctl (MIG1 to MIG3), not logic. The sequencer's Icarus
+       bench drives gain_lo both ways in every state.
+     - seq bench, ``make seq-test``
