@@ -376,13 +376,15 @@ row m1 sky130_fd_pr__nfet_01v8 $unit_w $m1_l [expr {$x + $m1_width / 2}] [u $y_l
     [list [list M1 $m1_nf G1 P IN]] 50
 set x [expr {$R(m1,x2) + [u $gap]}]
 
-# Place M2 and M3 in one row: M3 grouped at the centre, M2 split round it, dummies at both ends
-set n_m2_left [expr {$n_m2 / 2}]
+# Place M2 and M3 in one row: M3 grouped at the centre, M2 split round it, dummies at both ends.
+# M2's left group and M3 take even counts, so the strips at both M2 and M3 boundaries are VSS
+# and M3's drains (X3) share no strip with M2's (X).
+set n_m2_left [expr {2 * (($n_m2 + 1) / 4)}]
 set n_m2_right [expr {$n_m2 - $n_m2_left}]
 set nf23 [expr {$n_m2 + $n_m3 + 2 * $n_dummy}]
 set w23 [expr {$nf23 * [pitch $unit_l] + 228}]
 row m23 sky130_fd_pr__nfet_01v8 $unit_w $unit_l [expr {$x + $w23 / 2}] [u $y_low] \
-    [list [list dummy $n_dummy] [list M2 $n_m2_left G2 X VSS] [list M3 $n_m3 G3 X VSS] \
+    [list [list dummy $n_dummy] [list M2 $n_m2_left G2 X VSS] [list M3 $n_m3 G3 X3 VSS] \
          [list M2 $n_m2_right G2 X VSS] [list dummy $n_dummy]] 50
 set x [expr {$R(m23,x2) + [u $gap]}]
 set centre [finger_x m23 [expr {$n_dummy + $n_m2_left + $n_m3 / 2}]]
@@ -453,6 +455,14 @@ band m1 IN 0.35 1.15
 set p_band [band m1 P -1.15 -0.35]
 band m23 X 0.35 1.15
 band m23 VSS -1.15 -0.35 0 -1 [expr {$R(m23,x1) - 40}] [expr {$R(m23,x2) + 40}]
+
+# Join X3, M3's drains, in a band beyond the X band, over M3's strips only.
+# Metal1 covers only the middle half of each strip, so the X3 strips get metal1 up to the band.
+set x3_band [band m23 X3 1.45 2.25]
+foreach k [lsearch -all $R(m23,nets) X3] {
+    set xk [contact_x m23 $k]
+    rect metal1 [expr {$xk - 28}] [expr {$R(m23,cy) + [u 1.0]}] [expr {$xk + 28}] [expr {$R(m23,cy) + [u 1.45]}]
+}
 band m4 OUTI 0.35 2.25
 band m4 VSS -1.15 -0.35 0 -1 [expr {$R(m4,x1) - 40}] [expr {$R(m4,x2) + 40}]
 band mc Q 0.35 1.15
@@ -633,6 +643,8 @@ rect metal3 [expr {$xv - 60}] [expr {$R(m5,cy) + [u 0.6] - 12}] [expr {$xv + 60}
 pin IN metal2 [contact_x m1 5] [expr {$R(m1,cy) + [u 0.75]}]
 pin G1 metal1 [contact_x m1 5] [expr {$R(m1,cy) - $R(m1,pad) - 148}]
 pin G2 metal1 [contact_x m23 10] [expr {$R(m23,cy) - $R(m23,pad) - 148}]
+pin X metal2 [contact_x m23 10] [expr {$R(m23,cy) + [u 0.75]}]
+pin X3 metal2 [contact_x m23 [lsearch $R(m23,nets) X3]] [expr {$R(m23,cy) + [u 1.85]}]
 pin G4 metal1 [contact_x m4 10] [expr {$R(m4,cy) - $R(m4,pad) - 148}]
 pin VBC metal1 [contact_x mc 4] [expr {$R(mc,cy) + $R(mc,pad) + 148}]
 pin QG metal1 [contact_x mqd 4] [expr {$R(mqd,cy) - $R(mqd,pad) - 148}]
