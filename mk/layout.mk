@@ -24,7 +24,7 @@ layout-png: layout
 	$(PYTHON_EXE) layout/render.py $(LAYOUT_BUILD)/jw_core.gds doc/jw_core_layout.png
 
 # Wiring capacitance of the core's signal nets, from signoff's extraction
-CAP_NETS := P G3 S2 Q X G5 OUTI G4 IN G2 GQ QG Y VBP
+CAP_NETS := P G3 S2 Q X X3 G5 OUTI G4 IN G2 GQ QG Y VBP
 layout-caps: layout
 	@signoff extract signoff/jw_core.toml jw_core
 	@python3 layout/net_caps.py build/extracted/jw_core.spice $(CAP_NETS)
