@@ -8,6 +8,7 @@
 .include $ROOT/build/netlist/jw_bias.spice
 .include $ROOT/build/netlist/jw_clamp.spice
 .include $ROOT/build/netlist/jw_ctl.spice
+.include $ROOT/build/netlist/jw_step.spice
 .include $ROOT/bench/board.spice
 
 * Supply and controls: on, clamp released
