@@ -28,12 +28,12 @@ C {lab_pin.sym} 80 -300 0 0 {name=l6 lab=GL}
 C {lab_pin.sym} 120 -270 0 1 {name=l7 lab=X}
 C {lab_pin.sym} 120 -300 0 1 {name=l8 lab=VSS}
 T {SB as SA, so M3R sits at M3's drain voltage} 170 -320 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=M3R[11:0] L=0.2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=M3R[11:0] L=0.2 W=5 nf=1 mult=1 ad=0.725 pd=5.29 as=0.725 ps=5.29 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 1 {name=l9 lab=XR}
 C {lab_pin.sym} 80 -100 0 0 {name=l10 lab=S3F}
 C {lab_pin.sym} 120 -70 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 120 -100 0 1 {name=l12 lab=VSS}
-T {M3R 12 x 5/0.2, M3's unit and count at M3's VGS: takes M3's current from X in low gain, so Q stays} 170 -120 0 0 0.18 0.18 {}
+T {M3R 12 x 5/0.2, M3's unit and count at M3's VGS: takes M3's current from X in low gain, so Q stays; diffusion as M3's in the drawn row, where the extraction puts no diffusion resistance} 170 -120 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 100 0 0 {name=RF3 L=18.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 70 0 1 {name=l13 lab=S2}
 C {lab_pin.sym} 100 130 0 1 {name=l14 lab=S3F}

@@ -215,3 +215,31 @@ and not kept, unless a commit is named.
 A VB5 raised by fewer MR4 fingers, to lift OUTI for M4, moved it by only 28 mV at tt with 5 of the 8
 fingers (operating points, scratch), so it was not pursued. R7 at 5 kohm left the drift of attempt 5
 at ss_cold as it was (wake_cnt0, scratch).
+
+## Gain-step mode
+
+The low-gain mode took five tries before the network of `doc/gain_step_plan.md`. Figures are from
+scratch copies of the ac, pad, noise and compression decks of `signoff sim ... --schematic` on badd150,
+with ideal resistors and capacitors for the shunts in tries 1 to 4, made while sizing and not kept.
+
+| try | design | figure | cause |
+|---|---|---|---|
+| 1 | 40 ohm from OUT to VSS | low-gain P1dB -23.6 dBm at tt, -26.4 at ss_cold, worse than high gain | with OUTI held low, the follower M5 must deliver the swing of G5 as current, and it cuts off sooner |
+| 2 | 150 ohm at Q through 20 pF, and OUT shunt | S11 behind the minimum-ESD pad -7.21 dB at ff_hot | Q's smaller swing takes RF's Miller conductance from the input |
+| 3 | as 2 with 2.1 kohm across RF | P1dB -22.7 dBm at ss_cold | M3's gate still swings 8 times IN; its rectified current pulls Q and S2 down 20 mV at -20 dBm, and M4's current with S2 |
+| 4 | M3's drains to Q through 500 ohm, 100 pF to VSS | P1dB -21.3 dBm at ss_cold | the same rectified current, now drawn through 500 ohm |
+| 5 | M3 off with a replica at X, real switches, SA 2 x 5/0.15 | high gain 0.33 dB lower at tt, S11 behind the pad 0.17 dB worse at ff_hot | X3 sat behind 150 ohm, so M3's path lagged; SA went to 8 x 5/0.15 |
+
+Two sizing traps came up on the way. A switch across Q and S2 (both at 0.8 V) needs a transmission
+gate, which read 364 ohm at tt and 1.7 kohm at ss_cold for 2 x 5/0.15 a side, so the feedback path is
+AC-coupled and switched at 0 V. The kit's res_high_po subcircuit ignores `mult` and `m`, so two
+resistors in parallel are two instances; the first output shunt read 130 ohm for a planned 65 ohm.
+An output shunt made of the switch alone (8 x 5/0.15 nfet) gave a step from 11.0 dB at ff_hot to 15.4
+dB at ff_cold, because its on-resistance falls with temperature; poly now sets the shunt.
+
+With jw_core extracted, low gain first drew 0.04 % more than high gain at every corner (16.477 against
+16.471 mW at tt, `signoff sim ... supply` on the merge of the X3 layout), so the row power_lo failed.
+M3 in the extraction has shared diffusion and no diffusion resistance, while the replica M3R carried
+the schematic's per-finger drain and source resistance, so M3R drew a little less than M3 and Q rose
+by 0.06 mV, with M4's current after it. M3R now carries M3's extracted diffusion (shared, no series
+resistance): low gain draws 0.08 % less at tt, and Q sits 0.24 mV lower.
