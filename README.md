@@ -201,6 +201,7 @@ ended in ERROR after 61 minutes and 352 CPU minutes, because the single model be
 | OUT | RF output | AC-coupled, 0 V DC through the mixer load |
 | BIAS_EN | digital input | 1: bias on; 0: power-down |
 | CLAMP | digital input | 1: OUT held at VSS and the bias filters bypassed |
+| GAIN_LO | digital input | 0: high gain; 1: low gain, about 12 dB less at 500 MHz, set by the AGC while the macro is on |
 
 The sequencer `jw_seq` (`rtl/jw_seq.sv`) drives BIAS_EN and CLAMP. EN low or RST_N low puts it in Off
 (BIAS_EN 0, CLAMP 1, READY 0) at once, with no clock edge, so CLK may stop in Off. EN rising is taken

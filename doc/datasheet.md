@@ -32,7 +32,9 @@ run the sequencer from a 32 MHz clock.
           (RC filtered, bypassed while CLAMP); servo holding OUTI at an M5 replica's source -> G7
  jw_couple: RF, R_T, R5, R_Q and R_QG bypassed while CLAMP is high, so the operating point settles
           in the clamp
- jw_ctl: buffers for BIAS_EN and CLAMP, both polarities, and the wake pulse WK that empties C_Q
+ jw_ctl: buffers for BIAS_EN, CLAMP and GAIN_LO, both polarities, and the wake pulse WK that empties C_Q
+ jw_step (GAIN_LO high): M3 off X through SA with its replica M3R on X, a feedback path beside RF,
+          a divider at G5 and a 65 ohm shunt at OUT; no switch closes a DC path
  jw_seq (sky130_fd_sc_hd, SoC supply): CLK 32 MHz, RST_N, EN, CNT[3:0] -> BIAS_EN, CLAMP, READY
 ```
 
@@ -48,6 +50,7 @@ The macro (`spice/jacana_wake.spice`, subcircuit `jacana_wake`):
 | OUT | output | RF | AC-coupled output into the mixer's 500 ohm in parallel with 0.5 pF, at 0 V DC through that load |
 | BIAS_EN | input | VDD levels | 1 turns the bias on, 0 powers the macro down |
 | CLAMP | input | VDD levels | 1 holds OUT at VSS and bypasses the bias-line filters and the RF, R_T and R5 resistors |
+| GAIN_LO | input | VDD levels | 0 high gain, 1 low gain (about 12 dB less at 500 MHz); set by the AGC at any time, with no clamp and no sequencer step |
 
 The sequencer (`rtl/jw_seq.sv`, module `jw_seq`, synthesised on sky130_fd_sc_hd):
 
