@@ -1,4 +1,4 @@
-# Datasheet plots, outside CI: make plots (about 6 minutes on two cores)
+# Datasheet plots, outside CI: make plots (about 30 minutes on two cores, most of it the compression sweeps)
 
 PLOTS_CONFIG := bench/plots/plots.toml
 PLOTS_BUILD := build/plots
@@ -7,7 +7,7 @@ PLOTS_OUT := doc/plots
 PLOTS_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 PLOTS_NOISE_CORNERS := tt,ss_hot
 
-.PHONY: plots plots-sim plots-draw
+.PHONY: plots plots-sim plots-draw plots-test
 
 plots: all $(PLOTS_VENV)/.matplotlib
 	@$(MAKE) -s --no-print-directory plots-sim
@@ -29,7 +29,7 @@ plots-sim:
 	@mkdir -p $(PLOTS_BUILD)
 	$(call plots_sim,ac,plot_ac,$(PLOTS_CORNERS))
 	$(call plots_sim,noise,plot_noise,$(PLOTS_NOISE_CORNERS))
-	$(call plots_sim,compression,plot_compression,$(PLOTS_CORNERS))
+	$(call plots_sim,compression,plot_compression plot_compression_lo,$(PLOTS_CORNERS))
 	$(call plots_sim,wake,plot_wake,tt)
 
 # Install matplotlib for the drawing alone, because CI's tests run without it
@@ -44,3 +44,12 @@ plots-draw: $(PLOTS_VENV)/.matplotlib
 	@mkdir -p $(PLOTS_OUT)
 	@$(PLOTS_VENV)/bin/python scripts/plots.py draw --runs $(PLOTS_BUILD) --out $(PLOTS_OUT)
 	@echo "plots: the drawn core is doc/jw_core_layout.png, from make layout-png"
+
+# Run the plot tests with matplotlib, so that the drawing tests skipped by make test run too
+$(PLOTS_VENV)/.pytest: $(PLOTS_VENV)/.matplotlib
+	@echo "plots: installing pytest in $(PLOTS_VENV)"
+	@$(PLOTS_VENV)/bin/pip install -q pytest
+	@touch $@
+
+plots-test: $(PLOTS_VENV)/.pytest
+	@$(PLOTS_VENV)/bin/python -m pytest -q -p no:cacheprovider -rs tests/test_plots.py

@@ -15,6 +15,8 @@ BAND = (100e6, 1e9)
 TONE_HZ = 500e6
 PORT_OHMS = 50.0
 WAKE_COLUMNS = ("out", "in", "en", "ready", "clamp", "bias_en")
+# Low-gain levels of bench/plots/compression_lo.sp: the sign-off's, and on to 0 dBm
+LOW_GAIN_PLOT_LEVELS = compression_figures.LOW_GAIN_LEVELS + (0,)
 CORNER_COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan",
                   "ff_hot": "tab:orange"}
 
@@ -54,6 +56,29 @@ def read_ac(path):
     return read_columns(path, ("frequency", "gain", "s11"))
 
 
+def gain_step(high, low, at_hz=TONE_HZ):
+    """Gain in high gain less gain in low gain at at_hz, from two ac runs on the same grid."""
+    if len(high["frequency"]) != len(low["frequency"]) or any(
+            abs(a - b) > 1e-6 * b for a, b in zip(high["frequency"], low["frequency"])):
+        raise PlotError("the two gain modes' runs are on different frequencies")
+    at = [i for i, f in enumerate(high["frequency"]) if abs(f - at_hz) <= 1e-6 * at_hz]
+    if not at:
+        raise PlotError(f"no point at {at_hz:g} Hz")
+    return high["gain"][at[0]] - low["gain"][at[0]]
+
+
+def both_modes(curves, low_curves, what):
+    """Fail unless both gain modes were run at the same corners."""
+    if list(curves) != list(low_curves):
+        raise PlotError(f"{what}: high gain at {', '.join(curves) or 'no corner'}, "
+                        f"low gain at {', '.join(low_curves) or 'no corner'}")
+
+
+def gain_steps(curves, low_curves, at_hz=TONE_HZ):
+    both_modes(curves, low_curves, "gain step")
+    return {corner: gain_step(curves[corner], low_curves[corner], at_hz) for corner in curves}
+
+
 def flicker_corner(frequency, flicker, white):
     """Highest frequency at which the 1/f part equals the white part, interpolated on log axes.
 
@@ -79,11 +104,11 @@ def noise_figures_db(raw, port_ohms=PORT_OHMS):
     return noise_figures.noise_figure_db(raw, port_ohms), noise_figures.white_noise_figure_db(raw, port_ohms)
 
 
-def read_noise(folder, raw_name="plot_noise.raw"):
+def read_noise(folder, raw_name="plot_noise.raw", gain_name="plot_noise_gain.txt"):
     raw = noise_figures.read_raw(Path(folder) / raw_name)
     total, flicker, white = noise_figures.noise_parts(raw)
     whole, only_white = noise_figures_db(raw)
-    gain = read_columns(Path(folder) / "plot_noise_gain.txt", ("frequency", "gain", "port"), least=2)
+    gain = read_columns(Path(folder) / gain_name, ("frequency", "gain", "port"), least=2)
     if len(gain["frequency"]) != len(raw["frequency"]) or any(
             abs(a - b) > 1e-6 * b for a, b in zip(gain["frequency"], raw["frequency"])):
         raise PlotError(f"{folder}: the gain and the noise runs are on different frequencies")
@@ -98,6 +123,15 @@ def read_noise(folder, raw_name="plot_noise.raw"):
         "port_db": gain["port"],
         "corner_hz": flicker_corner(raw["frequency"], flicker, white),
     }
+
+
+def read_noise_low(folder, raw_name="plot_noise_lo.raw"):
+    """The low-gain noise run, its gain step at 500 MHz and its noise figure less the step."""
+    data = read_noise(folder, raw_name, "plot_noise_gain_lo.txt")
+    step = noise_figures.read_step(Path(folder) / "step.txt")
+    data["step_db"] = step
+    data["nf_less_step_db"] = [value - step for value in data["nf_db"]]
+    return data
 
 
 def band_worst(frequency, values):
@@ -119,9 +153,9 @@ def falls_below(frequency, values, reference_hz, drop_db):
     return None
 
 
-def compression_curve(folder, tone_hz=TONE_HZ, periods=10):
-    """Gain of the tone from IN to OUT at each level of the compression bench, and the input P1dB."""
-    levels, _, gains = compression_figures.sweep(folder, tone_hz, periods, compression_figures.PLOT_LEVELS)
+def compression_curve(folder, levels=compression_figures.PLOT_LEVELS, tone_hz=TONE_HZ, periods=10):
+    """Gain of the tone from IN to OUT at each level of a compression sweep, and the input P1dB."""
+    levels, _, gains = compression_figures.sweep(folder, tone_hz, periods, levels)
     p1db, small = compression_figures.p1db(levels, gains)
     return {"levels": levels, "gains": gains, "p1db_dbm": p1db, "small_db": small}
 
@@ -188,7 +222,10 @@ def figure(rows, height, sharex=True):
 def finish(fig, title, caption, path):
     fig.suptitle(title, fontsize=11)
     fig.text(0.01, 0.008, caption, fontsize=7, color="0.3", ha="left", va="bottom")
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+
+    # Leave room for every line of the caption, about 0.13 inch each
+    lines = caption.count("\n") + 1
+    fig.tight_layout(rect=(0, (0.1 + 0.13 * lines) / fig.get_figheight(), 1, 1))
     import io
 
     import matplotlib.pyplot as pyplot
@@ -203,34 +240,61 @@ def finish(fig, title, caption, path):
     print(f"plots: wrote {path} ({Path(path).stat().st_size // 1024} kB)")
 
 
-def draw_ac(curves, gain_min, s11_max, caption, path):
-    fig, axes = figure(2, 6.0)
+def mode_legend(axis):
+    """Grey entries that name the two line styles of the gain modes."""
+    axis.plot([], [], color="0.4", label="high gain (GAIN_LO low)")
+    axis.plot([], [], color="0.4", linestyle="--", label="low gain (GAIN_LO high)")
+
+
+def step_text(steps, bounds):
+    """The gain step of each corner, as written on the gain plot."""
+    limit = f", limit {bounds[0]:g} to {bounds[1]:g} dB" if bounds else ""
+    listed = ", ".join(f"{corner} {step:.1f}" for corner, step in steps.items())
+    return f"gain step at {TONE_HZ / 1e6:.0f} MHz, high less low gain{limit}:\n{listed} dB"
+
+
+def draw_ac(curves, low_curves, gain_min, s11_max, step_bounds, caption, path):
+    steps = gain_steps(curves, low_curves)
+    fig, axes = figure(2, 6.5)
     gain_axis, s11_axis = axes[0][0], axes[1][0]
-    for corner, data in curves.items():
-        megahertz = [f / 1e6 for f in data["frequency"]]
-        colour = CORNER_COLOURS.get(corner)
-        gain_axis.plot(megahertz, data["gain"], color=colour, label=corner)
-        s11_axis.plot(megahertz, data["s11"], color=colour, label=corner)
-    gain_axis.axhline(gain_min, color="red", linestyle="--", label=f"limit, {gain_min:g} dB least")
+    for chosen, style in ((curves, "-"), (low_curves, "--")):
+        for corner, data in chosen.items():
+            megahertz = [f / 1e6 for f in data["frequency"]]
+            colour = CORNER_COLOURS.get(corner)
+            gain_axis.plot(megahertz, data["gain"], color=colour, linestyle=style)
+            label = corner if style == "-" else None
+            s11_axis.plot(megahertz, data["s11"], color=colour, linestyle=style, label=label)
+    mode_legend(s11_axis)
+
+    # Limit lines, the gain's for high gain alone
+    gain_axis.axhline(gain_min, color="red", linestyle="--", label=f"limit in high gain, {gain_min:g} dB least")
     s11_axis.axhline(s11_max, color="red", linestyle="--", label=f"limit, {s11_max:g} dB most")
-    gains = [value for data in curves.values() for value in data["gain"]]
-    losses = [value for data in curves.values() for value in data["s11"]]
-    gain_axis.set_ylim(min(gain_min, min(gains)) - 3, max(gains) + 2)
-    s11_axis.set_ylim(min(losses) - 2, max(s11_max, max(losses)) + 4)
-    gain_axis.axhspan(gain_axis.get_ylim()[0], gain_min, color="red", alpha=0.06)
+    gains = [value for chosen in (curves, low_curves) for data in chosen.values() for value in data["gain"]]
+    losses = [value for chosen in (curves, low_curves) for data in chosen.values() for value in data["s11"]]
+    gain_axis.set_ylim(min(gain_min, min(gains)) - 6, max(gains) + 3)
+    s11_axis.set_ylim(min(losses) - 2, max(s11_max, max(losses)) + 6)
     s11_axis.axhspan(s11_max, s11_axis.get_ylim()[1], color="red", alpha=0.06)
+
+    # Gain step at 500 MHz
+    gain_axis.axvline(TONE_HZ / 1e6, color="0.5", linestyle=":", linewidth=1)
+    gain_axis.text(0.99, 0.03, step_text(steps, step_bounds), transform=gain_axis.transAxes, fontsize=7.5,
+                   ha="right", va="bottom", bbox={"facecolor": "white", "edgecolor": "0.8"})
+
     gain_axis.set_ylabel("gain, IN pin to OUT (dB)")
     s11_axis.set_ylabel("S11 at IN (dB)")
     s11_axis.set_xlabel("frequency (MHz)")
     s11_axis.set_xlim(BAND[0] / 1e6, BAND[1] / 1e6)
-    gain_axis.legend(loc="lower left", fontsize=8, ncol=3)
-    s11_axis.legend(loc="upper left", fontsize=8, ncol=3)
+    gain_axis.legend(loc="lower left", fontsize=7.5)
+    s11_axis.legend(loc="upper left", fontsize=7.5, ncol=4)
     finish(fig, "Gain and input match, 50 ohm port with the 1.3 uH shunt, 500 ohm || 0.5 pF load", caption, path)
 
 
-def draw_noise(curves, nf_max, caption, path):
-    fig, axes = figure(3, 9.5)
-    nf_axis, gain_axis, density_axis = (row[0] for row in axes)
+def draw_noise(curves, low_curves, nf_max, nf_less_step_max, caption, path):
+    both_modes(curves, low_curves, "noise")
+    if any("step_db" not in data for data in low_curves.values()):
+        raise PlotError("noise: a low-gain run without its gain step")
+    fig, axes = figure(4, 12.0)
+    nf_axis, low_axis, gain_axis, density_axis = (row[0] for row in axes)
     for number, (corner, data) in enumerate(curves.items()):
         colour = CORNER_COLOURS.get(corner)
         frequency = data["frequency"]
@@ -239,6 +303,12 @@ def draw_noise(curves, nf_max, caption, path):
         nf_axis.semilogx(frequency, data["nf_db"], color=colour, label=corner)
         nf_axis.semilogx(frequency, data["nf_white_db"], color=colour, linestyle=":",
                          label=f"{corner}, 1/f part left out")
+
+        # Low gain, as measured and less the step
+        low = low_curves[corner]
+        low_axis.semilogx(low["frequency"], low["nf_db"], color=colour, label=f"{corner}, low gain")
+        low_axis.semilogx(low["frequency"], low["nf_less_step_db"], color=colour, linestyle="-.",
+                          label=f"{corner}, less the {low['step_db']:.1f} dB step")
 
         # What shapes the low end
         gain_axis.semilogx(frequency, data["gain_db"], color=colour, label=f"{corner}, IN pin to OUT")
@@ -256,11 +326,14 @@ def draw_noise(curves, nf_max, caption, path):
             density_axis.text(found * 0.9, 0.3 - 0.12 * number, f"{corner}: 1/f = white at {found / 1e6:.1f} MHz",
                               transform=density_axis.get_xaxis_transform(), fontsize=7.5, color=colour, ha="right")
 
-    for axis in (nf_axis, gain_axis, density_axis):
+    for axis in (nf_axis, low_axis, gain_axis, density_axis):
         axis.axvspan(*BAND, color="tab:green", alpha=0.08)
     nf_axis.hlines(nf_max, *BAND, color="red", linestyle="--", label=f"limit, {nf_max:g} dB in the band")
     nf_axis.text(1.1 * BAND[0], 0.5, "band", color="tab:green", fontsize=8)
     nf_axis.set_ylim(0, 20)
+    low_axis.hlines(nf_less_step_max, *BAND, color="red", linestyle="--",
+                    label=f"limit less the step, {nf_less_step_max:g} dB in the band")
+    low_axis.set_ylim(-10, 30)
     first = next(iter(curves.values()))
     amplifier = falls_below(first["frequency"], first["gain_db"], BAND[0], 3)
     shunt = falls_below(first["frequency"], first["port_db"], BAND[0], 3)
@@ -269,35 +342,51 @@ def draw_noise(curves, nf_max, caption, path):
                        f"and the 1.3 uH shunt takes 3 dB of the port's signal at {shunt / 1e6:.1f} MHz.\n"
                        "Below the band the noise figure rises with or without the 1/f part.",
                        transform=gain_axis.transAxes, fontsize=7.5, va="top")
-    nf_axis.set_ylabel("noise figure, source at 290 K (dB)")
+    nf_axis.set_ylabel("noise figure, high gain (dB)")
     nf_axis.legend(loc="upper right", fontsize=7.5)
+    low_axis.set_ylabel("noise figure, low gain (dB)")
+    low_axis.legend(loc="upper right", fontsize=7.5)
     gain_axis.set_ylim(-40, 30)
-    gain_axis.set_ylabel("gain (dB)")
+    gain_axis.set_ylabel("gain, high gain (dB)")
     gain_axis.legend(loc="lower right", fontsize=7.5)
-    density_axis.set_ylabel("output noise at OUT (nV/rtHz)")
+    density_axis.set_ylabel("output noise at OUT, high gain (nV/rtHz)")
     density_axis.set_xlabel("frequency (Hz)")
     density_axis.set_xlim(next(iter(curves.values()))["frequency"][0], BAND[1])
     density_axis.legend(loc="lower right", fontsize=7, ncol=2)
-    finish(fig, "Noise figure, low-end gain and output noise with its 1/f and white parts", caption, path)
+    finish(fig, "Noise figure in both gain modes, low-end gain and output noise with its 1/f and white parts",
+           caption, path)
 
 
-def draw_compression(curves, p1db_min, caption, path):
-    fig, axes = figure(1, 4.5)
+def draw_compression(curves, low_curves, p1db_min, p1db_low_min, caption, path):
+    if not low_curves or any(corner not in curves for corner in low_curves):
+        raise PlotError(f"compression: low gain at {', '.join(low_curves) or 'no corner'}, "
+                        f"which high gain does not cover")
+    fig, axes = figure(1, 5.5)
     axis = axes[0][0]
-    for corner, data in curves.items():
-        colour = CORNER_COLOURS.get(corner)
-        axis.plot(data["levels"], data["gains"], color=colour, marker="o", markersize=3,
-                  label=f"{corner}: P1dB {data['p1db_dbm']:.1f} dBm")
-        at = data["p1db_dbm"]
-        axis.plot([at], [data["small_db"] - 1], color=colour, marker="D", markersize=7, markerfacecolor="none")
-    if p1db_min is not None:
-        axis.axvline(p1db_min, color="red", linestyle="--", label=f"limit, P1dB {p1db_min:g} dBm least")
+    for chosen, mode, style, marker in ((curves, "", "-", "o"), (low_curves, ", low gain", "--", "s")):
+        for corner, data in chosen.items():
+            colour = CORNER_COLOURS.get(corner)
+            axis.plot(data["levels"], data["gains"], color=colour, linestyle=style, marker=marker, markersize=3,
+                      label=f"{corner}{mode}: P1dB {data['p1db_dbm']:.1f} dBm")
+            axis.plot([data["p1db_dbm"]], [data["small_db"] - 1], color=colour, marker="D", markersize=7,
+                      markerfacecolor="none")
+
+    # Each mode's limit is drawn across that mode's curves alone
+    for bound, chosen, label in ((p1db_min, curves, "high gain"), (p1db_low_min, low_curves, "low gain")):
+        if bound is None:
+            continue
+        gains = [value for data in chosen.values() for value in data["gains"]]
+        axis.vlines(bound, min(gains) - 0.5, max(gains) + 1, color="red", linestyle="--",
+                    label=f"limit in {label}, P1dB {bound:g} dBm least")
     axis.set_xlabel("available input power of the 500 MHz tone (dBm)")
     axis.set_ylabel("gain, IN pin to OUT (dB)")
-    axis.legend(loc="lower left", fontsize=8)
-    axis.text(0.99, 0.97, "diamond: gain 1 dB below its small-signal value", transform=axis.transAxes,
-              fontsize=7.5, ha="right", va="top")
-    finish(fig, "Compression at 500 MHz", caption, path)
+    # Room for the legend below the low-gain curves
+    lowest = min(value for chosen in (curves, low_curves) for data in chosen.values() for value in data["gains"])
+    axis.set_ylim(bottom=lowest - 10)
+    axis.legend(loc="lower left", fontsize=7.5, ncol=2)
+    axis.text(0.99, 0.97, "solid: high gain, dashed: low gain\ndiamond: gain 1 dB below its small-signal value",
+              transform=axis.transAxes, fontsize=7.5, ha="right", va="top")
+    finish(fig, "Compression at 500 MHz in both gain modes", caption, path)
 
 
 def draw_wake(time, values, figures, en, caption, path):
@@ -341,8 +430,9 @@ def draw_wake(time, values, figures, en, caption, path):
 
 # ---- commands --------------------------------------------------------------------------------
 
-def caption_of(stamp, corners_run, what):
-    return f"jacana-wake {stamp}; {what} at {', '.join(corners_run)}; sky130A, jw_core extracted"
+def caption_of(stamp, corners_run, what, note=None):
+    caption = f"jacana-wake {stamp}; {what} at {', '.join(corners_run)}; sky130A, jw_core extracted"
+    return caption if note is None else f"{caption}\n{note}"
 
 
 def draw_all(args):
@@ -351,31 +441,54 @@ def draw_all(args):
     bars = limits(args.limits, args.config)
     every = list(corners(args.limits))
 
-    # Gain and S11
+    # Gain and S11 in both modes
     folder = runs / "ac"
     curves = {corner: read_ac(run_folder(folder, "plot_ac", corner) / "plot_ac.txt") for corner in every}
-    draw_ac(curves, bars["ac.gain_min_db"]["min"], bars["ac.s11_max_db"]["max"],
+    low_curves = {corner: read_ac(run_folder(folder, "plot_ac", corner) / "plot_ac_lo.txt") for corner in every}
+    for corner, step in gain_steps(curves, low_curves).items():
+        print(f"plots: {corner} gain step {step:.2f} dB at {TONE_HZ / 1e6:.0f} MHz")
+    step_bars = bars.get("ac.step_db", {})
+    step_bounds = (step_bars["min"], step_bars["max"]) if {"min", "max"} <= set(step_bars) else None
+    s11_max = bars["ac.s11_max_db"]["max"]
+    if bars.get("ac.s11_lo_max_db", {}).get("max", s11_max) != s11_max:
+        raise PlotError("the two modes' S11 limits differ, and the plot draws one")
+    draw_ac(curves, low_curves, bars["ac.gain_min_db"]["min"], s11_max, step_bounds,
             caption_of(read_stamp(folder), every, "bench/plots/ac.sp"), out / "gain_s11.png")
 
     # Noise figure and flicker corner
     folder = runs / "noise"
     chosen = [corner for corner in ("tt", "ss_hot") if corner in every]
     curves = {corner: read_noise(run_folder(folder, "plot_noise", corner)) for corner in chosen}
+    low_curves = {corner: read_noise_low(run_folder(folder, "plot_noise", corner)) for corner in chosen}
     for corner, data in curves.items():
         at, worst = band_worst(data["frequency"], data["nf_db"])
         found = data["corner_hz"]
         print(f"plots: {corner} NF {worst:.2f} dB worst in the band at {at / 1e6:.0f} MHz, "
               f"1/f corner {'none' if found is None else f'{found / 1e6:.2f} MHz'}")
-    draw_noise(curves, bars["noise.nf_max_db"]["max"],
-               caption_of(read_stamp(folder), chosen, "bench/plots/noise.sp"), out / "noise_figure.png")
+        low = low_curves[corner]
+        at, worst = band_worst(low["frequency"], low["nf_db"])
+        print(f"plots: {corner} low gain NF {worst:.2f} dB worst in the band at {at / 1e6:.0f} MHz, "
+              f"step {low['step_db']:.2f} dB, NF less the step {worst - low['step_db']:.2f} dB")
+    nf_less_step_max = bars["noise_lo.nf_minus_step_db_lo"]["max"]
+    note = (f"In low gain the limit holds the noise figure less the gain step at {TONE_HZ / 1e6:.0f} MHz "
+            f"to {nf_less_step_max:g} dB.")
+    draw_noise(curves, low_curves, bars["noise.nf_max_db"]["max"], nf_less_step_max,
+               caption_of(read_stamp(folder), chosen, "bench/plots/noise.sp", note), out / "noise_figure.png")
 
-    # Compression
+    # Compression in both modes
     folder = runs / "compression"
     curves = {corner: compression_curve(run_folder(folder, "plot_compression", corner)) for corner in every}
-    for corner, data in curves.items():
-        print(f"plots: {corner} P1dB {data['p1db_dbm']:.2f} dBm, small-signal gain {data['small_db']:.2f} dB")
-    draw_compression(curves, bars.get("compression.p1db_in_dbm", {}).get("min"),
-                     caption_of(read_stamp(folder), every, "bench/plots/compression.sp"), out / "compression.png")
+    low_curves = {corner: compression_curve(run_folder(folder, "plot_compression_lo", corner),
+                                            LOW_GAIN_PLOT_LEVELS) for corner in every}
+    for mode, chosen in (("", curves), (" low gain", low_curves)):
+        for corner, data in chosen.items():
+            print(f"plots: {corner}{mode} P1dB {data['p1db_dbm']:.2f} dBm, "
+                  f"small-signal gain {data['small_db']:.2f} dB")
+    draw_compression(curves, low_curves, bars.get("compression.p1db_in_dbm", {}).get("min"),
+                     bars.get("compression_lo.p1db_in_dbm", {}).get("min"),
+                     caption_of(read_stamp(folder), every, "bench/plots/compression.sp",
+                                f"Low gain from bench/plots/compression_lo.sp, swept on to {LOW_GAIN_PLOT_LEVELS[-1]} dBm."),
+                     out / "compression.png")
 
     # Wake
     folder = runs / "wake"
@@ -397,6 +510,12 @@ def print_noise(args):
     print(f"flicker_corner_mhz = {found / 1e6:.4f}")
     low = noise_figures.band_indices(data["frequency"])[0]
     print(f"flicker_share_100m = {data['flicker'][low] / data['total'][low]:.4f}")
+
+    # Low gain
+    data = read_noise_low(args.dir)
+    _, worst = band_worst(data["frequency"], data["nf_db"])
+    print(f"nf_max_db_lo = {worst:.4f}")
+    print(f"nf_minus_step_db_lo = {worst - data['step_db']:.4f}")
 
 
 def print_wake(args):

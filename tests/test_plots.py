@@ -141,10 +141,10 @@ def test_ac_garbled(tmp_path):
         plots.read_ac(tmp_path / "absent.txt")
 
 
-def write_compression(folder, small_db=20.0, knee_mv=20.0):
+def write_compression(folder, small_db=20.0, knee_mv=20.0, levels=plots.compression_figures.PLOT_LEVELS):
     """Tone at IN and a tanh-limited tone at OUT for each level of the compression bench."""
     gain = 10 ** (small_db / 20)
-    for level in plots.compression_figures.PLOT_LEVELS:
+    for level in levels:
         peak = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10)) / 2
         rows, step = [], 20e-12
         for n in range(2001):
@@ -188,6 +188,24 @@ def test_compression_missing_level(tmp_path):
     (tmp_path / "compression_-21.txt").unlink()
     with pytest.raises(plots.compression_figures.CompressionError, match="no such file"):
         plots.compression_curve(tmp_path)
+
+
+def test_compression_curve_low_gain(tmp_path):
+    print("plots: low-gain sweep to 0 dBm of a tanh stage")
+    levels = plots.LOW_GAIN_PLOT_LEVELS
+    assert levels == (-30, -18, -12, -9, -6, -3, 0)
+    write_compression(tmp_path, small_db=8.0, knee_mv=150.0, levels=levels)
+    data = plots.compression_curve(tmp_path, levels)
+    assert data["levels"] == list(levels)
+    assert data["small_db"] == pytest.approx(8.0, abs=0.02)
+    assert data["p1db_dbm"] == pytest.approx(tanh_p1db(150.0), abs=0.3)
+
+    # The high-gain levels are not the low-gain run's
+    with pytest.raises(plots.compression_figures.CompressionError, match="no such file"):
+        plots.compression_curve(tmp_path)
+    (tmp_path / "compression_0.txt").write_text(" 0.0 1.0\n")
+    with pytest.raises(plots.compression_figures.CompressionError, match="expected 3 columns"):
+        plots.compression_curve(tmp_path, levels)
 
 
 def write_wake(path, columns=plots.WAKE_COLUMNS, en_ns=100.0, ready_ns=450.0, out_peak=0.3, in_peak=0.03):
@@ -255,3 +273,149 @@ def test_run_record(tmp_path):
         plots.read_stamp(tmp_path)
     (tmp_path / "run.txt").write_text("run 1b2c606-dirty, 2026-12-23 09:40\n")
     assert plots.read_stamp(tmp_path) == "run 1b2c606-dirty, 2026-12-23 09:40"
+
+
+def test_ac_low_gain_case():
+    print("plots: gain step at 500 MHz from the two modes' tables")
+    high = plots.read_ac(CASES / "plot_ac.txt")
+    low = plots.read_ac(CASES / "plot_ac_lo.txt")
+    assert plots.gain_step(high, low) == pytest.approx(12.4)
+    assert plots.gain_step(high, low, 1e9) == pytest.approx(10.9)
+    steps = plots.gain_steps({"tt": high, "ss_hot": high}, {"tt": low, "ss_hot": low})
+    assert list(steps) == ["tt", "ss_hot"]
+    assert steps["ss_hot"] == pytest.approx(12.4)
+
+
+def test_gain_step_garbled():
+    print("plots: a step on different grids, off the grid or at a missing corner fails")
+    high = plots.read_ac(CASES / "plot_ac.txt")
+    low = plots.read_ac(CASES / "plot_ac_lo.txt")
+    shifted = dict(low, frequency=[f + 1e6 for f in low["frequency"]])
+    with pytest.raises(plots.PlotError, match="different frequencies"):
+        plots.gain_step(high, shifted)
+    with pytest.raises(plots.PlotError, match="different frequencies"):
+        plots.gain_step(high, {name: values[:-1] for name, values in low.items()})
+    with pytest.raises(plots.PlotError, match="no point"):
+        plots.gain_step(high, low, 550e6)
+    with pytest.raises(plots.PlotError, match="low gain at tt"):
+        plots.gain_steps({"tt": high, "ss_hot": high}, {"tt": low})
+
+
+def test_step_text():
+    print("plots: the step's text on the gain plot")
+    text = plots.step_text({"tt": 12.44, "ss_cold": 12.85}, (10, 14))
+    assert text == "gain step at 500 MHz, high less low gain, limit 10 to 14 dB:\ntt 12.4, ss_cold 12.8 dB"
+    assert "limit" not in plots.step_text({"tt": 12.44}, None)
+
+
+def write_noise_low(folder, step="step_db = 1.2448e+01\n"):
+    (folder / "plot_noise_lo.raw").write_text((CASES / NOISE_CASE).read_text())
+    (folder / "plot_noise_gain_lo.txt").write_text((CASES / "plot_noise_gain.txt").read_text())
+    if step is not None:
+        (folder / "step.txt").write_text(step)
+
+
+def test_noise_low_case(tmp_path):
+    print("plots: low-gain noise figure less the step")
+    write_noise_low(tmp_path)
+    data = plots.read_noise_low(tmp_path)
+    assert data["step_db"] == pytest.approx(12.448)
+    assert data["nf_db"] == pytest.approx([10 * math.log10(2)] * 5, abs=1e-6)
+    assert data["nf_less_step_db"] == pytest.approx([10 * math.log10(2) - 12.448] * 5, abs=1e-6)
+    assert data["gain_db"][3] == pytest.approx(21.0)
+
+
+@pytest.mark.parametrize("step, message", [(None, "no such file"), ("step_db = twelve\n", "not a number"),
+                                           ("step_db = 12\nstep_db = 13\n", "expected one"),
+                                           ("step_db = -3\n", "not a gain step")])
+def test_noise_low_step_garbled(tmp_path, step, message):
+    print(f"plots: a low-gain noise run whose step file fails: {message}")
+    write_noise_low(tmp_path, step)
+    with pytest.raises(noise_figures.NoiseError, match=message):
+        plots.read_noise_low(tmp_path)
+
+
+def test_noise_low_without_its_run(tmp_path):
+    print("plots: a low-gain noise run without its raw file or its gain fails")
+    write_noise_low(tmp_path)
+    (tmp_path / "plot_noise_gain_lo.txt").unlink()
+    with pytest.raises(plots.PlotError, match="no such file"):
+        plots.read_noise_low(tmp_path)
+    (tmp_path / "plot_noise_lo.raw").unlink()
+    with pytest.raises(noise_figures.NoiseError, match="no such file"):
+        plots.read_noise_low(tmp_path)
+
+
+def test_limits_of_the_gain_step():
+    print("plots: the low-gain limits drawn come from the sign-off files")
+    bars = plots.limits(ROOT / "signoff/jacana_wake.limits.toml", ROOT / "signoff/jacana_wake.toml")
+    assert bars["ac.step_db"] == {"min": 10, "max": 14}
+    assert bars["ac.s11_lo_max_db"] == {"max": -8}
+    assert bars["noise_lo.nf_minus_step_db_lo"] == {"max": 4.5}
+    assert bars["compression_lo.p1db_in_dbm"] == {"min": -18}
+
+
+# ---- drawing: the missing or mismatched inputs fail before matplotlib is loaded, the rest needs it
+
+def ac_curves():
+    high = plots.read_ac(CASES / "plot_ac.txt")
+    low = plots.read_ac(CASES / "plot_ac_lo.txt")
+    return {"tt": high, "ss_hot": high}, {"tt": low, "ss_hot": low}
+
+
+def noise_curves(tmp_path):
+    write_noise_low(tmp_path)
+    high = plots.read_noise(CASES, NOISE_CASE)
+    low = plots.read_noise_low(tmp_path)
+    return {"tt": high, "ss_hot": high}, {"tt": low, "ss_hot": low}
+
+
+def compression_curves(tmp_path):
+    (tmp_path / "high").mkdir()
+    (tmp_path / "low").mkdir()
+    write_compression(tmp_path / "high", small_db=20.0, knee_mv=40.0)
+    write_compression(tmp_path / "low", small_db=8.0, knee_mv=150.0, levels=plots.LOW_GAIN_PLOT_LEVELS)
+    high = plots.compression_curve(tmp_path / "high")
+    low = plots.compression_curve(tmp_path / "low", plots.LOW_GAIN_PLOT_LEVELS)
+    return {"tt": high, "ss_hot": high}, {"tt": low, "ss_hot": low}
+
+
+def test_draw_missing_mode(tmp_path):
+    print("plots: a drawing with a corner missing in one mode fails")
+    high, low = ac_curves()
+    with pytest.raises(plots.PlotError, match="low gain at tt"):
+        plots.draw_ac(high, {"tt": low["tt"]}, 14, -8, (10, 14), "caption", tmp_path / "ac.png")
+    high, low = noise_curves(tmp_path)
+    with pytest.raises(plots.PlotError, match="high gain at tt, ss_hot"):
+        plots.draw_noise(high, {"ss_hot": low["ss_hot"]}, 4.5, 4.5, "caption", tmp_path / "noise.png")
+    high, low = compression_curves(tmp_path)
+    with pytest.raises(plots.PlotError, match="which high gain does not cover"):
+        plots.draw_compression({"tt": high["tt"]}, low, -20, -18, "caption", tmp_path / "compression.png")
+    with pytest.raises(plots.PlotError, match="no corner"):
+        plots.draw_compression(high, {}, -20, -18, "caption", tmp_path / "compression.png")
+    assert not list(tmp_path.glob("*.png"))
+    assert "matplotlib.pyplot" not in sys.modules
+
+
+def test_draw_noise_without_the_step(tmp_path):
+    print("plots: a noise drawing given the high-gain run as its low gain fails")
+    high, _ = noise_curves(tmp_path)
+    with pytest.raises(plots.PlotError, match="without its gain step"):
+        plots.draw_noise(high, high, 4.5, 4.5, "caption", tmp_path / "noise.png")
+
+
+def test_draw_both_modes(tmp_path):
+    print("plots: the three plots of both modes are drawn at their sizes")
+    pytest.importorskip("matplotlib")
+    from PIL import Image
+
+    high, low = ac_curves()
+    plots.draw_ac(high, low, 14, -8, (10, 14), "caption", tmp_path / "gain_s11.png")
+    high, low = noise_curves(tmp_path)
+    plots.draw_noise(high, low, 4.5, 4.5, "caption\nsecond line", tmp_path / "noise_figure.png")
+    high, low = compression_curves(tmp_path)
+    plots.draw_compression(high, low, -20, -18, "caption", tmp_path / "compression.png")
+    for name, size in (("gain_s11", (750, 650)), ("noise_figure", (750, 1200)), ("compression", (750, 550))):
+        with Image.open(tmp_path / f"{name}.png") as image:
+            assert image.size == size
+            assert image.mode == "P"

@@ -1,4 +1,4 @@
-* jacana-wake plots: gain and input match over the band
+* jacana-wake plots: gain and input match over the band in both gain modes
 
 .include $ROOT/spice/jacana_wake.spice
 .include $ROOT/bench/board.spice
@@ -24,13 +24,26 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Band on the sign-off's 5 MHz grid
+* High gain, band on the sign-off's 5 MHz grid
 ac lin 181 100meg 1g
 let gain = db(v(out) / v(in))
 let s11 = db((2 * v(in) - v(src)) / v(src))
 meas ac gain_min_db min gain from=100meg to=1g
+meas ac gain_500m_db find gain at=500meg
 meas ac s11_max_db max s11 from=100meg to=1g
 wrdata plot_ac.txt gain s11
+
+* Low gain on the same grid
+alterparam gain_lo=1
+reset
+ac lin 181 100meg 1g
+let gain = db(v(out) / v(in))
+let s11 = db((2 * v(in) - v(src)) / v(src))
+meas ac gain_lo_500m_db find gain at=500meg
+meas ac s11_lo_max_db max s11 from=100meg to=1g
+wrdata plot_ac_lo.txt gain s11
+let step_db = ac1.gain_500m_db - gain_lo_500m_db
+print step_db
 .endc
 
 .end

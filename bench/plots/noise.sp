@@ -1,4 +1,4 @@
-* jacana-wake plots: noise at OUT from 10 kHz to 1 GHz
+* jacana-wake plots: noise at OUT from 10 kHz to 1 GHz in both gain modes
 
 .include $ROOT/spice/jacana_wake.spice
 .include $ROOT/bench/board.spice
@@ -22,6 +22,8 @@ xload out 0 jw_mixer_load
 .control
 set num_threads=1
 set filetype=ascii
+set wr_singlescale
+set wr_vecnames
 
 * Every device's share is kept, so that the flicker parts can be told from the white ones
 noise v(out) vsrc dec 20 10k 1g 1
@@ -29,12 +31,32 @@ setplot noise1
 write plot_noise.raw
 
 * Gain from the IN pin and the port's share at IN against a matched input, on the same grid
-set wr_singlescale
-set wr_vecnames
 ac dec 20 10k 1g
 let gain = db(v(out) / v(in))
 let port = db(2 * v(in) / v(src))
 wrdata plot_noise_gain.txt gain port
+
+* Gain at 500 MHz in high gain, for the step. It is kept in const, where the vector must be made first,
+* because an assignment to a new vector of another plot fails silently.
+setplot const
+let gain_hi = 0
+ac lin 1 500meg 500meg
+let const.gain_hi = db(v(out) / v(in))
+
+* Low gain: the same runs, then the step at 500 MHz, high minus low
+alterparam gain_lo=1
+reset
+noise v(out) vsrc dec 20 10k 1g 1
+setplot previous
+write plot_noise_lo.raw
+ac dec 20 10k 1g
+let gain = db(v(out) / v(in))
+let port = db(2 * v(in) / v(src))
+wrdata plot_noise_gain_lo.txt gain port
+ac lin 1 500meg 500meg
+let step_db = const.gain_hi - db(v(out) / v(in))
+print step_db > step.txt
+print step_db
 .endc
 
 .end
