@@ -52,4 +52,4 @@ $(PLOTS_VENV)/.pytest: $(PLOTS_VENV)/.matplotlib
 	@touch $@
 
 plots-test: $(PLOTS_VENV)/.pytest
-	@$(PLOTS_VENV)/bin/python -m pytest -q -p no:cacheprovider -rs tests/test_plots.py
+	@$(PLOTS_VENV)/bin/python -m pytest -q -p no:cacheprovider -rs tests/test_plots.py tests/check_plots_drawing.py

@@ -402,20 +402,3 @@ def test_draw_noise_without_the_step(tmp_path):
     high, _ = noise_curves(tmp_path)
     with pytest.raises(plots.PlotError, match="without its gain step"):
         plots.draw_noise(high, high, 4.5, 4.5, "caption", tmp_path / "noise.png")
-
-
-def test_draw_both_modes(tmp_path):
-    print("plots: the three plots of both modes are drawn at their sizes")
-    pytest.importorskip("matplotlib")
-    from PIL import Image
-
-    high, low = ac_curves()
-    plots.draw_ac(high, low, 14, -8, (10, 14), "caption", tmp_path / "gain_s11.png")
-    high, low = noise_curves(tmp_path)
-    plots.draw_noise(high, low, 4.5, 4.5, "caption\nsecond line", tmp_path / "noise_figure.png")
-    high, low = compression_curves(tmp_path)
-    plots.draw_compression(high, low, -20, -18, "caption", tmp_path / "compression.png")
-    for name, size in (("gain_s11", (750, 650)), ("noise_figure", (750, 1200)), ("compression", (750, 550))):
-        with Image.open(tmp_path / f"{name}.png") as image:
-            assert image.size == size
-            assert image.mode == "P"
