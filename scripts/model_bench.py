@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 import compression_figures
+import edge_figures
 import noise_figures
 import twotone_figures
 import wake_figures
@@ -50,6 +51,14 @@ WAKE_RUNS = {
 # gives the tone's final amplitude; the others stop at 800 ns, once every hold has settled.
 MODEL_WAKES = ("hold1", "hold2", "cnt0", "cnt10")
 SEQ_WAKES = ("hold2", "cnt0")
+
+# Low-gain compression levels for the soft limit: the sweep up to its first level past P1dB at tt
+# (-8.7 dBm). P1dB is read between the last level within 1 dB and the first one past it, so the
+# sweep's -18 and -3 dBm change no figure here and are left out to save their runs.
+LOW_GAIN_LIMIT_LEVELS = (-30, -12, -9, -6)
+
+# The ac deck prints the low-gain gain at 500 MHz; the port's transfer to IN is added for the model
+AC_LOW_GAIN_EDIT = (r"^(meas ac gain_lo_500m_db find gain at=500meg)$", r"\1\nmeas ac in_lo_500m_db find vdb(in) at=500meg")
 
 
 class ModelError(Exception):
@@ -122,8 +131,11 @@ def printed(text):
 
 
 def run_decks(runs, jobs):
-    """Run each (folder, deck) in ngspice, a few at a time; fail on an error or a missing log."""
-    waiting, running = list(runs), []
+    """Run each (folder, deck) in ngspice, a few at a time; fail on an error or a missing log.
+
+    A slot is refilled as soon as any run ends, so that a long run holds only its own slot.
+    """
+    waiting, running = list(runs), {}
     while waiting or running:
         while waiting and len(running) < jobs:
             folder, deck = waiting.pop(0)
@@ -132,10 +144,13 @@ def run_decks(runs, jobs):
             (folder / ".spiceinit").write_text(SPICEINIT)
             log(f"ngspice {folder.name} started")
             output = open(folder / "run.log", "w")
-            running.append((folder, output, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                                             stdout=output, stderr=subprocess.STDOUT)))
-        folder, output, process = running.pop(0)
-        status = process.wait()
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+            running[process.pid] = (folder, output, process)
+        pid, wait_status = os.wait()
+        if pid not in running:
+            continue
+        folder, output, process = running.pop(pid)
+        status = process.returncode = os.waitstatus_to_exitcode(wait_status)
         output.close()
         text = (folder / "run.log").read_text(errors="replace")
         if status != 0 or re.search(r"(?im)^\s*error", text) or "simulation(s) aborted" in text:
@@ -151,13 +166,17 @@ def figure(figures, name, where):
 
 # ---- parameters -----------------------------------------------------------------------------
 
-def gain_from_ac(figures):
-    """a1 (IN to OUT) and the port's transfer to the IN pin, both at 500 MHz."""
-    a1 = 10 ** (figure(figures, "gain_500m_db", "ac") / 20)
-    port_to_in = 10 ** (figure(figures, "in_500m_db", "ac") / 20)
+def gain_from_ac(figures, mode=""):
+    """a1 (IN to OUT) and the port's transfer to the IN pin, both at 500 MHz; mode "_lo" for low gain."""
+    a1 = 10 ** (figure(figures, f"gain{mode}_500m_db", "ac") / 20)
+    port_to_in = 10 ** (figure(figures, f"in{mode}_500m_db", "ac") / 20)
     if not 0 < port_to_in < 1:
         raise ModelError(f"ac: the port's transfer to IN is {port_to_in:g}")
     return a1, port_to_in
+
+
+def ac_deck(root, header, netlist):
+    return make_deck("bench/ac.sp", root, header, netlist, [AC_LOW_GAIN_EDIT])
 
 
 def noise_at(raw, frequency):
@@ -229,6 +248,16 @@ def soft_limit(a1, a3, amplitude_1db, drop_db=1.0):
         else:
             low = middle
     return math.sqrt(low * high)
+
+
+def switching_time(down_path, up_path):
+    """The transistors' switching time in ns, the longer settling of the gain_edge bench's two
+    edges, and the steps down and up in dB."""
+    down_ns, down_db = edge_figures.settling(down_path, lower=True)
+    up_ns, up_db = edge_figures.settling(up_path, lower=False)
+    log(f"GAIN_LO edges: high to low settles in {down_ns:.2f} ns ({down_db:.2f} dB), "
+        f"low to high in {up_ns:.2f} ns ({-up_db:.2f} dB)")
+    return max(down_ns, up_ns), down_db, -up_db
 
 
 def amplitude_at(levels, amplitudes, level):
@@ -414,31 +443,38 @@ def available_to_in(dbm, port_to_in, port_ohms=PORT_OHMS):
 
 # ---- the bench ------------------------------------------------------------------------------
 
+def deck_levels(bench, root):
+    """The levels of a swept deck's foreach line, in dBm."""
+    path = Path(root) / bench
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    found = re.findall(r"(?m)^foreach dbm ([-+0-9. ]+)$", path.read_text())
+    if len(found) != 1:
+        raise ModelError(f"{bench}: {len(found)} foreach lines of levels, expected one")
+    try:
+        levels = [float(word) for word in found[0].split()]
+    except ValueError:
+        raise ModelError(f"{bench}: a level is not a number") from None
+    if len(levels) < 2 or sorted(levels) != levels:
+        raise ModelError(f"{bench}: the levels must rise and be two or more")
+    return [int(level) if level == int(level) else level for level in levels]
+
+
 def level_decks(bench, root, header, netlist, levels, prefix, folder):
     """One run of a swept deck for each level, so that the levels run side by side."""
     return [(folder / f"{prefix}_{level:g}", make_deck(bench, root, header, netlist, [(r"^foreach dbm .*$", f"foreach dbm {level:g}")]))
             for level in levels]
 
 
-def linearity_runs(root, folder, header, netlist, jobs):
-    """The transistors' gain, IM3 and compression at 500 MHz, and the model's a1, a3 and soft limit.
+def fit_mode(a1, twotone_files, compression_files, levels):
+    """a3 and the soft limit of one gain mode, from its two-tone and compression runs.
 
-    The model's wake timing plays no part in these runs, since each tone starts with the model on
-    and settled; the model_wake bench times the wake.
+    a3 comes from IM3 at the two lowest levels that rise 3:1, given as (level, wrdata file) pairs,
+    and v_lim from the settled input P1dB of the compression levels, one wrdata file a level.
     """
-    # The longest runs first: the high compression levels, then the two tones
-    levels = compression_figures.LEVELS
-    runs = level_decks("bench/compression.sp", root, header, netlist, levels[::-1], "compression", folder)
-    runs += level_decks("bench/twotone.sp", root, header, netlist, twotone_figures.LEVELS, "twotone", folder)
-    runs.append((folder / "ac", make_deck("bench/ac.sp", root, header, netlist)))
-    run_decks(runs, jobs)
-
-    a1, port_to_in = gain_from_ac(printed((folder / "ac" / "run.log").read_text()))
-    a3_per_v2, twotone = a3_from_twotone([(level, folder / f"twotone_{level:g}" / f"twotone_{level:g}.txt")
-                                          for level in twotone_figures.LEVELS])
+    a3_per_v2, twotone = a3_from_twotone(twotone_files)
     a3 = a1 * a3_per_v2
-    readings = [compression_figures.level_gain(folder / f"compression_{level:g}" / f"compression_{level}.txt", TONE_HZ, 10)
-                for level in levels]
+    readings = [compression_figures.level_gain(path, TONE_HZ, 10) for path in compression_files]
     amplitudes, gains = [at_in for at_in, _ in readings], [gain for _, gain in readings]
     p1db, small = compression_figures.p1db(list(levels), gains)
     amplitude_1db = amplitude_at(levels, amplitudes, p1db)
@@ -446,20 +482,67 @@ def linearity_runs(root, folder, header, netlist, jobs):
     if v_lim is None:
         log("the cubic alone compresses 1 dB before the transistors' P1dB: no soft limit")
         v_lim = 1e3
+    return a3, v_lim, {"levels": list(levels), "amplitudes": amplitudes, "p1db": p1db, "amplitude_1db": amplitude_1db,
+                       "twotone": twotone, "tran_gain_db": small}
 
-    params = {"a1": a1, "a3": a3, "v_lim_v": v_lim, "vn_in_v_rthz": 0.0, "i_on_a": 0.0, "i_off_a": 0.0,
+
+def linearity_runs(root, folder, header, netlist, jobs):
+    """The transistors' gain, IM3 and compression at 500 MHz in both modes, their GAIN_LO edges,
+    and the model's a1, a3 and soft limit of each mode and its switching time.
+
+    The model's wake timing plays no part in these runs, since each tone starts with the model on
+    and settled; the model_wake bench times the wake.
+    """
+    levels = compression_figures.LEVELS
+    low_tones = deck_levels("bench/twotone_lo.sp", root)
+    missing = set(LOW_GAIN_LIMIT_LEVELS) - set(deck_levels("bench/compression_lo.sp", root))
+    if missing:
+        raise ModelError(f"bench/compression_lo.sp does not sweep {sorted(missing)} dBm")
+
+    # Start the longest runs first: the high-gain two tones at their 10 ps step, the compression
+    # levels that the decks read after 380 ns (above -28 dBm) and the two edges, then the short runs
+    def compression_decks(bench, prefix, chosen, long):
+        chosen = [level for level in chosen[::-1] if (level > -28) == long]
+        return level_decks(bench, root, header, netlist, chosen, prefix, folder)
+
+    runs = level_decks("bench/twotone.sp", root, header, netlist, twotone_figures.LEVELS, "twotone", folder)
+    runs += compression_decks("bench/compression.sp", "compression", levels, long=True)
+    runs += [(folder / "gain_edge", make_deck("bench/gain_edge.sp", root, header, netlist))]
+    runs += level_decks("bench/twotone_lo.sp", root, header, netlist, low_tones, "twotone_lo", folder)
+    runs += compression_decks("bench/compression_lo.sp", "compression_lo", LOW_GAIN_LIMIT_LEVELS, long=True)
+    runs += compression_decks("bench/compression.sp", "compression", levels, long=False)
+    runs += compression_decks("bench/compression_lo.sp", "compression_lo", LOW_GAIN_LIMIT_LEVELS, long=False)
+    runs += [(folder / "ac", ac_deck(root, header, netlist))]
+    run_decks(runs, jobs)
+
+    ac = printed((folder / "ac" / "run.log").read_text())
+    a1, port_to_in = gain_from_ac(ac)
+    a1_lo, port_to_in_lo = gain_from_ac(ac, "_lo")
+    a3, v_lim, high = fit_mode(a1, [(level, folder / f"twotone_{level:g}" / f"twotone_{level:g}.txt") for level in twotone_figures.LEVELS],
+                               [folder / f"compression_{level:g}" / f"compression_{level}.txt" for level in levels], levels)
+    a3_lo, v_lim_lo, low = fit_mode(a1_lo, [(level, folder / f"twotone_lo_{level:g}" / f"twotone_{level:g}.txt") for level in low_tones],
+                                    [folder / f"compression_lo_{level:g}" / f"compression_{level}.txt" for level in LOW_GAIN_LIMIT_LEVELS],
+                                    LOW_GAIN_LIMIT_LEVELS)
+    t_switch, step_down, step_up = switching_time(folder / "gain_edge" / "edge_down.txt", folder / "gain_edge" / "edge_up.txt")
+
+    params = {"a1": a1, "a3": a3, "v_lim_v": v_lim, "a1_lo": a1_lo, "a3_lo": a3_lo, "v_lim_lo_v": v_lim_lo,
+              "t_switch_ns": t_switch, "vn_in_v_rthz": 0.0, "i_on_a": 0.0, "i_off_a": 0.0,
               "t_settle_ns": 0.0, "t_release_ns": 0.0, "t_early_ns": 0.0}
     unused = "not used: the tone runs here have the noise off and start with the model on and settled"
     sources = {name: unused for name in params}
     sources |= {
         "a1": "ac, gain from the IN pin to OUT at 500 MHz",
         "a3": "twotone, IM3 below the tones at the two lowest levels that rise 3:1, with its sign",
-        "v_lim_v": f"compression, the soft limit that gives the transistors' settled input P1dB ({p1db:.2f} dBm, "
-                   f"{amplitude_1db * 1e3:.2f} mV at IN)",
+        "v_lim_v": f"compression, the soft limit that gives the transistors' settled input P1dB ({high['p1db']:.2f} dBm, "
+                   f"{high['amplitude_1db'] * 1e3:.2f} mV at IN)",
+        "a1_lo": "ac, low-gain gain from the IN pin to OUT at 500 MHz",
+        "a3_lo": "twotone_lo, as a3 in low gain",
+        "v_lim_lo_v": f"compression_lo, as v_lim in low gain ({low['p1db']:.2f} dBm, {low['amplitude_1db'] * 1e3:.2f} mV at IN)",
+        "t_switch_ns": f"gain_edge, the longer settling within 1 dB after a GAIN_LO edge (steps {step_down:.2f} dB down, "
+                       f"{step_up:.2f} dB up)",
     }
-    bench = {"port_to_in": port_to_in, "levels": list(levels), "amplitudes": amplitudes, "p1db": p1db,
-             "twotone": twotone, "tran_gain_db": small}
-    return params, sources, bench
+    high["port_to_in"], low["port_to_in"] = port_to_in, port_to_in_lo
+    return params, sources, {"high": high, "low": low}
 
 
 def wake_runs(root, folder, header, netlist, vdd, jobs, names, noise=True):
@@ -469,7 +552,7 @@ def wake_runs(root, folder, header, netlist, vdd, jobs, names, noise=True):
     bench reads its linearity. Without noise the supply and noise runs are left out too, for the
     sequencer's bench, whose model runs quiet and whose checks read no supply current.
     """
-    runs = [(folder / "ac", make_deck("bench/ac.sp", root, header, netlist))]
+    runs = [(folder / "ac", ac_deck(root, header, netlist))]
     if noise:
         runs += [(folder / "noise", make_deck("bench/noise.sp", root, header, netlist)),
                  (folder / "supply", make_deck("bench/supply.sp", root, header, netlist))]
@@ -479,7 +562,9 @@ def wake_runs(root, folder, header, netlist, vdd, jobs, names, noise=True):
         runs.insert(0, (folder / name, make_deck(deck, root, header, netlist, wake_edits(root, library, count, stop))))
     run_decks(runs, jobs)
 
-    a1, port_to_in = gain_from_ac(printed((folder / "ac" / "run.log").read_text()))
+    ac = printed((folder / "ac" / "run.log").read_text())
+    a1, port_to_in = gain_from_ac(ac)
+    a1_lo, _ = gain_from_ac(ac, "_lo")
     bench = {"port_to_in": port_to_in}
     if noise:
         raw = noise_figures.read_raw(folder / "noise" / "noise_out.raw")
@@ -505,7 +590,8 @@ def wake_runs(root, folder, header, netlist, vdd, jobs, names, noise=True):
     bench["wakes"] = wakes
 
     params = {
-        "a1": a1, "a3": 0.0, "v_lim_v": 1e3, "vn_in_v_rthz": vn_in, "i_on_a": i_on, "i_off_a": i_off,
+        "a1": a1, "a3": 0.0, "v_lim_v": 1e3, "a1_lo": a1_lo, "a3_lo": 0.0, "v_lim_lo_v": 1e3, "t_switch_ns": 0.0,
+        "vn_in_v_rthz": vn_in, "i_on_a": i_on, "i_off_a": i_off,
         "t_settle_ns": t_settle * 1e9, "t_release_ns": t_release * 1e9, "t_early_ns": t_early * 1e9,
     }
     unused = "not used: the sequencer's bench runs the model quiet and reads no supply current"
@@ -513,6 +599,10 @@ def wake_runs(root, folder, header, netlist, vdd, jobs, names, noise=True):
         "a1": "ac, gain from the IN pin to OUT at 500 MHz",
         "a3": "none: a linear model, since these runs read timing and noise",
         "v_lim_v": "none: a linear model, since these runs read timing and noise",
+        "a1_lo": "ac, low-gain gain from the IN pin to OUT at 500 MHz",
+        "a3_lo": "none: a linear model, since these runs read timing and noise",
+        "v_lim_lo_v": "none: a linear model, since these runs read timing and noise",
+        "t_switch_ns": "none: the mode changes at once, since these runs check the wake and READY, not the gain's edge",
         "vn_in_v_rthz": "noise at 500 MHz, output noise without the port's share over the IN-to-OUT gain" if noise else unused,
         "i_on_a": "supply, active" if noise else unused,
         "i_off_a": "supply, BIAS_EN low" if noise else unused,
@@ -523,40 +613,47 @@ def wake_runs(root, folder, header, netlist, vdd, jobs, names, noise=True):
     return params, sources, bench
 
 
-def linearity_figures(root, folder, params, bench):
-    """Run the model's tones and print its gain, IIP3 and P1dB against the transistors'."""
-    quiet = build_model(folder, root, noise=False)
+def mode_figures(folder, program, run, gain_lo):
+    """Run the model's tones in one gain mode and print its gain, IIP3 and P1dB against the
+    transistors'; the low-gain figures carry _lo in their names."""
+    mode = "_lo" if gain_lo else ""
     clamp_ns, start_ns = 10.0, 30.0
 
-    # Gain of a -40 dBm tone, against the transistors' settled gain at the sweep's lowest level
-    amplitude = available_to_in(-40, bench["port_to_in"])
-    gain = run_model(folder, quiet, mode="gain", amp_v=f"{amplitude:.6e}", clamp_ns=clamp_ns, start_ns=start_ns)
-    model_gain = 20 * math.log10(figure(gain, "out_500m_v", "gain run") / figure(gain, "in_amplitude_v", "gain run"))
-    print(f"model_gain_db = {model_gain:.4f}")
-    print(f"tran_gain_db = {bench['tran_gain_db']:.4f}")
-    print(f"gain_error_db = {abs(model_gain - bench['tran_gain_db']):.4f}")
+    def tone_gain_db(amplitude, tones="gain"):
+        result = run_model(folder, program, mode=tones, gain_lo=gain_lo, amp_v=f"{amplitude:.6e}", clamp_ns=clamp_ns, start_ns=start_ns)
+        return result, 20 * math.log10(figure(result, "out_500m_v", "gain run") / figure(result, "in_amplitude_v", "gain run"))
+
+    # Gain of a tone at the sweep's lowest level, against the transistors' settled gain there
+    _, model_gain = tone_gain_db(available_to_in(run["levels"][0], run["port_to_in"]))
+    print(f"model_gain{mode}_db = {model_gain:.4f}")
+    print(f"tran_gain{mode}_db = {run['tran_gain_db']:.4f}")
+    print(f"gain{mode}_error_db = {abs(model_gain - run['tran_gain_db']):.4f}")
 
     # IIP3 from two tones at the transistors' highest level
-    reading = max(bench["twotone"], key=lambda item: item["level"])
-    amplitude = available_to_in(reading["level"], bench["port_to_in"])
-    tones = run_model(folder, quiet, mode="twotone", amp_v=f"{amplitude:.6e}", clamp_ns=clamp_ns, start_ns=start_ns)
+    reading = max(run["twotone"], key=lambda item: item["level"])
+    amplitude = available_to_in(reading["level"], run["port_to_in"])
+    tones, _ = tone_gain_db(amplitude, "twotone")
     tone_v = (figure(tones, "out_500m_v", "two-tone run") + figure(tones, "out_510m_v", "two-tone run")) / 2
     im3_v = (figure(tones, "out_490m_v", "two-tone run") + figure(tones, "out_520m_v", "two-tone run")) / 2
-    model_iip3 = iip3_dbm(tone_v, im3_v, amplitude, bench["port_to_in"])
+    model_iip3 = iip3_dbm(tone_v, im3_v, amplitude, run["port_to_in"])
     tran_iip3 = twotone_figures.intercept(reading)
-    print(f"iip3_dbm = {model_iip3:.4f}")
-    print(f"tran_iip3_dbm = {tran_iip3:.4f}")
-    print(f"iip3_error_db = {abs(model_iip3 - tran_iip3):.4f}")
+    print(f"iip3{mode}_dbm = {model_iip3:.4f}")
+    print(f"tran_iip3{mode}_dbm = {tran_iip3:.4f}")
+    print(f"iip3{mode}_error_db = {abs(model_iip3 - tran_iip3):.4f}")
 
     # Input P1dB of one tone, at the IN amplitudes of the transistors' compression sweep
-    gains = []
-    for at_in in bench["amplitudes"]:
-        tone = run_model(folder, quiet, mode="gain", amp_v=f"{at_in:.6e}", clamp_ns=clamp_ns, start_ns=start_ns)
-        gains.append(20 * math.log10(figure(tone, "out_500m_v", "gain run") / figure(tone, "in_amplitude_v", "gain run")))
-    model_p1db, _ = compression_figures.p1db(bench["levels"], gains)
-    print(f"model_p1db_dbm = {model_p1db:.4f}")
-    print(f"tran_p1db_dbm = {bench['p1db']:.4f}")
-    print(f"p1db_error_db = {abs(model_p1db - bench['p1db']):.4f}")
+    gains = [tone_gain_db(at_in)[1] for at_in in run["amplitudes"]]
+    model_p1db, _ = compression_figures.p1db(run["levels"], gains)
+    print(f"model_p1db{mode}_dbm = {model_p1db:.4f}")
+    print(f"tran_p1db{mode}_dbm = {run['p1db']:.4f}")
+    print(f"p1db{mode}_error_db = {abs(model_p1db - run['p1db']):.4f}")
+
+
+def linearity_figures(root, folder, params, bench):
+    """Run the model's tones in both modes and print its figures against the transistors'."""
+    quiet = build_model(folder, root, noise=False)
+    mode_figures(folder, quiet, bench["high"], gain_lo=0)
+    mode_figures(folder, quiet, bench["low"], gain_lo=1)
 
 
 def wake_model_figures(root, folder, params, bench):
@@ -621,7 +718,8 @@ def sequencer_figures(root, folder, params, bench):
     program = compile_bench(folder / "seq_model.vvp", root, "tb/seq/jw_seq_model_tb.sv")
     amplitude = available_to_in(-40, bench["port_to_in"])
     run = subprocess.run(["vvp", "-n", str(program), f"+amp_v={amplitude:.6e}",
-                          f"+a1_db={20 * math.log10(params['a1']):.6f}", f"+release_ns={params['t_release_ns']:.4f}"],
+                          f"+a1_db={20 * math.log10(params['a1']):.6f}", f"+release_ns={params['t_release_ns']:.4f}",
+                          f"+a1_lo_db={20 * math.log10(params['a1_lo']):.6f}", f"+switch_ns={params['t_switch_ns']:.4f}"],
                          cwd=folder, capture_output=True, text=True)
     text = run.stdout + run.stderr
     (folder / "seq_model.log").write_text(text)
@@ -675,6 +773,10 @@ def main(argv=None):
             print(f"a1_db = {20 * math.log10(params['a1']):.4f}")
             print(f"a3_per_v2 = {params['a3'] / params['a1']:.4f}")
             print(f"v_lim_v = {params['v_lim_v']:.5f}")
+            print(f"a1_lo_db = {20 * math.log10(params['a1_lo']):.4f}")
+            print(f"a3_lo_per_v2 = {params['a3_lo'] / params['a1_lo']:.4f}")
+            print(f"v_lim_lo_v = {params['v_lim_lo_v']:.5f}")
+            print(f"t_switch_ns = {params['t_switch_ns']:.3f}")
             linearity_figures(root, folder, params, bench)
         else:
             print(f"vn_in_nv_rthz = {params['vn_in_v_rthz'] * 1e9:.4f}")
@@ -685,7 +787,7 @@ def main(argv=None):
             print(f"early_ns = {params['t_early_ns']:.4f}")
             wake_model_figures(root, folder, params, bench)
     except (ModelError, OSError, noise_figures.NoiseError, compression_figures.CompressionError,
-            twotone_figures.TwoToneError, wake_figures.WakeError) as error:
+            twotone_figures.TwoToneError, wake_figures.WakeError, edge_figures.EdgeError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
     return 0

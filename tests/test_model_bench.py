@@ -1,13 +1,17 @@
 # Real-number model bench and the model itself
 
 import math
+import os
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import compression_figures
+import edge_figures
 import model_bench
+import twotone_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -91,6 +95,139 @@ def test_gain_from_ac():
         model_bench.gain_from_ac({"gain_500m_db": 20.0})
     with pytest.raises(model_bench.ModelError):
         model_bench.gain_from_ac({"gain_500m_db": 20.0, "in_500m_db": 1.0})
+
+
+def test_low_gain_from_ac():
+    print("model: the low-gain a1 and port transfer from their own figures, not the high-gain ones")
+    figures = {"gain_500m_db": 20.0, "in_500m_db": -6.0206, "gain_lo_500m_db": 8.0, "in_lo_500m_db": -5.0}
+    a1, port_to_in = model_bench.gain_from_ac(figures, "_lo")
+    assert a1 == pytest.approx(10 ** 0.4, rel=1e-6)
+    assert port_to_in == pytest.approx(10 ** -0.25, rel=1e-6)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.gain_from_ac({"gain_500m_db": 20.0, "in_500m_db": -6.0, "gain_lo_500m_db": 8.0}, "_lo")
+
+
+def test_ac_deck_prints_the_low_gain_port_transfer():
+    print("model: the ac deck gets its low-gain IN figure once")
+    text = model_bench.ac_deck(ROOT, "header.spice", "cells.spice")
+    assert text.count("meas ac in_lo_500m_db find vdb(in) at=500meg") == 1
+    assert text.index("gain_lo_500m_db") < text.index("in_lo_500m_db")
+
+
+# ---- one mode's a3 and limit from synthetic transistor runs ----------------------------
+
+def cubic_runs(folder, a1, a3, v_lim, port_to_in, tone_levels, compression_levels):
+    """Two-tone and compression wrdata files of a transfer with known coefficients."""
+    tones, compression = [], []
+    for level in tone_levels:
+        source = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        time = np.arange(0, 120e-9 + 1e-15, 20e-12)
+        at_in = port_to_in * source * (np.sin(2 * math.pi * 500e6 * time) + np.sin(2 * math.pi * 510e6 * time))
+        out = model_bench.transfer(at_in, a1, a3, v_lim)
+        path = folder / f"twotone_{level:g}.txt"
+        np.savetxt(path, np.column_stack([time, at_in, out]))
+        tones.append((level, path))
+    for level in compression_levels:
+        source = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        time = np.arange(0, 40e-9 + 1e-15, 20e-12)
+        at_in = port_to_in * source * np.sin(2 * math.pi * 500e6 * time)
+        out = model_bench.transfer(at_in, a1, a3, v_lim)
+        path = folder / f"compression_{level}.txt"
+        np.savetxt(path, np.column_stack([time, at_in, out]))
+        compression.append(path)
+    return tones, compression
+
+
+LOW_TONES = (-30, -25, -20)
+LOW_LEVELS = (-30, -12, -9, -6)
+
+
+@pytest.mark.parametrize("a3", [-15.0, 15.0])
+def test_fit_mode_recovers_a_known_transfer(tmp_path, a3):
+    print(f"model: a3 = {a3:g} and the limit of one mode recovered from its runs")
+    a1, v_lim, port_to_in = 2.5, 0.3, 0.5
+    tones, compression = cubic_runs(tmp_path, a1, a3, v_lim, port_to_in, LOW_TONES, LOW_LEVELS)
+    fitted_a3, fitted_limit, run = model_bench.fit_mode(a1, tones, compression, LOW_LEVELS)
+    assert fitted_a3 == pytest.approx(a3, rel=0.05)
+    # P1dB falls between -9 and -6 dBm and is interpolated in dB, so the limit is found within 10 %
+    assert -9 < run["p1db"] < -6
+    assert fitted_limit == pytest.approx(v_lim, rel=0.1)
+    assert run["tran_gain_db"] == pytest.approx(20 * math.log10(a1), abs=0.05)
+    assert [reading["level"] for reading in run["twotone"]] == list(LOW_TONES)
+
+
+def test_fit_mode_needs_every_run(tmp_path):
+    print("model: a missing or garbled run of one mode fails the fit")
+    tones, compression = cubic_runs(tmp_path, 2.5, -15.0, 0.3, 0.5, LOW_TONES, LOW_LEVELS)
+    compression[2].unlink()
+    with pytest.raises(compression_figures.CompressionError):
+        model_bench.fit_mode(2.5, tones, compression, LOW_LEVELS)
+    tones, compression = cubic_runs(tmp_path, 2.5, -15.0, 0.3, 0.5, LOW_TONES, LOW_LEVELS)
+    tones[0][1].write_text("0 1e-3\n")
+    with pytest.raises(twotone_figures.TwoToneError):
+        model_bench.fit_mode(2.5, tones, compression, LOW_LEVELS)
+
+
+# ---- switching time from the gain_edge runs --------------------------------------------
+
+def write_edge(path, before, after, tau, rising, vdd=1.8, edge=200e-9, end=400e-9, step=40e-12):
+    """A 500 MHz tone whose amplitude moves from before to after with time constant tau at the edge."""
+    time = np.arange(0, end + 1e-15, step)
+    envelope = np.where(time < edge, before, after + (before - after) * np.exp(-(time - edge) / tau))
+    control = np.where((time >= edge) == rising, vdd, 0.0)
+    np.savetxt(path, np.column_stack([time, envelope * np.sin(2 * math.pi * 500e6 * time), control]))
+
+
+def test_switching_time_is_the_longer_edge(tmp_path):
+    print("model: t_switch is the longer of the two settlings, with each step's sign")
+    down, up = tmp_path / "edge_down.txt", tmp_path / "edge_up.txt"
+    write_edge(down, 0.4, 0.1, 5e-9, rising=True)
+    write_edge(up, 0.1, 0.4, 10e-9, rising=False)
+    up_ns, _ = edge_figures.settling(up, lower=False)
+    t_switch, step_down, step_up = model_bench.switching_time(down, up)
+    # Up: within 1 dB once 0.3 exp(-t / tau) < 0.4 (1 - 10^(-1/20)), about 3.3 time constants
+    assert t_switch == pytest.approx(up_ns)
+    assert t_switch == pytest.approx(10 * math.log(0.3 / (0.4 * (1 - 10 ** (-1 / 20)))), abs=2.5)
+    assert step_down == pytest.approx(12.04, abs=0.1)
+    assert step_up == pytest.approx(12.04, abs=0.1)
+    # Twice the slower time constant reads about twice the time
+    write_edge(up, 0.1, 0.4, 20e-9, rising=False)
+    assert model_bench.switching_time(down, up)[0] == pytest.approx(2 * t_switch, abs=4)
+    # The down edge is taken when it is the slower one
+    write_edge(down, 0.4, 0.1, 30e-9, rising=True)
+    assert model_bench.switching_time(down, up)[0] == pytest.approx(edge_figures.settling(down, lower=True)[0])
+
+
+def test_switching_time_refuses_swapped_or_missing_runs(tmp_path):
+    print("model: swapped edge files and a missing one fail")
+    down, up = tmp_path / "edge_down.txt", tmp_path / "edge_up.txt"
+    write_edge(down, 0.4, 0.1, 5e-9, rising=True)
+    write_edge(up, 0.1, 0.4, 10e-9, rising=False)
+    with pytest.raises(edge_figures.EdgeError):
+        model_bench.switching_time(up, down)
+    with pytest.raises(edge_figures.EdgeError):
+        model_bench.switching_time(down, tmp_path / "none.txt")
+    up.write_text("0 0.1\n")
+    with pytest.raises(edge_figures.EdgeError):
+        model_bench.switching_time(down, up)
+
+
+# ---- levels of the swept decks ----------------------------------------------------------
+
+def test_deck_levels(tmp_path):
+    print("model: levels read from a deck's foreach line")
+    assert model_bench.deck_levels("bench/twotone_lo.sp", ROOT) == [-30, -25, -20]
+    assert set(model_bench.LOW_GAIN_LIMIT_LEVELS) <= set(model_bench.deck_levels("bench/compression_lo.sp", ROOT))
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* title\n.control\nforeach dbm -30 -25.5 -20\nend\n.endc\n")
+    assert model_bench.deck_levels(deck.name, tmp_path) == [-30, -25.5, -20]
+    for text in ("* title\ntran 1n 10n\n", "* title\nforeach dbm -30 -20\nforeach dbm -10\n",
+                 "* title\nforeach dbm -20 -30\n", "* title\nforeach dbm -30 -2.0.5\n"):
+        deck.write_text(text)
+        with pytest.raises(model_bench.ModelError):
+            model_bench.deck_levels(deck.name, tmp_path)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.deck_levels("missing.sp", tmp_path)
 
 
 # ---- noise at the IN pin ---------------------------------------------------------------
@@ -257,6 +394,34 @@ def test_wake_deck_stop_edit(tmp_path):
     assert set(model_bench.SEQ_WAKES) <= set(model_bench.MODEL_WAKES)
 
 
+def fake_ngspice(folder, monkeypatch):
+    """An ngspice on PATH that fails in a folder named bad, and otherwise logs and exits 0."""
+    tool = folder / "bin"
+    tool.mkdir()
+    script = tool / "ngspice"
+    script.write_text('#!/bin/sh\ncase "$PWD" in */bad) echo "run failed"; exit 3;; esac\necho "run ok"\n')
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool}:{os.environ['PATH']}")
+
+
+def test_run_decks_runs_every_deck(tmp_path, monkeypatch):
+    print("model: every deck runs once, two at a time")
+    fake_ngspice(tmp_path, monkeypatch)
+    runs = [(tmp_path / f"run{k}", f"* deck {k}\n") for k in range(5)]
+    model_bench.run_decks(runs, 2)
+    for folder, deck in runs:
+        assert (folder / "run.sp").read_text() == deck
+        assert (folder / "run.log").read_text() == "run ok\n"
+
+
+def test_run_decks_fails_on_a_failed_run(tmp_path, monkeypatch):
+    print("model: a run that exits with an error fails the bench, whichever slot it held")
+    fake_ngspice(tmp_path, monkeypatch)
+    runs = [(tmp_path / "first", "* a\n"), (tmp_path / "bad", "* b\n"), (tmp_path / "last", "* c\n")]
+    with pytest.raises(model_bench.ModelError, match="status 3"):
+        model_bench.run_decks(runs, 2)
+
+
 def test_printed_figures():
     print("model: figures printed by ngspice")
     figures = model_bench.printed("gain_500m_db        =  2.056700e+01\nnoise at 500 MHz\nsleep_ua = 1.5e-03\n")
@@ -267,8 +432,8 @@ def test_printed_figures():
 
 # ---- the model in Icarus ---------------------------------------------------------------
 
-PARAMS = {"a1": 10.0, "a3": -2000.0, "v_lim_v": 1e3, "vn_in_v_rthz": 1e-9, "i_on_a": 12e-3, "i_off_a": 2e-9,
-          "t_settle_ns": 62.5, "t_release_ns": 2.0, "t_early_ns": 400.0}
+PARAMS = {"a1": 10.0, "a3": -2000.0, "v_lim_v": 1e3, "a1_lo": 2.5, "a3_lo": -50.0, "v_lim_lo_v": 1e3, "t_switch_ns": 30.0,
+          "vn_in_v_rthz": 1e-9, "i_on_a": 12e-3, "i_off_a": 2e-9, "t_settle_ns": 62.5, "t_release_ns": 2.0, "t_early_ns": 400.0}
 
 
 @pytest.fixture(scope="module")
@@ -299,6 +464,39 @@ def test_model_gain_and_iip3(programs):
     iip3 = model_bench.iip3_dbm((tones["out_500m_v"] + tones["out_510m_v"]) / 2,
                                 (tones["out_490m_v"] + tones["out_520m_v"]) / 2, amplitude, 1.0)
     assert iip3 == pytest.approx(10 * math.log10(intercept ** 2 / 400 / 1e-3), abs=0.1)
+
+
+def test_model_low_gain_and_iip3(programs):
+    print("model: in low gain the model follows a1_lo and a3_lo")
+    folder, _, quiet = programs
+    write(folder, PARAMS)
+    gain = model_bench.run_model(folder, quiet, mode="gain", gain_lo=1, amp_v=1e-3, clamp_ns=80, start_ns=120)
+    assert gain["out_500m_v"] / gain["in_amplitude_v"] == pytest.approx(2.5, rel=1e-3)
+    amplitude = 20e-3
+    tones = model_bench.run_model(folder, quiet, mode="twotone", gain_lo=1, amp_v=amplitude, clamp_ns=80, start_ns=120)
+    assert tones["out_490m_v"] == pytest.approx(0.75 * 50 * amplitude ** 3, rel=0.02)
+    iip3 = model_bench.iip3_dbm((tones["out_500m_v"] + tones["out_510m_v"]) / 2,
+                                (tones["out_490m_v"] + tones["out_520m_v"]) / 2, amplitude, 1.0)
+    assert iip3 == pytest.approx(10 * math.log10(4 / 3 * 2.5 / 50 / 400 / 1e-3), abs=0.1)
+
+
+@pytest.mark.parametrize("lo_before", [0, 1])
+def test_model_gain_follows_gain_lo_after_t_switch(programs, lo_before):
+    print(f"model: a GAIN_LO edge from {lo_before} moves the gain t_switch later, not before")
+    folder, _, quiet = programs
+    amplitude, old, new = 1e-3, (10.0, 2.5)[lo_before], (2.5, 10.0)[lo_before]
+    for t_switch in (30.0, 60.0):
+        write(folder, dict(PARAMS, t_switch_ns=t_switch))
+        result = model_bench.run_model(folder, quiet, mode="switch", gain_lo=lo_before, amp_v=amplitude,
+                                       clamp_ns=80, edge_ns=600, stop_ns=800)
+        assert result["out_before_v"] == pytest.approx(old * amplitude, rel=1e-3)
+        assert result["out_after_v"] == pytest.approx(new * amplitude, rel=1e-3)
+        # Amplitudes are read on whole 2 ns periods from the edge
+        assert t_switch <= result["switch_ns"] < t_switch + 2.0 + 1e-6
+    write(folder, dict(PARAMS, t_switch_ns=0.0))
+    result = model_bench.run_model(folder, quiet, mode="switch", gain_lo=lo_before, amp_v=amplitude,
+                                   clamp_ns=80, edge_ns=600, stop_ns=700)
+    assert result["switch_ns"] == pytest.approx(0.0)
 
 
 def test_model_noise_density(programs):
@@ -374,6 +572,14 @@ def test_model_refuses_a_bad_parameter_file(programs):
     write(folder, dict(PARAMS, t_early_ns=10.0))
     with pytest.raises(model_bench.ModelError):
         model_bench.run_model(folder, quiet, mode="gain", amp_v=1e-3, clamp_ns=80, start_ns=120)
+    for name in ("a1_lo", "a3_lo", "v_lim_lo_v", "t_switch_ns"):
+        write(folder, {key: value for key, value in PARAMS.items() if key != name})
+        with pytest.raises(model_bench.ModelError):
+            model_bench.run_model(folder, quiet, mode="gain", gain_lo=1, amp_v=1e-3, clamp_ns=80, start_ns=120)
+    for bad in ({"a1_lo": 0.0}, {"v_lim_lo_v": -1.0}, {"t_switch_ns": -5.0}):
+        write(folder, dict(PARAMS, **bad))
+        with pytest.raises(model_bench.ModelError):
+            model_bench.run_model(folder, quiet, mode="gain", gain_lo=1, amp_v=1e-3, clamp_ns=80, start_ns=120)
     (folder / "jw_lna_rnm.params").write_text("a1 ten\n")
     with pytest.raises(model_bench.ModelError):
         model_bench.run_model(folder, quiet, mode="gain", amp_v=1e-3, clamp_ns=80, start_ns=120)

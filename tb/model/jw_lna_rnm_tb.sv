@@ -15,8 +15,8 @@ module jw_lna_rnm_tb;
   localparam real EN_NS = 72.8;
 
   string mode, params, out_name;
-  real amp_v, tone_hz, second_hz, noise_v, bias_ns, clamp_ns, start_ns, length_ns;
-  int cnt, samples, seed;
+  real amp_v, tone_hz, second_hz, noise_v, bias_ns, clamp_ns, start_ns, length_ns, edge_ns;
+  int cnt, samples, seed, lo_before;
 
   real  vin = 0.0;
   real  vout, idd;
@@ -34,6 +34,7 @@ module jw_lna_rnm_tb;
   logic direct = 1'b0;
   logic direct_bias_en = 1'b0;
   logic direct_clamp = 1'b1;
+  logic gain_lo = 1'b0;
 
   assign bias_en = direct ? direct_bias_en : seq_bias_en;
   assign clamp   = direct ? direct_clamp   : seq_clamp;
@@ -52,6 +53,7 @@ module jw_lna_rnm_tb;
     .vin     (vin),
     .bias_en (bias_en),
     .clamp   (clamp),
+    .gain_lo (gain_lo),
     .vout    (vout),
     .idd     (idd),
     .gain_ok (gain_ok),
@@ -108,6 +110,45 @@ module jw_lna_rnm_tb;
     return 2.0 * $sqrt(c * c + s * s) / counted;
   endfunction
 
+  // Tone amplitude at OUT on each whole period from 20 ns before the edge, the first ten before it
+  localparam int MAX_PERIODS = 2000;
+  real period_amplitude[MAX_PERIODS];
+  int  periods = 0;
+
+  task automatic track_periods(input real edge_time);
+    real period_ns, t, c, s;
+    int  per_period;
+    period_ns = 1.0e9 / tone_hz;
+    per_period = int'(period_ns / STEP_NS);
+    while (periods < MAX_PERIODS && $realtime + period_ns <= edge_time + length_ns) begin
+      c = 0.0;
+      s = 0.0;
+      repeat (per_period) begin
+        #(0.02);
+        t = $realtime * 1.0e-9;
+        vin = amp_v * $sin(2.0 * PI * tone_hz * t);
+        #(0.015);
+        c += vout * $cos(2.0 * PI * tone_hz * t);
+        s += vout * $sin(2.0 * PI * tone_hz * t);
+        #(STEP_NS - 0.035);
+      end
+      period_amplitude[periods] = 2.0 * $sqrt(c * c + s * s) / per_period;
+      periods++;
+    end
+  endtask
+
+  // Time from the edge to the start of the first period after it from which every period stays within 1 dB of the last
+  function automatic real settled_after(input int count);
+    real final_v, band;
+    int  first;
+    final_v = period_amplitude[count - 1];
+    band = 10.0 ** (1.0 / 20.0);
+    first = count - 1;
+    while (first > 10 && period_amplitude[first - 1] >= final_v / band && period_amplitude[first - 1] <= final_v * band)
+      first--;
+    return (first - 10) * 1.0e9 / tone_hz;
+  endfunction
+
   // Run the clock from its first edge
   initial begin
     #(CLK_FIRST_NS);
@@ -127,6 +168,7 @@ module jw_lna_rnm_tb;
     in_cos = 0.0;
     in_sin = 0.0;
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "jw_lna_rnm_tb: no +mode");
+    if ($value$plusargs("gain_lo=%d", lo_before)) gain_lo = (lo_before != 0);
     tone_hz = 500.0e6;
     second_hz = 510.0e6;
     frequencies[0] = 500.0e6;
@@ -208,6 +250,30 @@ module jw_lna_rnm_tb;
       if (t_gain_ok < 0.0) $fatal(1, "jw_lna_rnm_tb: the gain never came");
       $display("ok_ns = %.4f", t_gain_ok);
       $display("early = %0d", early);
+    end
+
+    // One tone across a GAIN_LO edge, on and settled: the tone's amplitude on whole periods from the
+    // edge, and the start of the first period from which it stays within 1 dB of its final value
+    else if (mode == "switch") begin
+      amp_v = real_arg("amp_v");
+      edge_ns = real_arg("edge_ns");
+      length_ns = real_arg("stop_ns") - edge_ns;
+      direct = 1'b1;
+      direct_bias_en = 1'b1;
+      #(real_arg("clamp_ns"));
+      direct_clamp = 1'b0;
+      start_ns = edge_ns - 20.0;
+      run_samples(start_ns);
+      fork
+        begin
+          #(edge_ns - $realtime);
+          gain_lo = !gain_lo;
+        end
+        track_periods(edge_ns);
+      join
+      $display("out_before_v = %.6e", period_amplitude[0]);
+      $display("out_after_v = %.6e", period_amplitude[periods - 1]);
+      $display("switch_ns = %.4f", settled_after(periods));
     end
 
     else $fatal(1, "jw_lna_rnm_tb: unknown mode %0s", mode);

@@ -14,9 +14,11 @@ stage's pMOS M7 takes the input's signal too, beside M4, and in power-down MQ is
 well as by its cascode. The match holds behind the kit's minimum-ESD analog pad. The core is drawn
 (a Magic script) and signed off on its own; every row of the macro simulates its extracted netlist, with the bias, coupling, clamp and control cells as
 schematics. A real-number SystemVerilog model of the macro (`rtl/jw_lna_rnm.sv`) takes its
-parameters from transistor runs at the same corner, and the sequencer goes through the stock
-OpenROAD flow on sky130_fd_sc_hd. The datasheet, written for the radio designer who uses the macro,
-is [doc/datasheet.md](doc/datasheet.md). Open items are listed in `signoff/pending`.
+parameters from transistor runs at the same corner. It has a gain, a third-order term and a soft
+limit for each gain mode, and its gain follows a GAIN_LO edge after the transistors' switching time.
+The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd. The datasheet, written for
+the radio designer who uses the macro, is [doc/datasheet.md](doc/datasheet.md). Open items are
+listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -258,7 +260,7 @@ configuration failed.
 | `rtl/` | jw_seq and its d_cosim wrapper, and the macro's real-number model jw_lna_rnm |
 | `bench/` | ngspice benches: ac, noise, stab, supply, startup, compression, twotone, wake at CNT 10 and at CNT 0, pad (match, mu and noise behind the kit's analog pads); board, pad and mixer models; `benches.toml`, the bench list that the configurations include (with the command benches model, model_wake, seq and flow); `plots/`, the decks of `make plots` |
 | `tb/seq/` | the sequencer's Verilator bench, its Icarus bench around the model and its Icarus reset test |
-| `tb/model/` | the model's runs for the model benches (gain, two tones, noise, wake, given edges) |
+| `tb/model/` | the model's runs for the model benches (gain and two tones in either gain mode, noise, wake, given edges, a GAIN_LO edge) |
 | `flow/` | the sequencer's ORFS configuration, constraints and report scripts |
 | `mk/` | make fragments: layout, sequencer, flow, plots and schematic picture |
 | `scripts/` | measurement scripts for the noise, compression, two-tone and wake benches, the antenna check, the wake sweep, the model benches, the flow's reports, the plots and the bench times |

@@ -40,7 +40,7 @@ with its own transistor runs:
 
 | bench | transistor runs at tt | rows |
 |---|---|---|
-| `model` | ac, the compression sweep and the two-tone run, one ngspice run a level, four at a time | model_gain, model_iip3, model_p1db, the stretch iip3 |
+| `model` | ac in both gain modes, the compression sweep and the two-tone run in each mode, and the gain_edge run, one ngspice run a level, four at a time | model_gain, model_iip3, model_p1db, the stretch iip3, model_gain_lo, model_iip3_lo |
 | `model_wake` | ac, noise, supply, wake runs with the clamp held 1 and 2 cycles (floor-1 sequencer), at CNT 0 and at CNT 10 | model_settle, model_noise_reference, model_wake_timing, model_early |
 | `seq` | ac, wake runs with the clamp held 2 cycles and at CNT 0 | seq_bench, seq_reset |
 
@@ -67,6 +67,37 @@ The sequencer's two planted faults are caught by its own testbenches (`make seq-
 bench and the Icarus reset test), which are the part of the seq bench that shows them, so no
 transistor run is repeated for them. The circuit fault that moves the model's settle time reruns
 `model_wake` alone.
+
+### Low gain
+
+The model's low-gain parameters are fitted as the high-gain ones are. a1_lo is the ac deck's
+low-gain gain at 500 MHz, a3_lo comes from IM3 at the two lowest levels of `bench/twotone_lo.sp`
+that rise 3:1, and v_lim_lo gives the transistors' settled low-gain P1dB. The model bench runs the
+low-gain compression levels -30, -12, -9 and -6 dBm only. P1dB is read between the last level
+within 1 dB and the first one past it, so the sweep's -18 and -3 dBm do not change the reading at tt
+(-8.4689 dBm from the four levels and from the whole `compression_lo` bench alike). The switching
+time t_switch_ns is the longer of the two settlings of the `gain_edge` bench. In `model_wake` and
+`seq` the model takes a1_lo from their ac run and is linear in both modes, and its gain changes at
+the GAIN_LO edge itself, since those benches check the wake and READY. The model's added noise is
+the high-gain figure in both modes, so its low-gain output noise is below the transistors', whose
+noise figure rises in low gain.
+
+| figure (tt, schematic) | model | transistors | difference |
+|---|---|---|---|
+| low-gain gain at -30 dBm (dB) | 7.8903 | 7.8913 | 0.0010 |
+| low-gain IIP3 at -20 dBm a tone (dBm) | 2.2513 | 2.0406 | 0.2108 |
+| low-gain input P1dB (dBm) | -8.6317 | -8.4689 | 0.1628 |
+
+The transistors settle within 1 dB from the first whole tone period after a GAIN_LO edge both ways,
+so t_switch_ns reads 1.923 ns, the start of that period, a bound on the switching time at the
+bench's resolution.
+
+The low-gain runs raised the `model` bench from 119 s of wall time and 320 s of CPU time to 193 s
+and 559 s, in two runs one after the other on the same load (schematic, tt, four runs at a time on
+three cores, a free slot now taking the next run as soon as any run ends). Of the CPU time added,
+the gain_edge run took 42 s, the three low-gain two-tone levels 109 s and the four low-gain
+compression levels 86 s. Single runs at other loads read 150 s and 365 s before, and 221 to 271 s
+and 561 to 662 s after.
 
 ## Recording the time
 
