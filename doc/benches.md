@@ -112,3 +112,27 @@ run with no record or a garbled one. A deck's post script is not timed.
 The pad bench (`bench/pad.sp`) puts the kit's analog pads between the port and IN. It runs one `sp`
 sweep behind each pad, one for mu with both ports at 50 ohm, and one `.noise` behind each pad, and
 takes about 4 s a corner; it is timed like every other deck.
+It runs the same in low gain, then sweeps a capacitance at IN with no pad (its diodes shrunk to
+nothing and its metal as the added capacitance) in 50 fF steps in each mode, and interpolates where
+the worst S11 in the band crosses -8 dB. With that sweep it takes about 20 s a corner.
+
+## Gain-step benches
+
+Every deck takes the parameter `gain_lo` (0 unless a row sets it), which drives GAIN_LO. Rows that
+need low gain on an existing bench set it with `at = {gain_lo = 1}` (stab, wake, the sleep current), so
+signoff runs that bench a second time at each corner. The others are low-gain decks of their own or
+run both modes in one deck:
+
+| bench | what it runs | CPU a corner at tt, schematic |
+|---|---|---|
+| ac | both modes' operating points and bands; the step, the DC shift between the modes, S11 in low gain | 0.1 s more |
+| noise_lo | the step at 500 MHz, then `.noise` in low gain; the post script takes the step off the worst noise figure | 5 s |
+| compression_lo | the 500 MHz tone at -30 dBm (150 ns) and at -18 to -3 dBm (400 ns each) | 169 s, with the levels before the -24 and -14 dBm ones were dropped |
+| twotone_lo | -30, -25 and -20 dBm a tone, 20 ps steps, where IM3 is near -60 dBc | 94 s |
+| gain_edge | a -30 dBm tone across GAIN_LO rising and a -40 dBm tone across GAIN_LO falling, each at 200 ns of a 400 ns run; the settling is read on whole periods against the mean of the last 40 ns, which must be flat to 0.2 dB | 45 s |
+| supply | runs to 10 us, with GAIN_LO high from 9 us, and compares the last 0.5 us with the 0.5 us before | 1 s more |
+| noise | under the 20 mismatch samples, the operating point in both modes | 1 s more |
+
+The two-tone deck in low gain keeps to 20 ps steps: the 10 ps that the high-gain deck needs at ff_hot
+is for IM3 near -80 dBc, 20 dB below where the low-gain levels read it. The figures come from
+`signoff sim signoff/jacana_wake.toml BENCH --corner tt --schematic` on 29edfcb.
