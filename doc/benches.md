@@ -127,7 +127,7 @@ run both modes in one deck:
 |---|---|---|
 | ac | both modes' operating points and bands; the step, the DC shift between the modes, S11 in low gain | 0.1 s more |
 | noise_lo | the step at 500 MHz, then `.noise` in low gain; the post script takes the step off the worst noise figure | 5 s |
-| compression_lo | the 500 MHz tone at -30 dBm (150 ns) and at -18 to -3 dBm (400 ns each) | 169 s, with the levels before the -24 and -14 dBm ones were dropped |
+| compression_lo | the 500 MHz tone at -30 dBm (150 ns) and at -18 to -3 dBm (400 ns each) | 169 s, measured with one level more than the sweep now has |
 | twotone_lo | -30, -25 and -20 dBm a tone, 20 ps steps, where IM3 is near -60 dBc | 94 s |
 | gain_edge | a -30 dBm tone across GAIN_LO rising and a -40 dBm tone across GAIN_LO falling, each at 200 ns of a 400 ns run; the settling is read on whole periods against the mean of the last 40 ns, which must be flat to 0.2 dB | 45 s |
 | supply | runs to 10 us, with GAIN_LO high from 9 us, and compares the last 0.5 us with the 0.5 us before | 1 s more |
