@@ -26,10 +26,11 @@ set wr_singlescale
 
 * One run a level from the operating point. Even-order products move R_T C_T, R5 C5, GQ and the
 * servo, so the last ten tone periods of a level near P1dB are read after 380 ns; at ss_cold the
-* gain near P1dB is then within 0.1 dB of its value after 1 us. The three lowest levels hardly move
-* those nodes and are read after 130 ns. The gain is more than 1 dB down at -18 dBm at every corner,
-* and -15 dBm leaves room for a stronger output stage. A 40 ps cap reads P1dB as 20 ps did.
-foreach dbm -40 -34 -30 -27 -24 -21 -18 -15
+* gain near P1dB is then within 0.1 dB of its value after 1 us. The two lowest levels hardly move
+* those nodes and are read after 130 ns. P1dB lies between -24 and -18 dBm at every corner, so the
+* sweep needs no level between -30 and -24 dBm, and -15 dBm leaves room for a stronger output stage.
+* A 40 ps cap reads P1dB as 20 ps did.
+foreach dbm -40 -30 -24 -21 -18 -15
   let peak = sqrt(8 * 50 * 1e-3 * 10^($dbm / 10))
   alterparam amp = $&peak
   reset

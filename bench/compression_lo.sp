@@ -25,10 +25,10 @@ set num_threads=1
 set wr_singlescale
 
 * One run a level from the operating point, as in the high-gain sweep. The low-gain P1dB lies near
-* -9 dBm at every corner, so the sweep starts at -30 dBm, where the gain is flat to 0.1 dB up to
-* -18 dBm, and the levels from -18 dBm are read after 380 ns, where the even-order products have
-* moved the slow DC paths.
-foreach dbm -30 -18 -12 -9 -6 -3
+* -9 dBm at every corner (-7.6 to -10.1 on the schematic), so the sweep reads -30 dBm, where the gain
+* is flat to 0.1 dB up to -18 dBm, and then -12, -9 and -6 dBm after 380 ns, where the even-order
+* products have moved the slow DC paths.
+foreach dbm -30 -12 -9 -6
   let peak = sqrt(8 * 50 * 1e-3 * 10^($dbm / 10))
   alterparam amp = $&peak
   reset

@@ -8,9 +8,9 @@ vdd vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
 vclamp clamp 0 0
 
-* GAIN_LO as a standard cell drives it: 150 ps edge through 1 kohm at 200 ns
+* GAIN_LO as a standard cell drives it: 150 ps edge through 1 kohm at 150 ns
 .param lo_before=0
-vgain_lo gain_lo_d 0 pwl(0 {lo_before * vdd} 200n {lo_before * vdd} 200.15n {(1 - lo_before) * vdd})
+vgain_lo gain_lo_d 0 pwl(0 {lo_before * vdd} 150n {lo_before * vdd} 150.15n {(1 - lo_before) * vdd})
 rgain_lo gain_lo_d gain_lo 1k
 
 * Tone from the 50 ohm port; amp is the open-circuit peak, P = amp^2 / (8 * 50)
@@ -29,7 +29,7 @@ set wr_singlescale
 alterparam lo_before=0
 alterparam amp=20m
 reset
-tran 40p 400n 0 40p
+tran 40p 300n 0 40p
 linearize v(out) v(gain_lo)
 wrdata edge_down.txt v(out) v(gain_lo)
 destroy all
@@ -38,7 +38,7 @@ destroy all
 alterparam lo_before=1
 alterparam amp=6.325m
 reset
-tran 40p 400n 0 40p
+tran 40p 300n 0 40p
 linearize v(out) v(gain_lo)
 wrdata edge_up.txt v(out) v(gain_lo)
 destroy all

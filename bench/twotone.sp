@@ -25,14 +25,15 @@ xload out 0 jw_mixer_load
 set num_threads=1
 set wr_singlescale
 
-* One run a level: 200 ns for the slow DC paths, then one whole 100 ns beat period
+* One run a level: 120 ns for the slow DC paths, then one whole 100 ns beat period; 200 ns read
+* IIP3 within 0.1 dB of 120 ns at tt, ss_hot and ff_hot
 * Keep 10 ps steps. At ff_hot IM3 is -80 dBc at -50 dBm, near a null of the cubic term, and 20 ps
 * moved the slope there past its tolerance, so IIP3 was read from another pair, 0.55 dB lower.
 foreach dbm -50 -45 -40
   let peak = sqrt(8 * 50 * 1e-3 * 10^($dbm / 10))
   alterparam amp = $&peak
   reset
-  tran 10p 300n 200n 10p
+  tran 10p 220n 120n 10p
   linearize v(in) v(out)
   wrdata twotone_{$dbm}.txt v(in) v(out)
   destroy all

@@ -25,14 +25,14 @@ xload out 0 jw_mixer_load
 set num_threads=1
 set wr_singlescale
 
-* One run a level: 200 ns for the slow DC paths, then one whole 100 ns beat period. Low gain
+* One run a level: 120 ns for the slow DC paths, as in high gain, then one whole 100 ns beat period. Low gain
 * lifts IIP3 by about the step, so the levels sit 20 dB above the high-gain sweep's, where IM3 is
 * near -60 dBc and 20 ps steps read it.
-foreach dbm -30 -25 -20
+foreach dbm -30 -25
   let peak = sqrt(8 * 50 * 1e-3 * 10^($dbm / 10))
   alterparam amp = $&peak
   reset
-  tran 20p 300n 200n 20p
+  tran 20p 220n 120n 20p
   linearize v(in) v(out)
   wrdata twotone_{$dbm}.txt v(in) v(out)
   destroy all

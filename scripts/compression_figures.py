@@ -8,9 +8,9 @@ import sys
 from pathlib import Path
 
 # Levels of the sign-off's sweeps in high and low gain, and the datasheet plot's, which goes on to -12 dBm
-LEVELS = (-40, -34, -30, -27, -24, -21, -18, -15)
-LOW_GAIN_LEVELS = (-30, -18, -12, -9, -6, -3)
-PLOT_LEVELS = LEVELS + (-12,)
+LEVELS = (-40, -30, -24, -21, -18, -15)
+LOW_GAIN_LEVELS = (-30, -12, -9, -6)
+PLOT_LEVELS = (-40, -34, -30, -27, -24, -21, -18, -15, -12)
 
 
 class CompressionError(Exception):

@@ -55,7 +55,10 @@ SEQ_WAKES = ("hold2", "cnt0")
 # Low-gain compression levels for the soft limit: the sweep up to its first level past P1dB at tt
 # (-8.7 dBm). P1dB is read between the last level within 1 dB and the first one past it, so the
 # sweep's -18 and -3 dBm change no figure here and are left out to save their runs.
-LOW_GAIN_LIMIT_LEVELS = (-30, -12, -9, -6)
+LOW_GAIN_LIMIT_LEVELS = (-30, -9, -6)
+# Low-gain two-tone levels: a3 from the lowest pair, the model's IIP3 checked at the level above;
+# the sign-off's twotone_lo bench reads only the pair
+LOW_GAIN_TONE_LEVELS = (-30, -25, -20)
 
 # The ac deck prints the low-gain gain at 500 MHz; the port's transfer to IN is added for the model
 AC_LOW_GAIN_EDIT = (r"^(meas ac gain_lo_500m_db find gain at=500meg)$", r"\1\nmeas ac in_lo_500m_db find vdb(in) at=500meg")
@@ -494,7 +497,7 @@ def linearity_runs(root, folder, header, netlist, jobs):
     and settled; the model_wake bench times the wake.
     """
     levels = compression_figures.LEVELS
-    low_tones = deck_levels("bench/twotone_lo.sp", root)
+    low_tones = LOW_GAIN_TONE_LEVELS
     missing = set(LOW_GAIN_LIMIT_LEVELS) - set(deck_levels("bench/compression_lo.sp", root))
     if missing:
         raise ModelError(f"bench/compression_lo.sp does not sweep {sorted(missing)} dBm")

@@ -16,7 +16,7 @@ TONE_HZ = 500e6
 PORT_OHMS = 50.0
 WAKE_COLUMNS = ("out", "in", "en", "ready", "clamp", "bias_en")
 # Low-gain levels of bench/plots/compression_lo.sp: the sign-off's, and on to 0 dBm
-LOW_GAIN_PLOT_LEVELS = compression_figures.LOW_GAIN_LEVELS + (0,)
+LOW_GAIN_PLOT_LEVELS = (-30, -18, -12, -9, -6, -3, 0)
 CORNER_COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan",
                   "ff_hot": "tab:orange"}
 

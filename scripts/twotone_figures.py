@@ -145,11 +145,25 @@ def main(argv=None):
                   f"IM3 {reading['im3_dbc']:.2f} dBc, "
                   f"{'expansive' if reading['sign'] > 0 else 'compressive'}, "
                   f"IIP3 from this level {intercept(reading):.2f} dBm", file=sys.stderr)
-        value, rise, pair, passed = iip3(readings)
+        null = 0
+        try:
+            value, rise, pair, passed = iip3(readings)
+        except TwoToneError as error:
+            # a3 changes sign between the levels, so higher orders set IM3 near its null and no
+            # pair rises 3:1; the lowest intercept of any level stands for IIP3, as a bound
+            if len({reading["sign"] for reading in readings}) < 2:
+                raise
+            print(f"twotone: {error}", file=sys.stderr)
+            lowest = min(readings, key=intercept)
+            ordered = sorted(readings, key=lambda reading: reading["level"])
+            value, rise, pair, passed, null = intercept(lowest), slope(ordered[-2], ordered[-1]), (lowest,), [], 1
+            print(f"twotone: a3 changes sign between the levels; IIP3 is the lowest intercept, "
+                  f"from {lowest['level']:g} dBm", file=sys.stderr)
         level = pair[0]["level"]
         for reason in passed:
             print(f"twotone: passed over {reason}", file=sys.stderr)
-        print(f"twotone: read at {level:g} dBm and the next level up", file=sys.stderr)
+        if not null:
+            print(f"twotone: read at {level:g} dBm and the next level up", file=sys.stderr)
     except TwoToneError as error:
         print(f"twotone: error: {error}", file=sys.stderr)
         return 1
@@ -157,6 +171,7 @@ def main(argv=None):
     print(f"im3_slope = {rise:.4f}")
     print(f"iip3_level_dbm = {level:.1f}")
     print(f"a3_sign = {pair[0]['sign']}")
+    print(f"a3_null = {null}")
     for reading in readings:
         print(f"iip3_at_{abs(reading['level']):g}_dbm = {intercept(reading):.4f}")
     return 0

@@ -216,7 +216,7 @@ def test_switching_time_refuses_swapped_or_missing_runs(tmp_path):
 
 def test_deck_levels(tmp_path):
     print("model: levels read from a deck's foreach line")
-    assert model_bench.deck_levels("bench/twotone_lo.sp", ROOT) == [-30, -25, -20]
+    assert model_bench.deck_levels("bench/twotone_lo.sp", ROOT) == [-30, -25]
     assert set(model_bench.LOW_GAIN_LIMIT_LEVELS) <= set(model_bench.deck_levels("bench/compression_lo.sp", ROOT))
     deck = tmp_path / "bench.sp"
     deck.write_text("* title\n.control\nforeach dbm -30 -25.5 -20\nend\n.endc\n")

@@ -143,3 +143,35 @@ def test_one_tone_missing_fails(tmp_path, capsys):
     for level in twotone_figures.LEVELS:
         write_level(tmp_path / f"twotone_{level:g}.txt", level, tones=(500e6, 600e6))
     assert twotone_figures.main(["--dir", str(tmp_path)]) == 1
+
+
+def write_fifth(path, level, a1, a3, a5, delay=0.3e-9, tones=(500e6, 510e6)):
+    """One level through y = a1 x + a3 x^3 + a5 x^5, the IN pin at half the source."""
+    amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10)) / 2
+    time = np.arange(0, 200e-9 + STEP / 2, STEP)
+    x = amplitude * (np.cos(2 * math.pi * tones[0] * (time - delay)) + np.cos(2 * math.pi * tones[1] * (time - delay) + 0.7))
+    drive = amplitude * (np.cos(2 * math.pi * tones[0] * time) + np.cos(2 * math.pi * tones[1] * time + 0.7))
+    np.savetxt(path, np.column_stack((time, drive, a1 * x + a3 * x ** 3 + a5 * x ** 5)), fmt="%.12e")
+
+
+def test_a_cubic_null_reads_the_lowest_intercept(tmp_path, capsys):
+    print("twotone: a3 against a5 of the other sign, so IM3's sign flips within the sweep")
+    # IM3's cubic and fifth-order parts cancel near 1.3 mV at IN, between -48 and -46 dBm a tone
+    for level in twotone_figures.LEVELS:
+        write_fifth(tmp_path / f"twotone_{level:g}.txt", level, a1=10.0, a3=20.0, a5=-2.0e6)
+    assert twotone_figures.main(["--dir", str(tmp_path)]) == 0
+    output = capsys.readouterr()
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in output.out.split("\n") if " = " in line)}
+    assert figures["a3_null"] == 1
+    intercepts = [figures[f"iip3_at_{abs(level):g}_dbm"] for level in twotone_figures.LEVELS]
+    assert figures["iip3_dbm"] == pytest.approx(min(intercepts), abs=1e-3)
+    assert figures["iip3_level_dbm"] == -40
+    assert "changes sign" in output.err
+
+
+def test_a_plain_cubic_is_no_null(tmp_path, capsys):
+    print("twotone: a plain cubic reports no null")
+    status, figures = run(tmp_path, capsys)
+    assert status == 0
+    assert figures["a3_null"] == 0
