@@ -136,3 +136,29 @@ run both modes in one deck:
 The two-tone deck in low gain keeps to 20 ps steps: the 10 ps that the high-gain deck needs at ff_hot
 is for IM3 near -80 dBc, 20 dB below where the low-gain levels read it. The figures come from
 `signoff sim signoff/jacana_wake.toml BENCH --corner tt --schematic` on 29edfcb.
+
+### Cuts for the gain-step benches
+
+The first clean-clone run with the gain-step mode (c3e9baf) took 2035 s and 244 CPU minutes, against
+30 minutes and 200 CPU minutes. The decks were cut as below, and the low-gain wake and kick rows were
+given their worst corners (`signoff/jacana_wake.toml` gives the reasons). Figures are jw_core
+extracted, before from that CI run and after from `signoff sim signoff/jacana_wake.toml BENCH` on the
+commit after it, or from a copy of the CI run's deck where a corner is marked scratch.
+
+| bench | cut | figure | corner | before | after |
+|---|---|---|---|---|---|
+| compression | -34 and -27 dBm dropped (P1dB lies between -24 and -18 dBm) | input P1dB (dBm) | tt | -20.003 | -20.003 |
+| | | | ss_cold | -23.169 | -23.169 |
+| compression_lo | -18 and -3 dBm dropped | low-gain P1dB (dBm) | tt | -8.348 | -8.348 |
+| | | | ss_cold | -7.245 | -7.245 |
+| twotone | 120 ns of settling instead of 200 ns | IIP3 (dBm) | tt (scratch) | -8.093 | -8.058 |
+| | | | ss_hot (scratch) | -9.481 | -9.572 |
+| | | | ff_hot (scratch) | -8.85 | -8.915 |
+| twotone_lo | -20 dBm dropped; 120 ns of settling | low-gain IIP3 (dBm) | tt | 2.620 | 2.550 |
+| | | | ss_cold | 1.070 | 1.422 |
+| gain_edge | edge at 150 ns of a 300 ns run instead of 200 of 400 | settling (ns) | tt, ss_cold | 1.92 | 1.92 |
+
+The low-gain two-tone reading at ss_cold moved by 0.35 dB; it is a printed stretch row. The CPU
+time a run takes depends on how many run beside it: with eight runs at once, the cut compression deck
+took as long per corner as the uncut one had in CI, so the table of times in the README comes from
+the CI run alone.
