@@ -158,7 +158,10 @@ commit after it, or from a copy of the CI run's deck where a corner is marked sc
 | | | | ss_cold | 1.070 | 1.422 |
 | gain_edge | edge at 150 ns of a 300 ns run instead of 200 of 400 | settling (ns) | tt, ss_cold | 1.92 | 1.92 |
 
-The low-gain two-tone reading at ss_cold moved by 0.35 dB; it is a printed stretch row. The CPU
+At ss_hot the CI run gave no IIP3, because a3 changes sign between -50 and -45 dBm there and no pair
+rose 2 dB per dB; the script now takes the lowest of the levels' intercepts in that case and says so
+(`a3_null = 1`), and the before figure is that reading of the CI run's files. The low-gain two-tone
+reading at ss_cold moved by 0.35 dB; it is a printed stretch row. The CPU
 time a run takes depends on how many run beside it: with eight runs at once, the cut compression deck
 took as long per corner as the uncut one had in CI, so the table of times in the README comes from
 the CI run alone.
