@@ -26,8 +26,9 @@ set wr_singlescale
 
 * One run a level from the operating point, as in the high-gain sweep. The low-gain P1dB lies near
 * -9 dBm at every corner (-7.6 to -10.1 on the schematic), so the sweep reads -30 dBm, where the gain
-* is flat to 0.1 dB up to -18 dBm, and then -12, -9 and -6 dBm after 380 ns, where the even-order
-* products have moved the slow DC paths.
+* is flat to 0.1 dB up to -18 dBm, and then -12, -9 and -6 dBm after 280 ns, where the even-order
+* products have moved the slow DC paths; the row's 9 dB of margin does not need the 380 ns of the
+* high-gain sweep.
 foreach dbm -30 -12 -9 -6
   let peak = sqrt(8 * 50 * 1e-3 * 10^($dbm / 10))
   alterparam amp = $&peak
@@ -35,7 +36,7 @@ foreach dbm -30 -12 -9 -6
   if $dbm < -28
     tran 40p 150n 0 40p
   else
-    tran 40p 400n 0 40p
+    tran 40p 300n 0 40p
   end
   linearize v(in) v(out)
   wrdata compression_{$dbm}.txt v(in) v(out)

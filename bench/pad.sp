@@ -101,7 +101,7 @@ setplot noise7
 write noise_esd_lo.raw
 
 * Capacitance at IN that keeps S11 at -8 dB or below over the band, in each mode, with no pad: the
-* pad's diodes shrink to nothing and its metal becomes the added capacitance, in 50 fF steps,
+* pad's diodes shrink to nothing and its metal becomes the added capacitance, in 100 fF steps,
 * interpolated where S11 crosses -8 dB
 alterparam pad_pairs=1e-6
 setplot const
@@ -117,7 +117,7 @@ foreach mode 0 1
   let const.found = 0
   let const.below_ff = 0
   let const.below_db = -100
-  foreach added 0 50 100 150 200 250 300 350 400 450 500 550 600 650 700 750 800 850 900 950 1000 1100 1200 1300 1400 1500 1700 2000
+  foreach added 0 100 200 300 400 500 600 700 800 900 1000 1200 1500 2000
     if const.found = 0
       setplot const
       let metal = $added * 1e-15

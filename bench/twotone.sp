@@ -27,13 +27,18 @@ set wr_singlescale
 
 * One run a level: 120 ns for the slow DC paths, then one whole 100 ns beat period; 200 ns read
 * IIP3 within 0.1 dB of 120 ns at tt, ss_hot and ff_hot
-* Keep 10 ps steps. At ff_hot IM3 is -80 dBc at -50 dBm, near a null of the cubic term, and 20 ps
-* moved the slope there past its tolerance, so IIP3 was read from another pair, 0.55 dB lower.
+* Keep 10 ps steps at -50 dBm. At ff_hot IM3 is -80 dBc there, near a null of the cubic term, and
+* 20 ps moved the slope of the lowest pair past its tolerance, so IIP3 was read from another pair,
+* 0.55 dB lower. The higher levels, with IM3 at -73 dBc and above, take 20 ps steps.
 foreach dbm -50 -45 -40
   let peak = sqrt(8 * 50 * 1e-3 * 10^($dbm / 10))
   alterparam amp = $&peak
   reset
-  tran 10p 220n 120n 10p
+  if $dbm < -47
+    tran 10p 220n 120n 10p
+  else
+    tran 20p 220n 120n 20p
+  end
   linearize v(in) v(out)
   wrdata twotone_{$dbm}.txt v(in) v(out)
   destroy all

@@ -158,6 +158,14 @@ commit after it, or from a copy of the CI run's deck where a corner is marked sc
 | | | | ss_cold | 1.070 | 1.422 |
 | gain_edge | edge at 150 ns of a 300 ns run instead of 200 of 400 | settling (ns) | tt, ss_cold | 1.92 | 1.92 |
 
+A second clean-clone run after these cuts (c2fefa7) took 1849 s and 212 CPU minutes, so three more
+cuts followed: the two-tone deck's -45 and -40 dBm levels take 20 ps steps (IIP3 -8.918 against
+-8.915 dBm at ff_hot and -9.572 against -9.572 at ss_hot, scratch copies of that run's decks), the
+low-gain compression levels from -12 dBm are read after 280 ns instead of 380 ns, and the pad bench's
+capacitance sweep takes 100 fF steps. The low-gain wake rows moved from the wake bench (CNT = 10) to
+wake_cnt0 (CNT = 0), whose runs are shorter and whose hold is the one the step's RC nodes find
+hardest.
+
 At ss_hot the CI run gave no IIP3, because a3 changes sign between -50 and -45 dBm there and no pair
 rose 2 dB per dB; the script now takes the lowest of the levels' intercepts in that case and says so
 (`a3_null = 1`), and the before figure is that reading of the CI run's files. The low-gain two-tone
