@@ -224,13 +224,96 @@ five-pair ESD pad. The table above gives S11, mu and the noise figure behind eac
 minimum-ESD pad: behind it S11 is at most -8.16 dB (ff_hot) and the noise figure at most 4.18 dB
 (ss_hot). Behind the five-pair pad S11 reaches -6.45 dB at ff_hot, so the match does not hold there.
 At ff_hot the match keeps -8 dB with the minimum-ESD pad's 0.51 pF at IN (diodes and metal) and
-0.16 dB to spare; the capacitance it tolerates at each corner has not been swept.
+0.16 dB to spare; the capacitance that the match tolerates at each corner, in both modes, is in
+"Gain-step mode".
 
 ### Noise at 100 MHz
 
 The flicker noise of the core's devices costs 0.7 dB of noise figure at 100 MHz at tt (3.29 dB, and
 2.59 dB with every device's 1/f part left out) and 0.6 to 1.1 dB at the other corners. Above about
 4 MHz of flicker corner at tt the output noise is white (noise plot below).
+
+## Gain-step mode
+
+GAIN_LO high lowers the gain at 500 MHz by 10.8 to 12.9 dB over the corners and raises the input
+P1dB by about 13 dB, with the input still matched. You set it from the AGC at any time while the
+macro is on; it needs no clamp and no sequencer step, and it may be held high through a wake and in
+power-down. In low gain M3 leaves the signal path and a replica takes its current, a feedback path
+beside RF keeps the input's real part, G5 follows OUTI down and a 65 ohm shunt at OUT sets the rest
+(`jw_step.md`). No switch closes a DC path, so the operating point moves by at most 1.4 mV between
+the modes (2.8 mV under mismatch, 20 samples at tt), and a tone at OUT is within 1 dB of its new
+amplitude in the first whole period after either edge.
+
+Both modes at every corner, jw_core extracted and the other leaves as schematics, from the CI run on
+1bda94b (the benches' logs; the noise figures come from `.noise`):
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| gain at 500 MHz, high / low (dB) | 20.27 / 8.00 | 19.93 / 7.14 | 20.08 / 7.79 | 20.65 / 7.79 | 19.10 / 8.31 | ac |
+| gain step at 500 MHz (dB) | 12.27 | 12.79 | 12.29 | 12.86 | 10.79 | ac, row gain_step |
+| gain, least in the band, high / low (dB) | 18.01 / 6.35 | 16.86 / 6.03 | 16.86 / 6.72 | 19.09 / 4.86 | 17.58 / 5.34 | ac |
+| S11 worst, high / low (dB) | -11.29 / -11.99 | -11.21 / -11.69 | -11.39 / -11.76 | -10.52 / -10.64 | -9.73 / -10.77 | ac, rows s11, s11_lo |
+| S11 behind the minimum-ESD pad, high / low (dB) | -9.34 / -9.93 | -9.20 / -9.56 | -9.31 / -9.60 | -9.05 / -9.25 | -8.17 / -9.07 | pad, rows s11_pad, s11_pad_lo |
+| S11 behind the five-pair ESD pad, high / low (dB) | -7.20 / -7.66 | -6.95 / -7.22 | -6.97 / -7.20 | -7.35 / -7.59 | -6.44 / -7.19 | pad, printed |
+| capacitance at IN the match tolerates, high / low (fF) | 948 / 1137 | 892 / 1001 | 931 / 1020 | 905 / 1008 | 554 / 879 | pad, printed |
+| noise figure worst, high / low (dB) | 3.42 / 7.67 | 3.23 / 6.82 | 4.37 / 8.04 | 3.45 / 8.53 | 4.03 / 7.90 | noise, noise_lo (.noise) |
+| low-gain noise figure less the step (dB) | -4.61 | -5.97 | -4.25 | -4.33 | -2.89 | noise_lo, row nf_lo (.noise) |
+| noise figure behind the minimum-ESD pad, high / low (dB) | 3.48 / 7.67 | 3.30 / 6.82 | 4.45 / 8.19 | 3.46 / 8.53 | 4.04 / 7.91 | pad (.noise) |
+| noise figure behind the five-pair ESD pad, high / low (dB) | 3.69 / 7.68 | 3.52 / 6.87 | 4.72 / 8.50 | 3.48 / 8.54 | 4.06 / 7.91 | pad (.noise) |
+| input P1dB, settled, high / low (dBm) | -20.00 / -8.22 | -23.17 / -6.55 | -22.14 / -8.90 | -18.79 / -8.37 | -20.17 / -9.92 | compression, compression_lo |
+| two-tone IIP3, high / low (dBm) | -8.06 / 2.55 | -13.75 / 1.42 | -9.57 / 2.30 | -8.67 / 3.70 | -8.92 / 0.94 | twotone, twotone_lo |
+| settling after GAIN_LO rises / falls (ns) | 1.92 / 1.92 | 1.92 / 1.92 | 1.92 / 1.92 | 1.92 / 1.92 | 1.92 / 1.92 | gain_edge |
+| supply power, high / low (mW) | 16.47 / 16.46 | 9.42 / 9.41 | 14.68 / 14.67 | 17.33 / 17.31 | 27.45 / 27.42 | supply |
+| mu behind the minimum-ESD pad, high / low | 1.0056 / 1.3916 | 1.0076 / 1.3669 | 1.0079 / 1.3256 | 1.0039 / 1.4961 | 1.0039 / 1.4114 | pad |
+| largest DC move between the modes (mV) | 0.86 | 0.46 | 0.80 | 0.84 | 1.42 | ac, row gain_step_dc |
+
+The figures are against the mode's rows: step 10 to 14 dB, S11 at most -8 dB in low gain without and
+with the minimum-ESD pad, the low-gain noise figure less the step at most 4.5 dB, the low-gain P1dB
+at least -18 dBm, the settling at most 100 ns, power in low gain no higher than in high gain at tt
+(0.08 % lower), and the low-gain IIP3's stretch bar of 0 dBm, met at every corner. The settling reads
+1.92 ns, the first whole period after the edge, which is the bench's resolution. A -22 dBm tone
+across the high-to-low edge, near the high-gain P1dB, also settled in one period at ss_cold and
+ss_hot (a copy of the gain_edge deck, schematic). With GAIN_LO held high the wake at CNT = 0 takes
+283.4 ns and READY keeps its margin at ss_cold and ss_hot, and the sleep current is 0.46 uA at
+ff_hot. mu in low gain is at least 1.33 behind the minimum-ESD pad at every corner and 1.33 without a
+pad at ss_hot; the kick in low gain reads 0.45 mV at ss_hot and 0.41 mV at ff_cold.
+
+Behind the five-pair ESD pad S11 misses -8 dB in both modes (-6.44 dB at ff_hot in high gain), so use
+the minimum-ESD pad. The capacitance row gives the largest capacitance at IN, with no pad, for which
+S11 stays at -8 dB or below over the band; the minimum-ESD pad adds about 0.51 pF, so at ff_hot in
+high gain it leaves about 40 fF for your own routing.
+
+The operating points of both modes (ac bench, same run):
+
+| node | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| P high / low (V) | 1.0713 / 1.0714 | 1.2069 / 1.2069 | 0.9611 / 0.9612 | 1.1668 / 1.1669 | 0.9183 / 0.9183 |
+| S2 high / low (V) | 0.8025 / 0.8023 | 0.8215 / 0.8214 | 0.8007 / 0.8005 | 0.8058 / 0.8056 | 0.8063 / 0.8059 |
+| S3 high / low (V) | 0.8025 / 0.8023 | 0.8215 / 0.8214 | 0.8007 / 0.8005 | 0.8058 / 0.8056 | 0.8063 / 0.8059 |
+| Q high / low (V) | 0.8025 / 0.8023 | 0.8215 / 0.8214 | 0.8007 / 0.8005 | 0.8058 / 0.8056 | 0.8063 / 0.8059 |
+| G5 high / low (V) | 1.3879 / 1.3879 | 1.4819 / 1.4819 | 1.3383 / 1.3383 | 1.4518 / 1.4518 | 1.3233 / 1.3233 |
+| OUTI high / low (V) | 0.4437 / 0.4437 | 0.5309 / 0.5309 | 0.3958 / 0.3958 | 0.5080 / 0.5080 | 0.3606 / 0.3607 |
+| G7 high / low (V) | 0.4217 / 0.4226 | 0.3106 / 0.3110 | 0.3942 / 0.3950 | 0.4569 / 0.4578 | 0.4962 / 0.4976 |
+
+### When to switch
+
+Low gain raises both the noise floor and IIP3, so above some input level it gives the better ratio
+of signal to noise and third-order distortion. `scripts/agc_point.py` finds that level at each corner
+from the run's `values.csv`: for one of two equal tones at level P, the noise floor is
+kT B + NF of the mode and the distortion ratio 2 (IIP3 - P), and the level is where the two modes'
+combined ratios are equal. In 1 MHz of bandwidth (CI run on 1bda94b):
+
+| corner | NF high / low (dB) | IIP3 high / low (dBm) | P1dB high / low (dBm) | switch at (dBm) | SNDR there (1 MHz, dB) |
+|---|---|---|---|---|---|
+| tt | 3.42 / 7.67 | -8.06 / 2.55 | -20.00 / -8.22 | -41.5 | 64.8 |
+| ss_cold | 3.23 / 6.82 | -13.75 / 1.42 | -23.17 / -6.55 | -45.7 | 61.4 |
+| ss_hot | 4.37 / 8.04 | -9.57 / 2.30 | -22.14 / -8.90 | -42.5 | 63.4 |
+| ff_cold | 3.45 / 8.53 | -8.67 / 3.70 | -18.79 / -8.37 | -41.5 | 64.0 |
+| ff_hot | 4.03 / 7.90 | -8.92 / 0.94 | -20.17 / -9.92 | -42.1 | 64.0 |
+
+Switch to low gain from about -42 dBm (-46 dBm at ss_cold), well below the high-gain P1dB, and back
+to high gain a few dB lower to give the AGC hysteresis. In a narrower channel the level moves down by
+a third of the bandwidth ratio in dB (200 kHz: -43.8 dBm at tt).
 
 ## Power and sleep current
 
@@ -378,6 +461,12 @@ at exactly 85 C and 1.89 V, the wake bench at the crossings, and every crossing 
 work. The plots below were made before the margins work and have not been made again.
 
 ## Plots
+
+The gain and S11 plot and the noise-figure plot show both gain modes and were made again on 1bda94b
+(`signoff sim bench/plots/plots.toml plot_ac` and `plot_noise`, then `scripts/plots.py draw`); each
+names its run. The compression plot and the wake plot were not made again with the gain step, so
+they show the core before the margins work and the compression plot has no low-gain curves yet;
+`make plots` makes all four.
 
 The curves below were made by `make plots` on b36152c, 8d407da and e00bf7e (all the circuit of 69f4324; each plot names its commit, and the wake plot's working tree differed from e00bf7e only in README and datasheet text), 2026-12-23, with jw_core
 extracted and the other leaves as schematics.

@@ -283,3 +283,24 @@ The last column is the compression bench as it was before, from the sign-off run
 earlier results. At ss_cold the levels above -18 dBm still moved by up to 0.2 dB between 180 and
 200 ns, so the deep compression there is read a little early; the levels near P1dB had settled to
 0.01 dB.
+
+## The gain-step mode's operating points
+
+In low gain SA takes M3's drains (X3) off X and SB puts the replica M3R in their place
+(`jw_step.md`), so MQ's one current keeps its path and the nodes of the signal path stay where they
+are. The ac bench prints them in both modes at every corner (CI run on 1bda94b, jw_core extracted);
+G7, which the servo sets, moves most, by at most 1.4 mV at ff_hot:
+
+| node | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| P high / low (V) | 1.0713 / 1.0714 | 1.2069 / 1.2069 | 0.9611 / 0.9612 | 1.1668 / 1.1669 | 0.9183 / 0.9183 |
+| S2 high / low (V) | 0.8025 / 0.8023 | 0.8215 / 0.8214 | 0.8007 / 0.8005 | 0.8058 / 0.8056 | 0.8063 / 0.8059 |
+| S3 high / low (V) | 0.8025 / 0.8023 | 0.8215 / 0.8214 | 0.8007 / 0.8005 | 0.8058 / 0.8056 | 0.8063 / 0.8059 |
+| Q high / low (V) | 0.8025 / 0.8023 | 0.8215 / 0.8214 | 0.8007 / 0.8005 | 0.8058 / 0.8056 | 0.8063 / 0.8059 |
+| G5 high / low (V) | 1.3879 / 1.3879 | 1.4819 / 1.4819 | 1.3383 / 1.3383 | 1.4518 / 1.4518 | 1.3233 / 1.3233 |
+| OUTI high / low (V) | 0.4437 / 0.4437 | 0.5309 / 0.5309 | 0.3958 / 0.3958 | 0.5080 / 0.5080 | 0.3606 / 0.3607 |
+| G7 high / low (V) | 0.4217 / 0.4226 | 0.3106 / 0.3110 | 0.3942 / 0.3950 | 0.4569 / 0.4578 | 0.4962 / 0.4976 |
+
+Under mismatch (20 samples at tt) the largest move of Q, S2, G7 and OUTI is 2.8 mV, because M3R
+matches M3 only at random; the row gain_step_dc_mismatch holds it to 5 mV.
+
