@@ -7,6 +7,8 @@ import math
 import sys
 from pathlib import Path
 
+import compression_figures
+
 
 class EdgeError(Exception):
     pass
@@ -14,23 +16,10 @@ class EdgeError(Exception):
 
 def read_table(path):
     """Columns of an ngspice wrdata file written with wr_singlescale: time, v(out), v(gain_lo)."""
-    path = Path(path)
-    if not path.is_file():
-        raise EdgeError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").split("\n"), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 3:
-            raise EdgeError(f"{path}:{number}: expected 3 columns, found {len(words)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise EdgeError(f"{path}:{number}: not a number") from None
-    if len(rows) < 100:
-        raise EdgeError(f"{path}: too few points ({len(rows)})")
-    return rows
+    try:
+        return compression_figures.read_table(path)
+    except compression_figures.CompressionError as error:
+        raise EdgeError(str(error)) from None
 
 
 def edge_time(time, control, rising):
