@@ -26,11 +26,10 @@ xshunt in 0 jw_shunt
 xdut vdd 0 in out bias_en clamp gain_lo jacana_wake
 xload out 0 jw_mixer_load
 
-* Iref is the R_B branch (MB1 to MB4), which the start-up never feeds. The start-up leg is
-* the pull-up into SX plus the injector.
+* Iref is the current in R_B's body, the MB branch, which the start-up never feeds. The start-up
+* leg is the pull-up into SX plus the injector.
 .save v(vdd) v(bias_en)
-.save @m.xdut.xbias.xmb1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xbias.xmb3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmb4.msky130_fd_pr__nfet_01v8[id]
+.save @r.xdut.xbias.xrb.x0.rbody[i]
 .save @m.xdut.xbias.xmsp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmsi.msky130_fd_pr__nfet_01v8[id]
 
 .control
@@ -38,7 +37,7 @@ set num_threads=1
 tran 20n 141.2u 0 200n
 
 * Sum the reference branch and the start-up leg
-let iref_ua = 1e6 * (@m.xdut.xbias.xmb1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmb2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmb3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmb4.msky130_fd_pr__nfet_01v8[id])
+let iref_ua = 1e6 * abs(@r.xdut.xbias.xrb.x0.rbody[i])
 let leg_now_ua = 1e6 * (abs(@m.xdut.xbias.xmsp2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xmsi.msky130_fd_pr__nfet_01v8[id]))
 
 * Read Iref 10 us after the ramp and 1 us after BIAS_EN rises; a sentinel shows a measure that failed
