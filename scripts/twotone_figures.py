@@ -149,16 +149,22 @@ def main(argv=None):
         try:
             value, rise, pair, passed = iip3(readings)
         except TwoToneError as error:
-            # a3 changes sign between the levels, so higher orders set IM3 near its null and no
-            # pair rises 3:1; the lowest intercept of any level stands for IIP3, as a bound
-            if len({reading["sign"] for reading in readings}) < 2:
+            # a3 is small against the higher orders: it changes sign between the levels, or IM3
+            # rises faster than 3:1 at every pair. No pair gives a cubic intercept, so the lowest
+            # intercept of any level stands for IIP3, as a bound.
+            ordered = sorted(readings, key=lambda reading: reading["level"])
+            rises = [slope(low, high) for low, high in zip(ordered, ordered[1:])]
+            if len({reading["sign"] for reading in readings}) > 1:
+                cause = "a3 changes sign between the levels"
+            elif all(rise > 2.0 + SLOPE_TOLERANCE for rise in rises):
+                cause = "IM3 rises faster than 3:1 at every pair"
+            else:
                 raise
             print(f"twotone: {error}", file=sys.stderr)
             lowest = min(readings, key=intercept)
-            ordered = sorted(readings, key=lambda reading: reading["level"])
-            value, rise, pair, passed, null = intercept(lowest), slope(ordered[-2], ordered[-1]), (lowest,), [], 1
-            print(f"twotone: a3 changes sign between the levels; IIP3 is the lowest intercept, "
-                  f"from {lowest['level']:g} dBm", file=sys.stderr)
+            value, rise, pair, passed, null = intercept(lowest), rises[-1], (lowest,), [], 1
+            print(f"twotone: {cause}; IIP3 is the lowest intercept, from {lowest['level']:g} dBm",
+                  file=sys.stderr)
         level = pair[0]["level"]
         for reason in passed:
             print(f"twotone: passed over {reason}", file=sys.stderr)

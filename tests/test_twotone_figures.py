@@ -175,3 +175,43 @@ def test_a_plain_cubic_is_no_null(tmp_path, capsys):
     status, figures = run(tmp_path, capsys)
     assert status == 0
     assert figures["a3_null"] == 0
+
+
+def test_a_steep_rise_reads_the_lowest_intercept(tmp_path, capsys):
+    print("twotone: a small a3 with a5 of its sign, so IM3 rises faster than 3:1 at every pair")
+    # The cubic and fifth-order parts of IM3 are equal near 1.55 mV at IN, about -47 dBm a tone
+    for level in twotone_figures.LEVELS:
+        write_fifth(tmp_path / f"twotone_{level:g}.txt", level, a1=10.0, a3=-20.0, a5=-2.0e6)
+    assert twotone_figures.main(["--dir", str(tmp_path)]) == 0
+    output = capsys.readouterr()
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in output.out.split("\n") if " = " in line)}
+    assert figures["a3_null"] == 1
+    assert figures["a3_sign"] == -1
+    assert figures["im3_slope"] > 2.3
+    intercepts = [figures[f"iip3_at_{abs(level):g}_dbm"] for level in twotone_figures.LEVELS]
+    assert figures["iip3_dbm"] == pytest.approx(min(intercepts), abs=1e-3)
+    assert figures["iip3_dbm"] < max(intercepts) - 1
+    assert figures["iip3_level_dbm"] == -40
+    assert "faster than 3:1" in output.err
+
+
+def test_a_steep_rise_with_the_levels_listed_high_first(tmp_path, capsys):
+    print("twotone: the same steep rise, levels given from the highest down")
+    for level in twotone_figures.LEVELS:
+        write_fifth(tmp_path / f"twotone_{level:g}.txt", level, a1=10.0, a3=-20.0, a5=-2.0e6)
+    levels = [f"{level:g}" for level in sorted(twotone_figures.LEVELS, reverse=True)]
+    assert twotone_figures.main(["--dir", str(tmp_path), "--levels", *levels]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)}
+    assert figures["iip3_level_dbm"] == -40
+    assert figures["a3_null"] == 1
+
+
+def test_a_rise_steep_at_one_pair_only_fails(tmp_path, capsys):
+    print("twotone: IM3 steep at one pair and shallow at the other is refused")
+    for level in twotone_figures.LEVELS:
+        # IM3 / tone rises 3 dB per dB from -50 to -45 dBm and 0.5 dB per dB above
+        scale = {-50: 10 ** (-5 / 20), -45: 1.0, -40: 10 ** (-7.5 / 20)}[level]
+        write_level(tmp_path / f"twotone_{level:g}.txt", level, a3=-200.0 * scale)
+    assert twotone_figures.main(["--dir", str(tmp_path)]) == 1

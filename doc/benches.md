@@ -168,7 +168,13 @@ hardest.
 
 At ss_hot the CI run gave no IIP3, because a3 changes sign between -50 and -45 dBm there and no pair
 rose 2 dB per dB; the script now takes the lowest of the levels' intercepts in that case and says so
-(`a3_null = 1`), and the before figure is that reading of the CI run's files. The low-gain two-tone
+(`a3_null = 1`), and the before figure is that reading of the CI run's files. With the larger
+reference pair of 711c6c8, Iref at ff_hot fell from 62.3 to 58.4 uA and a3 there became small
+against the higher orders without changing sign: IM3 rose 2.48 and 2.36 dB per dB between the three
+levels, compressive at each (CI run on 711c6c8, which therefore gave no IIP3 at ff_hot). The script
+takes the lowest intercept in that case too, when every pair rises faster than 3:1. Where any pair
+rises more slowly the run still fails, because a shallow rise points to a numerical floor rather
+than to higher orders. The low-gain two-tone
 reading at ss_cold moved by 0.35 dB; it is a printed stretch row. The CPU
 time a run takes depends on how many run beside it: with eight runs at once, the cut compression deck
 took as long per corner as the uncut one had in CI, so the table of times in the README comes from
