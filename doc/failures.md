@@ -243,3 +243,48 @@ M3 in the extraction has shared diffusion and no diffusion resistance, while the
 the schematic's per-finger drain and source resistance, so M3R drew a little less than M3 and Q rose
 by 0.06 mV, with M4's current after it. M3R now carries M3's extracted diffusion (shared, no series
 resistance): low gain draws 0.08 % less at tt, and Q sits 0.24 mV lower.
+
+## Noise figure under mismatch
+
+The noise figure met 4.5 dB at every corner without mismatch (4.37 dB at ss_hot), but not with the
+kit's mismatch at ss_hot: samples 1 to 20 read 4.16 to 4.63 dB, and six of them missed (row
+nf_mismatch_corners, `signoff sim signoff/jacana_wake.toml noise --samples 20` on 6827209). The
+locked mismatch row runs at tt, where the nominal margin is 1.1 dB, so the sign-off did not show
+it. The noise figure follows the core's currents (about 0.016 dB per percent of supply current at
+ss_hot), and every current is a multiple of Iref.
+
+The spread was split in scratch copies of the noise bench at ss_hot, each keeping the mismatch of
+one group of devices and setting every other device's `mult` to 1e12, which removes its mismatch
+term without changing the order of the random draws:
+
+| devices with mismatch | noise figure, one sigma (dB) | supply current, one sigma |
+|---|---|---|
+| every device | 0.137 | 8.4 % |
+| MA and MB | 0.133 | 7.9 % |
+| VBQ line (MPQ1, MQD1, MNQ, MRQ, MRQC) | 0.070 | 4.1 % |
+| the reference's pMOS mirror (MPA, MPB) | 0.027 | 1.6 % |
+| R_B | 0.014 | 0.8 % |
+| jw_core | 0.012 | 0.5 % |
+| the servo | 0.008 | 0.05 % |
+| VB1 line | 0.004 | 0.3 % |
+
+With no mismatch in the reference or the VBQ line the worst sample still read 4.41 dB, so the pair
+had to fall to a fraction of its share. Each attempt below had R_B set so that Iref was 40 uA at
+ss_hot (38.3 uA before), and ran the 20 samples at ss_hot in scratch copies of the noise bench.
+
+| attempt | pair | worst NF at ss_hot | samples over 4.5 dB | supply current, one sigma | cause, or result |
+|---|---|---|---|---|---|
+| 1 | 4 MA, 16 MB (K = 4), R_B 4.54 um | 4.52 dB | 1 | 5.4 % | the offset halves, but the pair's drop Iref R_B stays near n UT ln 4 |
+| 2 | 4 MA, 32 MB (K = 8), R_B 7.32 um | 4.43 dB | 0 | 3.6 % | met |
+| 3 | 2 MA, 32 MB (K = 16), R_B 10.45 um | 4.45 dB | 0 | 3.1 % | met; MA's two fingers carry most of the offset |
+| 4 | 8 MA, 64 MB (K = 8), R_B 7.08 um | not run | not run | not run | at ff_cold the start-up stayed on and Iref read 69 uA |
+| 5 | 4 MA, 64 MB (K = 16), R_B 10 um | 4.39 dB | 0 | 3.6 % | kept |
+
+In attempt 5 the start-up's detector MSS (1/0.5 um) held SX at 0.54 V at ff_cold, with 38 nA still
+in the injector, because MA's VN sits about 60 mV lower than before. At 4 um SX reads under 11 mV at
+every corner and sample (scratch runs). Making the VBQ line's first mirror four times larger as well (MPQ1 and
+MQD1 four units each) lowered the worst sample at ss_hot only to 4.385 dB and raised the noise
+figure at ff_hot by 0.02 to 0.04 dB through MQD's noise, so it was not kept.
+
+With the new pair and jw_core extracted the samples read 4.18 to 4.40 dB at ss_hot and 2.89 to
+4.40 dB over the five corners (`signoff sim signoff/jacana_wake.toml noise --samples 20` on 711c6c8).

@@ -5,11 +5,20 @@ power-down devices and filtered outputs, and holds the servo that sets M5's curr
 
 ## Reference
 
-The beta multiplier has MA, one finger of M1 (5/0.15), against MB, four copies of the same finger,
-with R_B (res_high_po 1.41 um wide, 1.54 kohm) under MB. Its pMOS mirror is made of 8/1 um units that
-carry Iref/4 each, on line VP; nMOS units of 4/1 um on VQN sink Iref/4 each. Iref is read in MB1 to
-MB4, which the start-up never feeds. Iref is 39.8 uA at tt and 23.9 to 62.3 uA over the corners
-(startup bench, sign-off run on 61c3c55).
+The beta multiplier has MA, four fingers of M1 (5/0.15), against MB, 64 copies of the same finger
+(K = 16), with R_B (res_high_po 1.41 um wide and 10 um long, 2.6 kohm) under MB. Its pMOS mirror is
+made of 8/1 um units that carry Iref/4 each, on line VP; nMOS units of 4/1 um on VQN sink Iref/4
+each. Iref is read in R_B's body, the MB branch, which the start-up never feeds. Iref is 40.2 uA at
+tt and 26.1 to 58.4 uA over the corners (startup bench, `signoff sim` on 711c6c8).
+
+At about 10 uA a finger MA runs in weak inversion, so the pair's drop Iref R_B is close to
+n UT ln K, 104 mV at tt, and an offset between MA and MB moves Iref by about its ratio to that drop.
+Every core current is a multiple of Iref, and the noise figure at ss_hot rises about 0.016 dB for
+each percent of current lost, which is why the pair is large and K is high. With one MA finger
+against four MB fingers the pair's offset alone spread the supply current by 7.9 % (one sigma) at
+ss_hot under the kit's mismatch, and the noise figure reached 4.63 dB; with this pair the spread is
+3.6 % (scratch copies of the noise bench, `failures.md`). The weak-inversion pair also makes Iref rise less from cold to hot than the
+old one did (23.7 to 62.3 uA over the corners), so ss_cold gains current and ff_hot loses some.
 
 ## Lines
 
@@ -64,8 +73,10 @@ current per finger, which speeds the lines without moving their levels by more t
 ## Start-up and power-down
 
 The start-up node is precharged high in power-down; the injector feeds only the mirror's gate line
-and is in series with an nMOS gated by EN, so it draws nothing while off. Once the loop runs, the
-start-up leg draws 0.23 to 0.44 uA over the corners (startup bench, sign-off run on 61c3c55). With
+and is in series with an nMOS gated by EN, so it draws nothing while off. The detector MSS is 4 um
+wide, because MA's VN sits 60 mV lower than with one MA finger, and at 1 um SX stayed at 0.54 V at
+ff_cold with the injector still on. Once the loop runs, the
+start-up leg draws 0.23 to 0.44 uA over the corners (startup bench, `signoff sim` on 711c6c8). With
 EN low VB1, VB5 and VBC are pulled to VSS, and VBP, G7 and VR to VDD. VBQ is pulled to VDD (MUQ),
 and GQ follows it through the R_Q bypass, which is closed because CLAMP is high in power-down
 (through R_Q alone if CLAMP is held low). MQ is then off by its gate and MQC by VBP, so two devices
@@ -74,10 +85,9 @@ power-down: with G7 at VDD the drain of MEB forward-biases the pair's well, and 
 65 uA ran from G7 through the pair to VSS. The footer is 2 um wide, because at 10 um its VDS was so
 small that the model gave a noise density of nan at ff_cold.
 
-In power-down the macro draws 0.36 uA at ff_hot and at most 9 nA at the other corners (supply
-bench). At ff_hot the core leaks 0.16 uA and the wake pulse's off pMOS 25 nA, and the rest is mostly
-the control buffers (a scratch copy of the supply bench that reads each part). With VBQ held at
-VSS, so that MQC alone held the stack off, the macro drew 3.93 uA at ff_hot.
+In power-down the macro draws 0.50 uA at ff_hot and at most 13 nA at the other corners (supply
+bench, `signoff sim` on 711c6c8). With VBQ held at VSS, so that MQC alone held the stack off, the
+macro drew 3.93 uA at ff_hot.
 
 ## Wake of VBQ
 

@@ -4,8 +4,8 @@ jw_ctl buffers BIAS_EN and CLAMP, which arrive from standard cells through about
 L = 0.15 um inverters each, and gives both polarities of each (EN, ENB, CLP, CLPB) to the bias
 switches, the R5 bypass and the clamp. Its delays are 0.15 to 0.64 ns. It also gives the wake pulse
 WK, the NOR of ENB and EN delayed through 60 kohm into 0.2 pF, 9.5 ns (ff_hot) to 15.9 ns (ss_cold)
-wide after BIAS_EN rises, which shorts C_Q in jw_couple. In power-down its leakage is most of the
-macro's 0.36 uA at ff_hot.
+wide after BIAS_EN rises, which shorts C_Q in jw_couple. In power-down the macro draws 0.50 uA at
+ff_hot (CI run on 513ae9e).
 
 GAIN_LO takes the same three-inverter chain and gives GL (high in low gain) and GH, its inverse, to
 the switches of jw_step. GL drives about 110 um of switch gate (SB, SP, S5, SO), so its second stage

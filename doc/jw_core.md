@@ -50,7 +50,7 @@ current, M7 then gives up current and pulls OUTI down with M4.
 
 L of M2, M3, M4 and MQD is 0.2 um. MQ and MQC are at 0.15 um and would leak 3.9 uA at ff_hot in
 power-down, so both are held off there: MQC by VBP at VDD, MQ by GQ at VDD (`jw_bias.md`). The
-sleep current at ff_hot is 0.36 uA (CI run on 826cb49).
+sleep current at ff_hot is 0.50 uA (CI run on 513ae9e).
 
 ## Input admittance at 1 GHz
 
@@ -288,19 +288,19 @@ earlier results. At ss_cold the levels above -18 dBm still moved by up to 0.2 dB
 
 In low gain SA takes M3's drains (X3) off X and SB puts the replica M3R in their place
 (`jw_step.md`), so MQ's one current keeps its path and the nodes of the signal path stay where they
-are. The ac bench prints them in both modes at every corner (CI run on 1bda94b, jw_core extracted);
-G7, which the servo sets, moves most, by at most 1.4 mV at ff_hot:
+are. The ac bench prints them in both modes at every corner (CI run on 513ae9e, jw_core extracted);
+G7, which the servo sets, moves most, by at most 1.3 mV at ff_hot:
 
 | node | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| P high / low (V) | 1.0713 / 1.0714 | 1.2069 / 1.2069 | 0.9611 / 0.9612 | 1.1668 / 1.1669 | 0.9183 / 0.9183 |
-| S2 high / low (V) | 0.8025 / 0.8023 | 0.8215 / 0.8214 | 0.8007 / 0.8005 | 0.8058 / 0.8056 | 0.8063 / 0.8059 |
-| S3 high / low (V) | 0.8025 / 0.8023 | 0.8215 / 0.8214 | 0.8007 / 0.8005 | 0.8058 / 0.8056 | 0.8063 / 0.8059 |
-| Q high / low (V) | 0.8025 / 0.8023 | 0.8215 / 0.8214 | 0.8007 / 0.8005 | 0.8058 / 0.8056 | 0.8063 / 0.8059 |
-| G5 high / low (V) | 1.3879 / 1.3879 | 1.4819 / 1.4819 | 1.3383 / 1.3383 | 1.4518 / 1.4518 | 1.3233 / 1.3233 |
-| OUTI high / low (V) | 0.4437 / 0.4437 | 0.5309 / 0.5309 | 0.3958 / 0.3958 | 0.5080 / 0.5080 | 0.3606 / 0.3607 |
-| G7 high / low (V) | 0.4217 / 0.4226 | 0.3106 / 0.3110 | 0.3942 / 0.3950 | 0.4569 / 0.4578 | 0.4962 / 0.4976 |
+| P high / low (V) | 1.0661 / 1.0661 | 1.1726 / 1.1726 | 0.9370 / 0.9371 | 1.1664 / 1.1664 | 0.9505 / 0.9506 |
+| S2 high / low (V) | 0.8032 / 0.8030 | 0.8260 / 0.8259 | 0.8038 / 0.8035 | 0.8059 / 0.8057 | 0.8007 / 0.8004 |
+| S3 high / low (V) | 0.8032 / 0.8030 | 0.8260 / 0.8259 | 0.8038 / 0.8035 | 0.8059 / 0.8057 | 0.8007 / 0.8004 |
+| Q high / low (V) | 0.8032 / 0.8030 | 0.8260 / 0.8259 | 0.8038 / 0.8035 | 0.8059 / 0.8057 | 0.8007 / 0.8004 |
+| G5 high / low (V) | 1.3890 / 1.3890 | 1.4890 / 1.4890 | 1.3430 / 1.3430 | 1.4519 / 1.4519 | 1.3157 / 1.3157 |
+| OUTI high / low (V) | 0.4434 / 0.4434 | 0.5302 / 0.5302 | 0.3945 / 0.3945 | 0.5080 / 0.5080 | 0.3644 / 0.3645 |
+| G7 high / low (V) | 0.4198 / 0.4207 | 0.2981 / 0.2986 | 0.3860 / 0.3868 | 0.4568 / 0.4576 | 0.5116 / 0.5129 |
 
-Under mismatch (20 samples at tt) the largest move of Q, S2, G7 and OUTI is 2.8 mV, because M3R
+Under mismatch (20 samples at tt) the largest move of Q, S2, G7 and OUTI is 2.4 mV, because M3R
 matches M3 only at random; the row gain_step_dc_mismatch holds it to 5 mV.
 
