@@ -11,7 +11,8 @@ The amplifier core jw_core reuses its current: the pMOS source that feeds its ca
 stack is itself a canceller, driven from the input, and the diode load at its summing node sees a
 third of that node's swing, which was what set the third-order intermodulation. The output
 stage's pMOS M7 takes the input's signal too, beside M4, and in power-down MQ is off by its gate as
-well as by its cascode. The match holds behind the kit's minimum-ESD analog pad. The core is drawn
+well as by its cascode. The match holds behind the kit's minimum-ESD analog pad at the five corners,
+and at ff_hot, where it is tightest, also under the kit's mismatch. The core is drawn
 (a Magic script) and signed off on its own; every row of the macro simulates its extracted netlist, with the bias, coupling, clamp and control cells as
 schematics. A real-number SystemVerilog model of the macro (`rtl/jw_lna_rnm.sv`) takes its
 parameters from transistor runs at the same corner. It has a gain, a third-order term and a soft
@@ -227,12 +228,12 @@ LVS; neither simulates a transistor, so they have no row here.
 The sequencer `jw_seq` (`rtl/jw_seq.sv`) drives BIAS_EN and CLAMP. EN low or RST_N low puts it in Off
 (BIAS_EN 0, CLAMP 1, READY 0) at once, with no clock edge, so CLK may stop in Off. EN rising is taken
 through a two-flop synchroniser, BIAS_EN rises, CLAMP is held for max(CNT, 7) cycles and then falls
-as READY rises. CLK must run from EN rising until READY. The floor of 7 cycles is two cycles longer
-than the shortest clamp hold after which the tone is within 1 dB of its final gain when READY rises,
-at ss_cold and at ss_hot (wake sweep at -40 dBm, `doc/jw_seq.md`), so no count can open the clamp
-early. At 32 MHz and the worst synchroniser phase, every CNT from 0 to 7 raises READY 281.4 ns after
-EN and the wake reads 283.4 ns; CNT 10 reads 375 to 377 ns. CNT 14 and 15 exceed the specification's
-500 ns from the sequencer alone.
+as READY rises. CLK must run from EN rising until READY. The shortest clamp hold after which the tone
+is within 1 dB of its final gain when READY rises is 6 cycles at ss_cold and at most 4 at ss_hot
+(wake sweep at -40 dBm, jw_core extracted, `doc/jw_seq.md`), so the floor of 7 cycles leaves one
+cycle at ss_cold and no count can open the clamp early. At 32 MHz and the worst synchroniser phase,
+every CNT from 0 to 7 raises READY 281.4 ns after EN and the wake reads 283.4 ns; CNT 10 reads 375
+to 377 ns. CNT 14 and 15 exceed the specification's 500 ns from the sequencer alone.
 
 ## Tools and set-up
 

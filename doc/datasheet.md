@@ -73,6 +73,7 @@ and CLAMP from jw_seq through 1 kohm with 150 ps edges, as a standard cell does.
 | condition | value |
 |---|---|
 | supply VDD | 1.71 to 1.89 V |
+| supply impedance | VDD decoupled to VSS on chip beside the macro; the figures assume a supply of negligible impedance up to 10 GHz |
 | temperature | -40 to 85 C |
 | band | 100 MHz to 1 GHz |
 | source | 50 ohm port |
@@ -94,6 +95,11 @@ Every figure below is held at five corners:
 The crossings of these corners (for example ff at 85 C and 1.71 V) were run once outside CI and are
 described in `crossings.md`.
 
+The macro holds little decoupling of its own. With VDD fed through 1 nH and 0.3 ohm and no
+decoupling, mu falls to 0.986 at 4.7 GHz at ss_cold (IN with its shunt and OUT as 50 ohm ports, a
+scratch copy of the stab bench on 711c6c8), so the macro is then no longer unconditionally stable.
+Decouple VDD on chip beside the macro.
+
 ## Waking the macro
 
 You wake the macro by raising EN with CLK running. The sequence is as follows:
@@ -113,10 +119,12 @@ CNT = 10 it reads 375 to 377 ns. CNT 14 and 15 exceed the 500 ns of the specific
 sequencer alone, so you should use CNT 13 or less.
 
 The floor of 7 cycles is what READY relies on. The shortest clamp hold after which the gain settles
-is 5 cycles at ss_cold and ss_hot, so the floor leaves two cycles, and no CNT can open the clamp early.
+is 6 cycles at ss_cold and at most 4 at ss_hot (`make wake-sweep` on 513ae9e, `jw_seq.md`), so the
+floor leaves one cycle at ss_cold, and no CNT can open the clamp early.
 When READY is high, a 500 MHz tone at OUT is within 1 dB of its final amplitude from the second tone
 period (2 ns) after READY. This holds at every corner at CNT = 0 and CNT = 10 (rows ready_margin_cnt0
-and ready_margin below), and at the five crossings at CNT = 0.
+and ready_margin below), and it held at the five crossings at CNT = 0 on an earlier circuit
+(`crossings.md`).
 
 To power the macro down you take EN low (or RST_N low). The sequencer clears to Off asynchronously,
 BIAS_EN falls and CLAMP rises with no clock edge, and you may then stop CLK. The macro draws its sleep
@@ -247,8 +255,11 @@ five-pair ESD pad. The table above gives S11, mu and the noise figure behind eac
 minimum-ESD pad: behind it S11 is at most -8.30 dB (ff_hot) and the noise figure at most 4.39 dB
 (ss_hot). Behind the five-pair pad S11 reaches -6.53 dB at ff_hot, so the match does not hold there.
 At ff_hot the match keeps -8 dB with the minimum-ESD pad's 0.51 pF at IN (diodes and metal) and
-0.30 dB to spare; the capacitance that the match tolerates at each corner, in both modes, is in
-"Gain-step mode".
+0.30 dB to spare. It holds there under the kit's mismatch as well: samples 1 to 20 read -8.13 to
+-8.36 dB in high gain and -9.06 to -9.17 dB in low gain (`signoff sim signoff/jacana_wake.toml pad
+--corner ff_hot --samples 20` on 513ae9e). Mismatch behind the pad was not run at the other corners,
+where the match has 0.75 dB or more to spare. The capacitance that the match tolerates at each
+corner, in both modes, is in "Gain-step mode".
 
 ### Noise at 100 MHz
 

@@ -107,19 +107,15 @@ must be high when BIAS_EN rises, as the sequencer drives it.
 | ss_cold | 15.9 ns | 0.37 V | 0.29 V, 0.37 V | 0.56 V |
 | ff_hot | 9.5 ns | 0.38 V | 0.28 V, 0.37 V | 0.98 V |
 
-The figures come from copies of the wake bench at CNT 10 that save these nodes. The clamp holds
-that settle are the same as with VBQ held at VSS in power-down: 5 cycles at ss_cold and 4 at ss_hot
-(`make wake-sweep`, COUNTS 3 4 5). Holds shorter than those settle 16 to 30 ns later.
-
-| clamp hold | ss_cold margin, VBQ at VSS in power-down | ss_cold margin, now | ss_hot margin, VBQ at VSS in power-down | ss_hot margin, now |
-|---|---|---|---|---|
-| 3 | -260 ns | -290 ns | -76 ns | -92 ns |
-| 4 | -42 ns | -72 ns | 0 | 0 |
-| 5 | 0 | 0 | 0 | 0 |
+The figures come from copies of the wake bench at CNT 10 that save these nodes. On the present
+circuit the shortest clamp hold that settles is 6 cycles at ss_cold and at most 4 at ss_hot
+(`make wake-sweep` on 513ae9e, jw_core extracted, `doc/jw_seq.md`), so the sequencer's floor of 7
+cycles leaves one cycle at ss_cold.
 
 Pulling VBQ to VSS instead (an nMOS on VBQ driven by WK) pushed S2 down by about 0.3 V through C_Q,
-and the core had to recharge C_S from the Q stack while VBP was still falling. The shortest clamp
-hold that settles at ss_cold rose from 5 to 6 cycles (`doc/failures.md`).
+and the core had to recharge C_S from the Q stack while VBP was still falling. On the circuit of
+that time the shortest clamp hold that settles at ss_cold rose from 5 to 6 cycles
+(`doc/failures.md`).
 
 ## Current
 
