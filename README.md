@@ -207,8 +207,10 @@ That run took 1622 s of wall time and 184.8 CPU minutes, inside the 30 minutes a
 that CI aims at. It ended in `SIGNOFF FAIL`, only because the two-tone script gave no IIP3 at
 ff_hot (fixed in 513ae9e, `doc/benches.md`); every deck ran as in the run of the results. That run
 on 513ae9e took 1886 s and 212.8 CPU minutes, with 20 runs of the pad bench and two wake sweeps
-beside it at the lowest priority. The noise bench's mismatch runs at every corner (row
-nf_mismatch_corners) cost about 9 of those CPU minutes. The same decks take very different CPU time
+beside it at the lowest priority, and a clean-clone run on 9ba395c (the same circuit, documents
+changed only), with nothing beside it, took 1815 s and 210.1 CPU minutes with the same figures.
+The CPU time is therefore not reliably inside its limit. The noise bench's mismatch runs at every
+corner (row nf_mismatch_corners) cost about 9 of those CPU minutes. The same decks take very different CPU time
 from run to run on this machine: the run on 1bda94b took 2395 s and 277.6 CPU minutes, with the cut
 compression deck at 40.8 CPU minutes against 21.6 here. The cuts are in `doc/benches.md`. The
 sequencer's two faults run its own testbenches (`make seq-test`) and jw_core's layout fault runs

@@ -17,8 +17,9 @@ Every core current is a multiple of Iref, and the noise figure at ss_hot rises a
 each percent of current lost, which is why the pair is large and K is high. With one MA finger
 against four MB fingers the pair's offset alone spread the supply current by 7.9 % (one sigma) at
 ss_hot under the kit's mismatch, and the noise figure reached 4.63 dB; with this pair the spread is
-3.6 % (scratch copies of the noise bench, `failures.md`). The weak-inversion pair also makes Iref rise less from cold to hot than the
-old one did (23.7 to 62.3 uA over the corners), so ss_cold gains current and ff_hot loses some.
+3.6 % (scratch copies of the noise bench, `failures.md`). The weak-inversion pair also makes Iref
+rise less from cold to hot than the old one did (23.9 to 62.3 uA over the corners, CI run on
+1bda94b), so ss_cold gains current and ff_hot loses some.
 
 ## Lines
 
