@@ -36,7 +36,7 @@ xload out 0 jw_mixer_load
 set num_threads=1
 tran 20n 141.2u 0 200n
 
-* Sum the reference branch and the start-up leg
+* Read the reference branch and sum the start-up leg
 let iref_ua = 1e6 * abs(@r.xdut.xbias.xrb.x0.rbody[i])
 let leg_now_ua = 1e6 * (abs(@m.xdut.xbias.xmsp2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xmsi.msky130_fd_pr__nfet_01v8[id]))
 

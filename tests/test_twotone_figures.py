@@ -44,8 +44,12 @@ def run(tmp_path, capsys, **kwargs):
     for level in twotone_figures.LEVELS:
         write_level(tmp_path / f"twotone_{level:g}.txt", level, **kwargs)
     status = twotone_figures.main(["--dir", str(tmp_path)])
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
-    return status, {name: float(value) for name, value in figures.items()}
+    return status, read_figures(capsys.readouterr().out)
+
+
+def read_figures(out):
+    """The script's printed figures, {name: value}."""
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.split("\n") if " = " in line)}
 
 
 def test_known_cubic(tmp_path, capsys):
@@ -161,8 +165,7 @@ def test_a_cubic_null_reads_the_lowest_intercept(tmp_path, capsys):
         write_fifth(tmp_path / f"twotone_{level:g}.txt", level, a1=10.0, a3=20.0, a5=-2.0e6)
     assert twotone_figures.main(["--dir", str(tmp_path)]) == 0
     output = capsys.readouterr()
-    figures = {name: float(value) for name, value in
-               (line.split(" = ") for line in output.out.split("\n") if " = " in line)}
+    figures = read_figures(output.out)
     assert figures["a3_null"] == 1
     intercepts = [figures[f"iip3_at_{abs(level):g}_dbm"] for level in twotone_figures.LEVELS]
     assert figures["iip3_dbm"] == pytest.approx(min(intercepts), abs=1e-3)
@@ -184,8 +187,7 @@ def test_a_steep_rise_reads_the_lowest_intercept(tmp_path, capsys):
         write_fifth(tmp_path / f"twotone_{level:g}.txt", level, a1=10.0, a3=-20.0, a5=-2.0e6)
     assert twotone_figures.main(["--dir", str(tmp_path)]) == 0
     output = capsys.readouterr()
-    figures = {name: float(value) for name, value in
-               (line.split(" = ") for line in output.out.split("\n") if " = " in line)}
+    figures = read_figures(output.out)
     assert figures["a3_null"] == 1
     assert figures["a3_sign"] == -1
     assert figures["im3_slope"] > 2.3
@@ -202,8 +204,7 @@ def test_a_steep_rise_with_the_levels_listed_high_first(tmp_path, capsys):
         write_fifth(tmp_path / f"twotone_{level:g}.txt", level, a1=10.0, a3=-20.0, a5=-2.0e6)
     levels = [f"{level:g}" for level in sorted(twotone_figures.LEVELS, reverse=True)]
     assert twotone_figures.main(["--dir", str(tmp_path), "--levels", *levels]) == 0
-    figures = {name: float(value) for name, value in
-               (line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)}
+    figures = read_figures(capsys.readouterr().out)
     assert figures["iip3_level_dbm"] == -40
     assert figures["a3_null"] == 1
 
